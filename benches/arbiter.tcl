@@ -1,0 +1,69 @@
+# Arbiter decision and settling bench
+
+set root [pwd]
+source [file join $root benches lib spice.tcl]
+source [file join $root benches lib race.tcl]
+source [file join $root benches lib bisect.tcl]
+source [file join $root benches lib arbiter.tcl]
+
+# Read the corner
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)]} { puts stderr "arbiter: $name is not set"; exit 1 }
+}
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+file mkdir $dir
+spice::init $dir
+set runs 0
+
+# Run one race and return its log
+proc race {skew} {
+    global dir vdd runs
+    incr runs
+    set deck [format race_%02d.cir $runs]
+    set handle [open [file join $dir $deck] w]
+    puts $handle [arbiter::race_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vdd $skew]
+    close $handle
+    return [spice::run $dir $deck [arbiter::optional]]
+}
+
+# True when rail A wins, judged by which output ended lower
+proc a_wins {skew} {
+    set values [arbiter::values [race $skew]]
+    set outcome [expr {[dict get $values q_end] < [dict get $values qb_end]}]
+    puts stderr "arbiter: skew [format %+.4f $skew] ps, [expr {$outcome ? "A" : "B"}] wins"
+    return $outcome
+}
+
+if {[catch {
+    # Find the switching point to 0.01 ps over +-10 ps
+    set switch [bisect::edge a_wins -10.0 10.0 [bisect::steps 20.0 0.01]]
+
+    # Decide 1 ps either side of it
+    set wrong 0
+    foreach side {a b} offset {1.0 -1.0} {
+        set log [race [expr {$switch + $offset}]]
+        set result [arbiter::judge [arbiter::values $log] $vdd $arbiter::stop]
+
+        # An undecided race must still show a settling time above the limit
+        if {[dict get $result later] > $arbiter::stop - 2.2e-9} {
+            error "the later input arrives at [dict get $result later] s, too late for the window"
+        }
+        if {[dict get $result winner] ne $side} { incr wrong }
+        set settle($side) [expr {[dict get $result settle] * 1e9}]
+        set skew($side) [race::ps $log r]
+        puts stderr "arbiter: skew [format %+.4f [expr {$switch + $offset}]] ps, winner '[dict get $result winner]'"
+    }
+} message]} {
+    puts stderr "arbiter: $message"
+    exit 1
+}
+
+# Report
+puts "wrong = $wrong"
+puts [format "settle_ns = %.4f" [expr {max($settle(a), $settle(b))}]]
+puts [format "switch_ps = %.4f" $switch]
+puts [format "settle_a_ns = %.4f" $settle(a)]
+puts [format "settle_b_ns = %.4f" $settle(b)]
+puts [format "skew_a_ps = %.4f" $skew(a)]
+puts [format "skew_b_ps = %.4f" $skew(b)]

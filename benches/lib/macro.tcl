@@ -1,0 +1,176 @@
+# Deck pieces shared by the macro benches
+
+namespace eval macro {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable pins {launch en cal c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 t0 t1 t2 t3}
+}
+
+# Read the corner from the environment that signoff sets
+proc macro::corner {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} { error "macro: $name is not set" }
+    }
+    return [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
+        dir $::env(SIGNOFF_DIR) vdd $::env(SIGNOFF_VDD) vddd $::env(SIGNOFF_VDDD)]
+}
+
+# Same corner file moved to tt at 1.2 V and 27 C, keeping the seed and mismatch
+proc macro::typical_header {header path} {
+    set text [spice::slurp $header]
+    set text [regsub -all -line {(cornerMOS[lh]v\.lib )mos_[a-z]+} $text {\1mos_tt}]
+    set text [regsub -all -line {(cornerRES\.lib )res_[a-z]+} $text {\1res_typ}]
+    set text [regsub -all -line {(cornerCAP\.lib )cap_[a-z]+} $text {\1cap_typ}]
+    set text [regsub -all -line {(cornerHBT\.lib )hbt_[a-z]+} $text {\1hbt_typ}]
+    set text [regsub -all -line {(cornerDIO\.lib )dio_[a-z]+} $text {\1dio_tt}]
+    set text [regsub -all -line {^\.temp .*$} $text {.temp 27}]
+    set text [regsub -all -line {^\.param vdd=.*$} $text {.param vdd=1.2}]
+    set text [regsub -all -line {^\.param vddd=.*$} $text {.param vddd=1.2}]
+    if {![regexp {mos_tt} $text]} { error "macro: no MOS corner in $header" }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Title, models, cells and supplies of a deck
+proc macro::head {title header netlist} {
+    variable root
+    set lines [list "* $title" ".include $header" ".include $netlist"]
+    lappend lines ".include [file join $root cells elkarb_core.spice]"
+    lappend lines ".include [file join $root cells elkarb.spice]"
+    set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file exists $cells]} { error "macro: missing $cells" }
+    lappend lines ".include $cells"
+    # Trapezoidal integration on a 10 ps grid puts the chain race within about 0.15 ps of a
+    # 2 ps gear run, at a third of gear's time over a whole controller run.
+    lappend lines ".option method=trap reltol=1e-3"
+    lappend lines "vdda vdda 0 {vdd}" "vddd vddd 0 {vddd}"
+    return [join $lines \n]
+}
+
+# The macro with its outputs loaded like the controller's inputs
+proc macro::instance {} {
+    variable pins
+    set lines [list "xm [join $pins] resp resp_n vdda 0 elkarb"]
+    lappend lines "xload_resp load_resp resp vddd 0 sg13g2_buf_1" "xload_resp_n load_resp_n resp_n vddd 0 sg13g2_buf_1"
+    return [join $lines \n]
+}
+
+# A logic input driven with 100 ps edges through the 1 kOhm source resistance of a logic driver,
+# from a list of {time level}
+proc macro::drive {net points} {
+    set pwl {}
+    set last 0
+    foreach {time level} $points {
+        set value [expr {$level ? "{vddd}" : 0}]
+        if {$time > 0} {
+            lappend pwl [format %.6g $time] [expr {$last ? "{vddd}" : 0}]
+            lappend pwl [format %.6g [expr {$time + 100e-12}]] $value
+        } else {
+            lappend pwl 0 $value
+        }
+        set last $level
+    }
+    if {![llength $pwl]} { set pwl {0 0} }
+    return "vsrc_$net src_$net 0 pwl([join $pwl])\nrsrc_$net src_$net $net 1k"
+}
+
+# Static level on a logic input, through the same source resistance
+proc macro::tie {net level} {
+    return [macro::drive $net [list 0 $level]]
+}
+
+# Challenge bits of a 16-bit word, c0 first
+proc macro::bits {word} {
+    set bits {}
+    for {set j 0} {$j < 16} {incr j} { lappend bits [expr {($word >> $j) & 1}] }
+    return $bits
+}
+
+# Write a deck and run it in the bench folder
+proc macro::simulate {dir name text {may_fail {}}} {
+    set handle [open [file join $dir $name.sp] w]
+    puts $handle $text
+    puts $handle ".end"
+    close $handle
+    return [spice::run $dir $name.sp $may_fail]
+}
+
+# Length of the chain race window: the chain is about three times slower at ss_cold than at ff_hot
+proc macro::race_window {} {
+    return [expr {$::env(SIGNOFF_VDD) < 1.1 ? 5e-9 : 3.5e-9}]
+}
+
+# Reset, calibrate and query with the controller in d_cosim; returns the clocks, code, bits and races
+proc macro::controlled {dir name header netlist challenges} {
+    set vddd $::env(SIGNOFF_VDDD)
+    set mid [expr {$::env(SIGNOFF_VDD) / 2}]
+    set logic [expr {$vddd / 2}]
+    set plan [ctrl::schedule $challenges]
+    set period [dict get $plan period]
+    set stop [dict get $plan stop]
+
+    # Place the macro first so that its mismatch draws do not depend on the bench around it
+    set deck [list [macro::head "$name, controller run" $header $netlist] [macro::instance]]
+    lappend deck [ctrl::netlist $dir $challenges]
+    lappend deck ".meas tran cal_off when v(cal)=$logic fall=1"
+    foreach bit {t0 t1 t2 t3} {
+        lappend deck ".meas tran code_$bit find v($bit) at=[expr {$stop - $period}]"
+    }
+    set windows {}
+    foreach evaluation [dict get $plan calibration] {
+        lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] 1.5e-9
+    }
+    set index 0
+    foreach evaluation [dict get $plan evaluations] {
+        lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] [macro::race_window]
+        set sample [expr {[dict get $evaluation sample] - 1e-9}]
+        lappend deck ".meas tran resp_$index find v(resp) at=$sample"
+        lappend deck ".meas tran respn_$index find v(resp_n) at=$sample"
+        lappend deck [race::meas eval$index xm.xcore.xa xm.xcore.xb $mid [expr {[dict get $evaluation launch] - 1e-9}]]
+        incr index
+    }
+    lappend deck [macro::grid $windows]
+    lappend deck ".tran 1n $stop 0 5n"
+    set log [macro::simulate $dir $name [join $deck \n] {cal_off}]
+
+    # Read the calibration, then each evaluation
+    set release [dict get $plan release]
+    set off [spice::maybe $log cal_off]
+    set clocks [expr {$off eq "" ? "" : int(ceil(($off - $release) / $period - 1e-6))}]
+    set code 0
+    foreach bit {t0 t1 t2 t3} weight {1 2 4 8} {
+        if {[spice::value $log code_$bit] > $logic} { incr code $weight }
+    }
+    set bits {}
+    set undecided {}
+    set races {}
+    for {set k 0} {$k < $index} {incr k} {
+        set resp [expr {[spice::value $log resp_$k] > $logic}]
+        set resp_n [expr {[spice::value $log respn_$k] > $logic}]
+        lappend bits $resp
+        lappend undecided [expr {$resp == $resp_n}]
+        lappend races [race::ps $log eval$k]
+    }
+    return [dict create clocks $clocks code $code bits $bits undecided $undecided races $races]
+}
+
+# Breakpoints every step inside each {start length} window, so that races are integrated finely
+# while the rest of a long transient runs at its own step
+proc macro::grid {windows {step 10e-12}} {
+    set points {}
+    set level 0
+    set last -1
+    foreach {start length} [lsort -real -stride 2 -index 0 $windows] {
+        set count [expr {int(ceil($length / $step))}]
+        for {set k 0} {$k <= $count} {incr k} {
+            set time [expr {$start + $k * $step}]
+            if {$time <= $last} { continue }
+            lappend points [format %.6e $time] [expr {$level ? "1u" : "0"}]
+            set level [expr {!$level}]
+            set last $time
+        }
+    }
+    if {![llength $points]} { error "macro: no race window for the grid" }
+    return "vgrid grid 0 pwl(0 0 $points)\nrgrid grid 0 1meg"
+}

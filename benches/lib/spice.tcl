@@ -1,0 +1,73 @@
+# ngspice runs for the command benches
+
+namespace eval spice {}
+
+# Write the start-up file that loads the kit's compact models
+proc spice::init {dir} {
+    if {![info exists ::env(PDK_ROOT)]} { error "spice: PDK_ROOT is not set" }
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle "set num_threads=1"
+    puts $handle "set ng_nomodcheck"
+    puts $handle "set numdgt=10"
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        set file [file join $osdi $model.osdi]
+        if {![file exists $file]} { close $handle; error "spice: missing $file" }
+        puts $handle "osdi $file"
+    }
+    close $handle
+}
+
+# Read a whole file
+proc spice::slurp {path} {
+    if {![file exists $path]} { error "spice: missing $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Run one deck in its folder and return the log; a crash or an ngspice error fails
+proc spice::run {dir deck {may_fail {}}} {
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b -o $log $deck << "" 2>@1} message]
+    cd $here
+    set path [file join $dir $log]
+    set text [expr {[file exists $path] ? [spice::slurp $path] : ""}]
+    if {$status && ![file exists $path]} {
+        error "spice: ngspice failed on $deck: $message"
+    }
+    foreach line [split $text \n] {
+        if {![regexp -nocase {error|timestep too small|singular matrix} $line]} { continue }
+        set allowed 0
+        foreach name $may_fail {
+            if {[string match -nocase "*measure*$name*" $line] || [string match -nocase "*$name*failed*" $line]} {
+                set allowed 1
+            }
+        }
+        if {!$allowed} { error "spice: $deck: $line" }
+    }
+    if {$status} { error "spice: ngspice exit on $deck: $message" }
+    return $text
+}
+
+# Value printed as "name = number"; a missing or failed value is an error
+proc spice::value {text name} {
+    set quoted [regsub -all {\W} [string tolower $name] {\\&}]
+    set pattern "(?n)^\\s*$quoted\\s*=\\s*(\\S+)"
+    if {![regexp $pattern [string tolower $text] -> number]} {
+        error "spice: no value for $name"
+    }
+    if {![string is double -strict $number]} {
+        error "spice: value of $name is not a number: $number"
+    }
+    return $number
+}
+
+# Same, or an empty string where the measure failed
+proc spice::maybe {text name} {
+    if {[catch {spice::value $text $name} number]} { return "" }
+    return $number
+}

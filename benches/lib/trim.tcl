@@ -1,0 +1,52 @@
+# Trim codes and their summary
+
+namespace eval trim {}
+
+# Signed codes in walking order: rail B loaded by 7 up to rail A loaded by 7
+proc trim::codes {} {
+    set codes {}
+    for {set code -7} {$code <= 7} {incr code} { lappend codes $code }
+    return $codes
+}
+
+# Trim lines of a signed code: t3 selects rail A for positive codes, t2..t0 the magnitude
+proc trim::bits {code} {
+    if {![string is integer -strict $code] || $code < -7 || $code > 7} {
+        error "trim: code must be an integer from -7 to 7, not '$code'"
+    }
+    set size [expr {abs($code)}]
+    return [dict create t0 [expr {$size & 1}] t1 [expr {($size >> 1) & 1}] \
+        t2 [expr {($size >> 2) & 1}] t3 [expr {$code > 0 ? 1 : 0}]]
+}
+
+# Figure name of a code's skew
+proc trim::name {code} {
+    if {$code < 0} { return "skew_m[expr {-$code}]_ps" }
+    if {$code > 0} { return "skew_p${code}_ps" }
+    return skew_0_ps
+}
+
+# Summary of the skews D = t_B - t_A in ps, one per code in walking order. Loading rail A
+# delays it, so every step to the next code must lower D, and a step that does not is
+# counted as non-monotonic.
+proc trim::summary {skews} {
+    set codes [trim::codes]
+    if {[llength $skews] != [llength $codes]} {
+        error "trim: expected [llength $codes] skews, got [llength $skews]"
+    }
+    foreach skew $skews {
+        if {![string is double -strict $skew]} { error "trim: skew is not a number: '$skew'" }
+    }
+    set largest 0.0
+    set wrong 0
+    for {set i 1} {$i < [llength $skews]} {incr i} {
+        set step [expr {[lindex $skews $i] - [lindex $skews $i-1]}]
+        set largest [expr {max($largest, abs($step))}]
+        if {$step >= 0} { incr wrong }
+    }
+    set zero [lsearch $codes 0]
+    return [dict create lsb_max $largest nonmonotonic $wrong \
+        range_a [expr {[lindex $skews $zero] - [lindex $skews end]}] \
+        range_b [expr {[lindex $skews 0] - [lindex $skews $zero]}]]
+}
+

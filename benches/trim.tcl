@@ -1,0 +1,72 @@
+# Skew trim bench
+
+set root [pwd]
+source [file join $root benches lib spice.tcl]
+source [file join $root benches lib race.tcl]
+source [file join $root benches lib trim.tcl]
+
+# Read the corner
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)]} { puts stderr "trim: $name is not set"; exit 1 }
+}
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+file mkdir $dir
+spice::init $dir
+
+# Deck of one launch at one code. Each code gets its own short transient with the trim lines
+# held, which here runs faster than one long transient that switches them between launches.
+proc code_deck {code} {
+    global root vdd env
+    set lines [list "* trim code $code" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\"" \
+        ".include \"[file join $root cells elkarb_core.spice]\"" ".include \"[file join $root cells elkarb.spice]\"" \
+        "vdd vdda 0 $vdd" "vss vssa 0 0"]
+
+    # Trim lines held at the code, challenge low, cal high
+    dict for {line level} [trim::bits $code] {
+        lappend lines "v$line ${line}_src 0 [expr {$level ? $vdd : 0}]" "r$line ${line}_src $line 1k"
+    }
+    set challenge {}
+    for {set i 0} {$i < 16} {incr i} {
+        lappend lines "vc$i c${i}_src 0 0" "rc$i c${i}_src c$i 1k"
+        lappend challenge c$i
+    }
+    lappend lines "vcal cal_src 0 $vdd" "rcal cal_src cal 1k"
+
+    # Enable, then launch
+    lappend lines "ven en_src 0 pwl(0 0 0.05n 0 0.1n $vdd)" "ren en_src en 300" \
+        "vlaunch launch_src 0 pwl(0 0 0.25n 0 0.3n $vdd)" "rlaunch launch_src launch 300"
+
+    # Macro, the controller's inputs and the probe at the arbiter inputs
+    lappend lines "xm launch en cal [join $challenge { }] t0 t1 t2 t3 resp resp_n vdda vssa elkarb" \
+        "cresp resp vssa 5f" "cresp_n resp_n vssa 5f" ".tran 2p 1.3n" \
+        [race::meas code xm.xcore.ra xm.xcore.rb [expr {$vdd / 2.0}] 0.25n] ".end"
+    return [join $lines \n]
+}
+
+# Walk the codes
+if {[catch {
+    set skews {}
+    foreach code [trim::codes] {
+        set deck [format code_%+d.cir $code]
+        set handle [open [file join $dir $deck] w]
+        puts $handle [code_deck $code]
+        close $handle
+        set skew [race::ps [spice::run $dir $deck] code]
+        puts stderr [format "trim: code %+d, skew %.4f ps" $code $skew]
+        lappend skews $skew
+    }
+    set summary [trim::summary $skews]
+} message]} {
+    puts stderr "trim: $message"
+    exit 1
+}
+
+# Report
+puts [format "lsb_max_ps = %.4f" [dict get $summary lsb_max]]
+puts [format "range_a_ps = %.4f" [dict get $summary range_a]]
+puts [format "range_b_ps = %.4f" [dict get $summary range_b]]
+puts "nonmonotonic = [dict get $summary nonmonotonic]"
+foreach code [trim::codes] skew $skews {
+    puts [format "%s = %.4f" [trim::name $code] $skew]
+}

@@ -1,0 +1,107 @@
+Design notes
+============
+
+These notes keep the measured operating points of the first cut and every
+design failure met on the way, with its cause and fix. Figures are from the
+schematic (kit models, estimated wire loads) unless a note says otherwise.
+
+Chain operating point
+---------------------
+
+The chain sets the three rows that pull against each other: the spread of
+the race over mismatch (at least 3 ps, typical corner), the estimated timing
+noise of one evaluation (at most 0.3 ps, every corner) and the supply power
+(at most 60 uW at 10 MHz, typical corner). The operating point was looked
+for before any other block was tuned, with one script that measures, for
+one stage geometry, three things together:
+
+* the noise estimate of one rail at ss_hot: the stage biased at the point
+  where its output crosses vdda/2, driven by a noiseless 500 ohm source and
+  loaded by the next stage, .noise at the output from 1 MHz to 20 GHz,
+  divided by the rising and falling slews of the same rail in a transient
+  of a five-stage chain at ss_hot;
+* the mismatch of one rail per stage at tt, from the difference of the two
+  rails' four-stage delays over 16 fixed seeds (so about 18 % sampling
+  error);
+* the chain power at tt, from the supply charge of one rising and one
+  falling edge through four stages, scaled to 16 stages at 10 MHz.
+
+The chain figures below scale those to 32 rail contributions (16 rising
+and 16 falling edges), so the chain noise leaves out the launch, calmux
+and arbiter terms and the ratio is a per-chain upper bound.
+
+The exploration script lives outside the repository. The noise bench,
+spread bench and power bench of the project replace its figures once the
+whole macro runs.
+
+Attempt 1: transmission-gate size
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Inverter 1u/2u, load one cap_cmim of 1.15 um square, gates of equal NMOS
+and PMOS width.
+
+============  ========  ============  ===========  ==========  =====
+Gate width    Delay     Rail sigma    Chain noise  Chain       Ratio
+              (tt)      (tt)          (ss_hot)     power (tt)
+============  ========  ============  ===========  ==========  =====
+0.3 um        99 ps     2.8 ps        3.5 ps       7.6 uW      4.6
+0.6 um        81 ps     1.8 ps        2.4 ps       8.7 uW      4.2
+1.2 um        79 ps     1.8 ps        2.0 ps       10.8 uW     5.0
+============  ========  ============  ===========  ==========  =====
+
+A wider gate lowers the noise, as the plan expected, but the ratio of
+spread to noise stays near 4 to 5. The noise is far above the plan's
+estimate. At its switching point the inverter has a gain of about 17 at
+ss_hot, and the measured output noise, 4 to 5 mV rms, corresponds to a
+factor gamma A0 (1 + gm R) of 50 to 130 against the plan's 8. That factor
+was an estimate, and it sets both the noise and the ratio.
+
+Attempt 2: node capacitance and drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Inverter 3u/6u with 1.2 um gates: 82 ps, rail sigma 1.3 ps, chain noise
+1.5 ps, 19.4 uW, ratio 4.8. Scaling every width of a stage by k keeps the
+ratio and lowers the noise as the square root of k at k times the power.
+Spending the whole chain budget (about 45 uW) on this geometry gives about
+1.0 ps of chain noise, still three times the specification's 0.3 ps, and a
+spread near 5 ps. Reaching 0.3 ps this way would need about 20 times the
+power.
+
+Attempt 3: share of delay set by small devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A small gate in front of a strong inverter makes the gate's resistance set
+most of the delay, so the large relative mismatch of the small gate shows
+in the race while the strong inverter keeps the output edge steep.
+
+============  ==========  =====  ==========  ===========  =======  =====
+Gate          Inverter    Delay  Rail sigma  Chain noise  Power    Ratio
+============  ==========  =====  ==========  ===========  =======  =====
+0.3 um        1.5u/3u     116    4.4 ps      3.5 ps       9.9 uW   7.1
+0.3 um        3u/6u       175    5.9 ps      4.1 ps       18.8 uW  8.1
+0.45 um       3u/6u       135    3.9 ps      2.9 ps       17.8 uW  7.5
+0.6 um        3u/6u       113    2.6 ps      2.3 ps       17.8 uW  6.2
+0.3 um (a)    3u/6u       193    6.7 ps      4.5 ps       23.0 uW  8.4
+0.9 um        6u/12u      132    2.9 ps      2.0 ps       35.3 uW  8.3
+============  ==========  =====  ==========  ===========  =======  =====
+
+(a) with a 3 um square load. Delays are per stage at tt in ps.
+
+This lever nearly doubles the ratio. The last line is the 0.45 um point
+scaled by two, which is the first cut: gates of 0.9 um, inverter 6u/12u
+(NMOS in two fingers, PMOS in four), a load of 1.65 um square. It meets
+the spread (about 16 ps from 32 rails) and the power (35 uW for the
+chain), and its ratio of about 8 is the best found. Its chain noise of
+about 2 ps at ss_hot misses the specification's 0.3 ps by about seven
+times.
+
+Result
+~~~~~~
+
+No point met the noise, spread and power rows together in three attempts.
+The timing noise row stays on the pending list with its best figure. The
+trade found here is that the ratio of spread to noise is set by the
+geometry of the stage and not by its scale, while the noise itself falls
+only as the square root of power. The remaining lever of the plan, a
+current-starved stage, raises the gain at the switching point, which the
+estimate punishes, so it was not tried.

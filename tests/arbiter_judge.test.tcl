@@ -1,0 +1,95 @@
+#!/usr/bin/env tclsh
+# Arbiter race deck, decision and settling
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib arbiter.tcl]
+
+set passes 0
+set failures 0
+
+# Record one check
+proc check {name ok detail} {
+    global passes failures
+    if {$ok} {
+        incr passes
+        puts "arbiter_judge: ok   $name ($detail)"
+    } else {
+        incr failures
+        puts "arbiter_judge: FAIL $name ($detail)"
+    }
+}
+
+# Expect an error whose message matches a pattern
+proc fails {name script pattern} {
+    set status [catch {uplevel #0 $script} message]
+    check $name [expr {$status == 1 && [string match $pattern $message]}] $message
+}
+
+proc near {a b {tolerance 1e-15}} { return [expr {abs($a - $b) <= $tolerance}] }
+
+# Race with A at 1.00 ns and B 1 ps later; q falls through 0.12 V at 1.30 ns
+set vdd 1.2
+set stop 4.2e-9
+set race_a [dict create ra_mid 1.000e-9 rb_mid 1.001e-9 ra_40 0.995e-9 ra_60 1.005e-9 \
+    q_end 0.001 qb_end 1.199 q_min 0.0009 qb_min 1.15 q_fall 1.30e-9 q_rise "" qb_fall "" qb_rise ""]
+
+# Rail A first: q falls, settling counts from B's crossing
+set result [arbiter::judge $race_a $vdd $stop]
+check winner_a [expr {[dict get $result winner] eq "a"}] "winner '[dict get $result winner]'"
+check later_is_b [near [dict get $result later] 1.001e-9] "later [dict get $result later]"
+check settle_a [near [dict get $result settle] 0.299e-9] "settle [dict get $result settle]"
+
+# Mirror image: rail B first, qb falls, and q dipped and recovered at 1.45 ns
+set race_b [dict create ra_mid 1.002e-9 rb_mid 1.000e-9 ra_40 0.995e-9 ra_60 1.005e-9 \
+    q_end 1.199 qb_end 0.001 q_min 0.60 qb_min 0.0009 q_fall "" q_rise 1.45e-9 qb_fall 1.20e-9 qb_rise ""]
+set result [arbiter::judge $race_b $vdd $stop]
+check winner_b [expr {[dict get $result winner] eq "b"}] "winner '[dict get $result winner]'"
+check later_is_a [near [dict get $result later] 1.002e-9] "later [dict get $result later]"
+check settle_takes_dip [near [dict get $result settle] 0.448e-9] "settle [dict get $result settle]"
+
+# The larger of the two crossings sets the settling time, in either order
+dict set race_b qb_fall 1.60e-9
+set result [arbiter::judge $race_b $vdd $stop]
+check settle_takes_fall [near [dict get $result settle] 0.598e-9] "settle [dict get $result settle]"
+
+# Both low or both halfway is undecided and gets the whole window
+foreach {name q qb} {both_low 0.01 0.02 metastable 0.6 0.6 both_high 1.19 1.19} {
+    set values [dict replace $race_a q_end $q qb_end $qb]
+    set result [arbiter::judge $values $vdd $stop]
+    check undecided_$name [expr {[dict get $result winner] eq "" && [near [dict get $result settle] [expr {$stop - 1.001e-9}]]}] \
+        "winner '[dict get $result winner]', settle [dict get $result settle]"
+}
+
+# Missing or garbled values must fail
+fails missing_end {arbiter::judge [dict remove $race_a q_end] 1.2 4.2e-9} "*q_end*"
+fails garbled_crossing {arbiter::judge [dict replace $race_a rb_mid nan?] 1.2 4.2e-9} "*rb_mid*"
+fails no_fall {arbiter::judge [dict replace $race_a q_fall ""] 1.2 4.2e-9} "*no falling crossing*"
+
+# Slew at the middle of the edge: 0.24 V in 10 ps
+check slew [near [arbiter::slew $race_a $vdd] 24e9 1e3] "[arbiter::slew $race_a $vdd] V/s"
+fails flat_edge {arbiter::slew [dict replace $race_a ra_60 0.99e-9] 1.2} "*does not rise*"
+
+# Values from a log, with a failed optional measure left empty
+set log "ra_mid                =   1.00000e-09\nrb_mid                =   1.00100e-09\nra_40 = 9.95e-10\nra_60 = 1.005e-09
+q_end               =  1.000000e-03\nqb_end = 1.199\nq_min = 9e-4\nqb_min = 1.15\nq_fall = 1.3e-09
+Error: measure  q_rise  when(WHEN) : out of interval\nqb_fall failed!\n"
+set values [arbiter::values $log]
+check values_parsed [expr {[near [dict get $values rb_mid] 1.001e-9] && [dict get $values q_rise] eq ""}] "rb_mid [dict get $values rb_mid]"
+fails values_missing {arbiter::values [string map {"q_end " "q_gone "} $log]} "*q_end*"
+
+# The deck puts rail A's edge first for a positive skew, and the other way round
+proc edge_time {deck rail} {
+    regexp "vedge$rail edge${rail}_src 0 pwl\\(0 0 (\\S+) 0" $deck -> time
+    return $time
+}
+set deck [arbiter::race_deck header.spice cells.spice 1.2 2.0]
+set lead [expr {[edge_time $deck b] - [edge_time $deck a]}]
+check deck_positive [near $lead 2e-12 1e-18] "B after A by $lead s"
+set deck [arbiter::race_deck header.spice cells.spice 1.2 -0.5]
+set lead [expr {[edge_time $deck b] - [edge_time $deck a]}]
+check deck_negative [near $lead -0.5e-12 1e-18] "B after A by $lead s"
+check deck_probes [expr {[regexp {(?n)^\.meas tran r_d trig v\(xcore\.ra\)} $deck] && [regexp {targ v\(xcore\.rb\)} $deck]}] "race from xcore.ra to xcore.rb"
+fails deck_garbled {arbiter::race_deck header.spice cells.spice 1.2 one} "*skew*"
+
+puts "arbiter_judge: $passes passed, $failures failed"
+exit [expr {$failures > 0}]
