@@ -36,8 +36,15 @@ proc a_wins {skew} {
 }
 
 if {[catch {
-    # Find the switching point to 0.01 ps over +-10 ps
-    set switch [bisect::edge a_wins -10.0 10.0 [bisect::steps 20.0 0.01]]
+    # Find the switching point to 0.01 ps over +-10 ps. An arbiter that decides the same way
+    # across the whole bracket has no switching point, so it is judged around zero skew,
+    # where one of its two decisions is wrong.
+    if {[catch {bisect::edge a_wins -10.0 10.0 [bisect::steps 20.0 0.01]} switch]} {
+        if {![string match "*nothing switches*" $switch]} { error $switch }
+        puts stderr "arbiter: $switch"
+        puts "arbiter: no switching point within 10 ps, judged at zero skew"
+        set switch 0.0
+    }
 
     # Decide 1 ps either side of it
     set wrong 0

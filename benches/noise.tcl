@@ -21,7 +21,7 @@ set deck [list [macro::head "noise bench, slews" $header $netlist] [macro::insta
 foreach net [lrange $macro::pins 2 end] { lappend deck [macro::tie $net 0] }
 lappend deck [macro::drive en {0 0 1e-9 1}]
 lappend deck [macro::drive launch [list 0 0 $launch_at 1]]
-set probes {la xm.la lb xm.lb}
+set probes {launch1a xm.xlaunch.ba launch1b xm.xlaunch.bb launch2a xm.la launch2b xm.lb}
 for {set k 1} {$k <= 16} {incr k} {
     foreach side {a b} {
         if {$k <= 11} {
@@ -36,7 +36,8 @@ for {set k 1} {$k <= 16} {incr k} {
         lappend probes stage$k$side $net
     }
 }
-lappend probes calmuxa xm.xcore.ra calmuxb xm.xcore.rb
+lappend probes calmux1a xm.xcore.xcalmux.da calmux1b xm.xcore.xcalmux.db
+lappend probes calmux2a xm.xcore.ra calmux2b xm.xcore.rb
 lappend deck ".tran 2p 12n 0 5p" ".control" "run"
 foreach {name net} $probes {
     lappend deck "let slope_$name = deriv(v($net))"
@@ -54,7 +55,6 @@ foreach {name net} $probes {
 proc stage_deck {title header netlist load} {
     set lines [list "* $title" ".include $header" ".include $netlist"]
     lappend lines ".option method=gear reltol=1e-4" "vdda vdda 0 {vdd}"
-    lappend lines "vsrc src 0 dc 0 ac 1"
     lappend lines "x0 src src 0 s0a s0b vdda 0 elkarb_stage"
     lappend lines "x1 s0a s0b 0 s1a s1b vdda 0 elkarb_stage"
     lappend lines "cw0a s0a 0 2f" "cw0b s0b 0 2f" "cw1a s1a 0 2f" "cw1b s1b 0 2f"
@@ -64,7 +64,7 @@ proc stage_deck {title header netlist load} {
 
 # Own noise of an inner stage, loaded by the next stage
 set deck [stage_deck "noise bench, inner stage" $header $netlist "x2 s1a s1b 0 s2a s2b vdda 0 elkarb_stage"]
-append deck \n[noise::control vsrc s1a $mid 0 $vdd]
+append deck \n[noise::control s1a $mid 0 $vdd]
 puts "noise: inner stage"
 set log [macro::simulate $dir noise_stage $deck]
 noise::biased $log s1a $mid 0.02
@@ -78,46 +78,56 @@ set load [join {
     "cwra ra 0 4f" "cwrb rb 0 4f"
 } \n]
 set deck [stage_deck "noise bench, last stage" $header $netlist $load]
-append deck \n[noise::control vsrc s1a $mid 0 $vdd]
+append deck \n[noise::control s1a $mid 0 $vdd]
 puts "noise: last stage"
 set log [macro::simulate $dir noise_last $deck]
 noise::biased $log s1a $mid 0.02
 set vn_last [noise::own $log {x1.*}]
 
-# Own noise of each launch branch, driven by a logic buffer and loaded by stage 1 and the mux
-set vn_launch {}
-foreach side {a b} {
-    set lines [list "* noise bench, launch branch $side" ".include $header" ".include $netlist"]
-    lappend lines ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
-    lappend lines ".option method=gear reltol=1e-4" "vdda vdda 0 {vdd}" "vddd vddd 0 {vddd}"
-    lappend lines "vsrc src 0 dc 0 ac 1" "xdrv launch src vddd 0 sg13g2_buf_2"
+# Deck of the launch driver, driven through a logic driver's source resistance and loaded by
+# stage 1 and the mux
+proc launch_deck {header netlist} {
+    set lines [list "* noise bench, launch driver" ".include $header" ".include $netlist"]
+    lappend lines ".option method=gear reltol=1e-4" "vdda vdda 0 {vdd}"
+    lappend lines "rdrv src launch 1k noisy=0"
     lappend lines "xlaunch launch la lb lc vdda 0 elkarb_launch"
     lappend lines "x1 la lb 0 s1a s1b vdda 0 elkarb_stage"
     lappend lines "xcalmux 0 0 lc 0 ra rb vdda 0 elkarb_calmux"
     lappend lines "cwla la 0 2f" "cwlb lb 0 2f" "cwlc lc 0 30f"
-    lappend lines [noise::control vsrc l$side $mid 0 [dict get $corner vddd]]
-    puts "noise: launch branch $side"
-    set log [macro::simulate $dir noise_launch_$side [join $lines \n]]
-    noise::biased $log l$side $mid 0.02
-    dict set vn_launch $side [noise::own $log [list xlaunch.xm[string toupper $side]*]]
+    return [join $lines \n]
 }
 
-# Own noise of each calibration mux rail in chain mode, loaded by the trim and arbiter
-set vn_calmux {}
-foreach side {a b} {
-    set lines [list "* noise bench, calibration mux rail $side" ".include $header" ".include $netlist"]
+# Deck of the calibration mux in chain mode, driven by stage 16 and loaded by the trim and arbiter
+proc calmux_deck {header netlist} {
+    set lines [list "* noise bench, calibration mux" ".include $header" ".include $netlist"]
     lappend lines ".option method=gear reltol=1e-4" "vdda vdda 0 {vdd}"
-    lappend lines "vsrc src 0 dc 0 ac 1"
     lappend lines "x16 src src 0 xa xb vdda 0 elkarb_stage"
     lappend lines "xcalmux xa xb 0 0 ra rb vdda 0 elkarb_calmux"
     lappend lines "xtrim ra rb 0 0 0 0 vdda 0 elkarb_trim"
     lappend lines "xarbiter ra rb 0 q qb vdda 0 elkarb_arbiter"
     lappend lines "cwxa xa 0 2f" "cwxb xb 0 2f" "cwra ra 0 4f" "cwrb rb 0 4f"
-    lappend lines [noise::control vsrc r$side $mid 0 $vdd]
-    puts "noise: calibration mux rail $side"
-    set log [macro::simulate $dir noise_calmux_$side [join $lines \n]]
-    noise::biased $log r$side $mid 0.02
-    dict set vn_calmux $side [noise::own $log [list xcalmux.xm*$side.*]]
+    return [join $lines \n]
+}
+
+# Each inverter outside the chain is its own term: its devices' noise at its output, biased at
+# the switching point, over the slew of that output in the race. Name, deck, node, devices.
+set outer {}
+foreach side {a b} {
+    set rail [string toupper $side]
+    lappend outer launch1$side launch_deck xlaunch.b$side [list xlaunch.xm${rail}1*]
+    lappend outer launch2$side launch_deck l$side [list xlaunch.xm${rail}2*]
+    lappend outer calmux1$side calmux_deck xcalmux.d$side \
+        [list xcalmux.xmxn$side.* xcalmux.xmxp$side.* xcalmux.xmln$side.* xcalmux.xmlp$side.* xcalmux.xmd1?$side.*]
+    lappend outer calmux2$side calmux_deck r$side [list xcalmux.xmd2?$side.*]
+}
+set vn_outer {}
+foreach {name builder node patterns} $outer {
+    set deck [$builder $header $netlist]
+    append deck \n[noise::control $node $mid 0 $vdd]
+    puts "noise: $name"
+    set log [macro::simulate $dir noise_$name $deck]
+    noise::biased $log $node $mid 0.02
+    dict set vn_outer $name [noise::own $log $patterns]
 }
 
 # Arbiter term on its sensing half
@@ -133,9 +143,8 @@ for {set k 1} {$k <= 16} {incr k} {
         dict set terms stage$k$side [expr {$vn / [dict get $slews stage$k$side] * 1e15}]
     }
 }
-foreach side {a b} {
-    dict set terms launch$side [expr {[dict get $vn_launch $side] / [dict get $slews l$side] * 1e15}]
-    dict set terms calmux$side [expr {[dict get $vn_calmux $side] / [dict get $slews calmux$side] * 1e15}]
+foreach {name builder node patterns} $outer {
+    dict set terms $name [expr {[dict get $vn_outer $name] / [dict get $slews $name] * 1e15}]
 }
 dict set terms arbiter $arbiter_fs
 set sum 0.0

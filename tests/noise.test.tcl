@@ -39,10 +39,10 @@ file mkdir $work
 spice::init $work
 set deck [list "* noise bias test" \
     ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" \
-    "vdd vdd 0 1.2" "vsrc src 0 dc 0 ac 1" \
+    "vdd vdd 0 1.2" \
     "x1 mid src 0 0 sg13_lv_nmos w=1u l=0.13u" "x2 mid src vdd vdd sg13_lv_pmos w=2u l=0.13u" \
     "x3 out mid 0 0 sg13_lv_nmos w=1u l=0.13u" "x4 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u" \
-    [noise::control vsrc out 0.6 0 1.2] ".end"]
+    [noise::control out 0.6 0 1.2] ".end"]
 set handle [open [file join $work bias.sp] w]
 puts $handle [join $deck \n]
 close $handle

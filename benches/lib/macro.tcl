@@ -174,3 +174,64 @@ proc macro::grid {windows {step 10e-12}} {
     if {![llength $points]} { error "macro: no race window for the grid" }
     return "vgrid grid 0 pwl(0 0 $points)\nrgrid grid 0 1meg"
 }
+
+# Signed trim code: positive loads rail A
+proc macro::signed {code} {
+    return [expr {($code & 8 ? 1 : -1) * ($code & 7)}]
+}
+
+# Walk trim codes in calibration mode after one chain evaluation of the given challenge;
+# returns that chain race and, per code, the decision and the probed skew at the arbiter inputs
+proc macro::walk {dir name header netlist challenge codes} {
+    set mid [expr {$::env(SIGNOFF_VDD) / 2}]
+    set logic [expr {$::env(SIGNOFF_VDDD) / 2}]
+    set window 150e-9
+
+    # Set the trim code a clock before each evaluation, while the rails rest
+    set events [list cal {0 0} en {0 0} launch {0 0} t0 {0 0} t1 {0 0} t2 {0 0} t3 {0 0}]
+    set slot 0
+    foreach step [concat chain $codes] {
+        set start [expr {($slot + 1) * $window}]
+        if {$step eq "chain"} {
+            set magnitude 0
+            set sign 0
+        } else {
+            dict lappend events cal $start 1
+            set magnitude [expr {abs($step)}]
+            set sign [expr {$step > 0}]
+        }
+        foreach bit {t0 t1 t2} weight {1 2 4} {
+            dict lappend events $bit $start [expr {($magnitude & $weight) != 0}]
+        }
+        dict lappend events t3 $start $sign
+        dict lappend events en [expr {$start + 50e-9}] 1 [expr {$start + 100e-9}] 0
+        dict lappend events launch [expr {$start + 75e-9}] 1 [expr {$start + 125e-9}] 0
+        incr slot
+    }
+
+    # Place the macro first so that it draws the same mismatch as in the controller run
+    set deck [list [macro::head "$name, trim walk" $header $netlist] [macro::instance]]
+    dict for {net points} $events { lappend deck [macro::drive $net $points] }
+    foreach bit [macro::bits $challenge] net [lsearch -all -inline -regexp $macro::pins {^c[0-9]+$}] {
+        lappend deck [macro::tie $net $bit]
+    }
+    lappend deck [race::meas chain xm.xcore.xa xm.xcore.xb $mid [expr {$window + 75e-9 - 1e-9}]]
+    set windows [list [expr {$window + 75e-9 - 0.2e-9}] [macro::race_window]]
+    for {set slot 1} {$slot <= [llength $codes]} {incr slot} {
+        set start [expr {($slot + 1) * $window}]
+        lappend deck [race::meas code$slot xm.xcore.ra xm.xcore.rb $mid [expr {$start + 75e-9 - 1e-9}]]
+        lappend deck ".meas tran resp$slot find v(resp) at=[expr {$start + 99e-9}]"
+        lappend windows [expr {$start + 75e-9 - 0.2e-9}] 1.5e-9
+    }
+    lappend deck [macro::grid $windows]
+    lappend deck ".tran 1n [expr {($slot + 1) * $window}] 0 5n"
+    set log [macro::simulate $dir $name [join $deck \n]]
+
+    set decisions {}
+    set skews {}
+    for {set slot 1} {$slot <= [llength $codes]} {incr slot} {
+        lappend decisions [expr {[spice::value $log resp$slot] > $logic}]
+        lappend skews [race::ps $log code$slot]
+    }
+    return [dict create chain [race::ps $log chain] decisions $decisions skews $skews]
+}

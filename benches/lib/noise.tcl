@@ -5,23 +5,24 @@ namespace eval noise {
     variable parts {flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell}
 }
 
-# Control lines that set a DC source so that a net sits at the threshold, then run .noise there.
-# Three sweeps narrow the level from 1 mV to 1 nV steps, which is enough for four inverters in series.
-proc noise::control {source net threshold low high} {
-    set lines [list ".control" "set noaskquit"]
-    lappend lines "dc $source $low $high 1m"
+# Sources that drive node src, and control lines that set it so that a net sits at the threshold,
+# then run .noise there. Three sources in series hold the coarse, fine and finest parts of the
+# level, because ngspice hands a measured value on with six digits only, and four inverters in
+# series need the level to about 1e-10 V.
+proc noise::control {net threshold low high} {
+    set lines [list "vsrc1 src src1 dc 0 ac 1" "vsrc2 src1 src2 dc 0" "vsrc3 src2 0 dc 0"]
+    lappend lines ".control" "set noaskquit"
+    lappend lines "dc vsrc1 $low $high 1m"
     lappend lines "meas dc level1 find v-sweep when v($net)=$threshold"
-    set previous level1
-    foreach {index step span} {2 1u 1m 3 1n 1u} {
-        lappend lines "let low = $previous - $span" "let high = $previous + $span"
-        lappend lines "set lows = \"\$&low\"" "set highs = \"\$&high\""
-        lappend lines "dc $source \$lows \$highs $step"
-        lappend lines "meas dc level$index find v-sweep when v($net)=$threshold"
-        set previous level$index
-    }
-    lappend lines "set levels = \"\$&$previous\"" "alter $source dc = \$levels" "op"
-    lappend lines "print v($net)"
-    lappend lines "noise v($net) $source dec 20 1meg 20g 1"
+    lappend lines "set level = \"\$&level1\"" "alter vsrc1 dc = \$level"
+    lappend lines "dc vsrc2 -2m 2m 1u"
+    lappend lines "meas dc level2 find v-sweep when v($net)=$threshold"
+    lappend lines "set level = \"\$&level2\"" "alter vsrc2 dc = \$level"
+    lappend lines "dc vsrc3 -2u 2u 1n"
+    lappend lines "meas dc level3 find v-sweep when v($net)=$threshold"
+    lappend lines "set level = \"\$&level3\"" "alter vsrc3 dc = \$level"
+    lappend lines "op" "print v($net)"
+    lappend lines "noise v($net) vsrc1 dec 20 1meg 20g 1"
     lappend lines "print onoise_total" "print all" ".endc"
     return [join $lines \n]
 }
