@@ -4,8 +4,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 TCLSH ?= tclsh
+SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff demo datasheet clean
+.PHONY: all netlist rtl check tests signoff demo clean
 
 all: netlist rtl
 
@@ -24,10 +25,7 @@ signoff: all
 check: tests signoff
 
 demo: all
-	$(TCLSH) benches/demo.tcl
-
-datasheet:
-	$(TCLSH) doc/datasheet.tcl
+	$(TCLSH) benches/demo.tcl $(SEED)
 
 clean:
 	rm -rf build

@@ -3,16 +3,14 @@
 set root [pwd]
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib race.tcl]
+source [file join $root benches lib macro.tcl]
 source [file join $root benches lib bisect.tcl]
 source [file join $root benches lib arbiter.tcl]
 
 # Read the corner
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)]} { puts stderr "arbiter: $name is not set"; exit 1 }
-}
-set dir $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-file mkdir $dir
+set corner [macro::corner]
+set dir [dict get $corner dir]
+set vdd [dict get $corner vdd]
 spice::init $dir
 set runs 0
 

@@ -30,7 +30,8 @@ lassign [count::against [dict get $run bits] [dict get $run undecided] [dict get
 
 # Walk the trim codes around the chosen one, and code 0, on the same sample in calibration mode.
 # A first chain evaluation must repeat the controller run's first race, so that both runs hold
-# the same sample.
+# the same sample. The two decks differ around the macro and in their time grid, which moves a
+# race by up to about 0.1 ps, while another sample would move it by the spread.
 set chosen [macro::signed $code]
 set codes {}
 for {set step -7} {$step <= 7} {incr step} {
@@ -40,7 +41,7 @@ puts "macro: trim walk"
 set walk [macro::walk $dir macro_walk $header $netlist [lindex $challenges 0] $codes]
 set repeat [dict get $walk chain]
 set first [lindex [dict get $run races] 0]
-if {abs($repeat - $first) > 0.05} {
+if {abs($repeat - $first) > 0.5} {
     error "macro: the trim walk is not the controller run's sample ($repeat ps against $first ps)"
 }
 set decisions [dict get $walk decisions]

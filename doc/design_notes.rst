@@ -105,3 +105,97 @@ geometry of the stage and not by its scale, while the noise itself falls
 only as the square root of power. The remaining lever of the plan, a
 current-starved stage, raises the gain at the switching point, which the
 estimate punishes, so it was not tried.
+
+First-cut figures of the macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the whole macro on the schematic, the project's benches give (runs of
+``signoff sim signoff/elkarb.toml BENCH --corner CORNER``):
+
+==================================  =========  ================================
+Figure                              Corner     Value
+==================================  =========  ================================
+Chain spread, 40 seeds              tt         16.4 ps (spread bench)
+Chain delay, launch to xa           tt         1.96 ns (spread bench)
+Timing noise, whole evaluation      tt         0.90 ps (noise bench)
+Timing noise, whole evaluation      ss_hot     1.78 ps (noise bench)
+Stage term, falling output          ss_hot     362 fs per rail (noise bench)
+Stage term, rising output           ss_hot     246 fs per rail (noise bench)
+Launch branch, two inverters        ss_hot     82 and 43 fs per rail
+Calibration mux, two inverters      ss_hot     152 and 53 fs per rail
+Arbiter, sensing half               ss_hot     3.9 fs
+Supply power at 10 MHz              tt         38.5 uW (power bench)
+==================================  =========  ================================
+
+The ratio of the spread at tt to the noise at ss_hot is 9.2. The odd stages,
+whose outputs fall in the race, carry the largest terms, because the output
+falls through the NMOS of the inverter while its input rises through the
+PMOS half of the transmission gate. A wider inverter NMOS is the next lever
+for the ratio, and it has not been tried.
+
+Design failures
+---------------
+
+Noise of a multi-inverter block summed at its output
+   The first noise bench summed the launch branch's and the calibration
+   mux's devices at the block output, which gave 407 and 579 fs per rail at
+   tt. The first inverter's noise was then amplified by the full gain of the
+   second at the bias point, which the real edge never sees. Each inverter
+   outside the chain is now its own term at its own output and slew, as the
+   stages are: 50 and 23 fs (launch) and 88 and 32 fs (calmux) at tt.
+
+Bias point of four inverters in series
+   The switching point of the launch driver needs the input level to about
+   1e-10 V, and ngspice hands a measured value on with six digits only, so
+   a single source left la at 0.5 mV. Three sources in series now hold the
+   coarse, fine and finest parts of the level.
+
+Race times printed with six digits
+   Late in a 3 us controller run, absolute crossing times printed as
+   1.67715e-06 resolve only 10 ps, and every race read zero. The race is now
+   one trig/targ measure of t_B - t_A, which keeps its precision.
+
+Timestep error in the race
+   With gear integration and a 20 ps maximum step, the race of one sample
+   came out 16.85 ps against 19.35 ps with a 2 ps step. Trapezoidal
+   integration with breakpoints every 10 ps inside each race window gives
+   19.22 ps, and the quiet parts of a long run take large steps. A whole
+   controller run at tt fell from about 12 to about 5 minutes.
+
+Trim range at ff_hot
+   The trim's range at ff_hot is 2.80 ps against the plan's 3.5 ps. The LSB
+   is held at 1.19 ps at ss_hot for the residual row, and the ratio of the
+   LSB between ss_hot and ff_hot is set by the drive and the cap corners.
+   The measured offsets before trim (about -0.9 ps at tt) lie well inside
+   the range.
+
+Residual of two steps at ss_cold
+   In ss_cold seed 2 the controller kept code -1, while the trim walk of the
+   same sample puts the flip between codes -2 and -3. The probed skew at code
+   -2 is -0.24 ps, within about 0.2 ps of the arbiter's switching point, so
+   the controller run and the walk, which differ around the macro and in
+   their time grid, decided it differently. The residual figure then spans
+   two LSB of 0.95 ps, 1.88 ps against 1.5 ps. An LSB of 0.75 ps or less at
+   the slow corners would hold two steps under 1.5 ps, but the trim's ratio
+   of LSB between ss and ff_hot (about 2.5) would then leave about 2.1 ps of
+   range at ff_hot against offsets of up to 2.3 ps seen at ss_cold. Not
+   fixed yet.
+
+Chain race changing sign across corners
+   In ff_hot seed 1 challenge 0x0F0F races +3.0 ps at tt and -0.3 ps at
+   ff_hot, both at the chain outputs, so its bit flips although the typical
+   race is wider than 1.2 ps. The stage mismatch does not scale alike at the
+   two corners. Not fixed.
+
+Calibration mux chain path at ss_cold
+   A run of the macro bench at ss_cold over six seeds (more than the two
+   that the function row takes there) gave two seeds with bits against
+   chain races of 3.6 and 5.5 ps. In seed 6 the calmux carries the rising
+   edge from xa to ra in 123 ps and from xb to rb in 132 ps, so rail A gains
+   about 9 ps that calibration does not see, because calibration drives both
+   rails from lc through the other pair of gates. The skewed first inverter
+   of the calmux, whose threshold sits well below vdda/2, makes its delay
+   depend on the slope of its input, which differs between stage 16 and the
+   launch branch. A first inverter with its threshold near vdda/2, and gates
+   that leave the input slope to the stage in both modes, is the fix to try.
+   The two seeds that the specification names at ss_cold pass.

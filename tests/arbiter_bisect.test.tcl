@@ -2,28 +2,9 @@
 # Bisection of the switching point
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
 source [file join $root benches lib bisect.tcl]
 
-set passes 0
-set failures 0
-
-# Record one check
-proc check {name ok detail} {
-    global passes failures
-    if {$ok} {
-        incr passes
-        puts "arbiter_bisect: ok   $name ($detail)"
-    } else {
-        incr failures
-        puts "arbiter_bisect: FAIL $name ($detail)"
-    }
-}
-
-# Expect an error whose message matches a pattern
-proc fails {name script pattern} {
-    set status [catch {uplevel #0 $script} message]
-    check $name [expr {$status == 1 && [string match $pattern $message]}] $message
-}
 
 # Probes with a known edge, on either side, and one that counts its calls
 proc above {edge value} { return [expr {$value > $edge}] }
@@ -59,5 +40,4 @@ fails zero_steps {bisect::edge {above 0} -10.0 10.0 0} "*positive integer*"
 fails garbled_probe {bisect::edge garbled -10.0 10.0 11} "*not a boolean*"
 fails bad_resolution {bisect::steps 20.0 0} "*positive numbers*"
 
-puts "arbiter_bisect: $passes passed, $failures failed"
-exit [expr {$failures > 0}]
+check::summary

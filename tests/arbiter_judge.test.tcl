@@ -2,28 +2,9 @@
 # Arbiter race deck, decision and settling
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
 source [file join $root benches lib arbiter.tcl]
 
-set passes 0
-set failures 0
-
-# Record one check
-proc check {name ok detail} {
-    global passes failures
-    if {$ok} {
-        incr passes
-        puts "arbiter_judge: ok   $name ($detail)"
-    } else {
-        incr failures
-        puts "arbiter_judge: FAIL $name ($detail)"
-    }
-}
-
-# Expect an error whose message matches a pattern
-proc fails {name script pattern} {
-    set status [catch {uplevel #0 $script} message]
-    check $name [expr {$status == 1 && [string match $pattern $message]}] $message
-}
 
 proc near {a b {tolerance 1e-15}} { return [expr {abs($a - $b) <= $tolerance}] }
 
@@ -91,5 +72,4 @@ check deck_negative [near $lead -0.5e-12 1e-18] "B after A by $lead s"
 check deck_probes [expr {[regexp {(?n)^\.meas tran r_d trig v\(xcore\.ra\)} $deck] && [regexp {targ v\(xcore\.rb\)} $deck]}] "race from xcore.ra to xcore.rb"
 fails deck_garbled {arbiter::race_deck header.spice cells.spice 1.2 one} "*skew*"
 
-puts "arbiter_judge: $passes passed, $failures failed"
-exit [expr {$failures > 0}]
+check::summary

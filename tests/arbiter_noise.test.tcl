@@ -2,28 +2,9 @@
 # Arbiter noise term arithmetic and checks
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
 source [file join $root benches lib arbiter_noise.tcl]
 
-set passes 0
-set failures 0
-
-# Record one check
-proc check {name ok detail} {
-    global passes failures
-    if {$ok} {
-        incr passes
-        puts "arbiter_noise: ok   $name ($detail)"
-    } else {
-        incr failures
-        puts "arbiter_noise: FAIL $name ($detail)"
-    }
-}
-
-# Expect an error whose message matches a pattern
-proc fails {name script pattern} {
-    set status [catch {uplevel #0 $script} message]
-    check $name [expr {$status == 1 && [string match $pattern $message]}] $message
-}
 
 # 1.8 mV at the output over a gain of 18 is 0.1 mV at ra; at 30 V/ns that is 3.33 fs
 set figures [arbiter_noise::figures 1.8e-3 18.0 30e9]
@@ -74,5 +55,4 @@ fails supply_missing {arbiter_noise::supply $header} "*no vdd*"
 file delete $header
 fails header_missing {arbiter_noise::supply /nonexistent/header.spice} "*missing*"
 
-puts "arbiter_noise: $passes passed, $failures failed"
-exit [expr {$failures > 0}]
+check::summary

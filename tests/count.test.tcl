@@ -1,14 +1,8 @@
 # Function and Hadamard counts
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
 source [file join $root benches lib count.tcl]
-
-set failures 0
-proc check {name ok detail} {
-    global failures
-    puts "count: [expr {$ok ? {ok  } : {FAIL}}] $name ($detail)"
-    if {!$ok} { incr failures }
-}
 
 # A bit against a wide race counts, one against a narrow race does not, undecided always does
 set result [count::against {1 0 1 0} {0 0 0 1} {-4.0 -2.0 5.0 7.0} 3.0]
@@ -32,5 +26,4 @@ check "garbled race fails" [catch {count::against {1} {0} {x} 3.0}] "error raise
 check "garbled bit fails" [catch {count::flips {2} {0} {1} {2.0} 1.2}] "error raised"
 check "empty input fails" [catch {count::against {} {} {} 3.0}] "error raised"
 
-puts "count: [expr {$failures ? {FAIL} : {pass}}]"
-exit [expr {$failures != 0}]
+check::summary

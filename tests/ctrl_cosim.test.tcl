@@ -2,27 +2,14 @@
 # Controller in d_cosim against fixed responses
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
 cd $root
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 source benches/lib/spice.tcl
 source benches/lib/ctrl.tcl
 
-set failures 0
-set passes 0
 set vddd 1.2
 set threshold [expr {$vddd / 2}]
-
-# Record one check
-proc check {name ok detail} {
-    global failures passes
-    if {$ok} {
-        incr passes
-        puts "ctrl_cosim: ok   $name ($detail)"
-    } else {
-        incr failures
-        puts "ctrl_cosim: FAIL $name ($detail)"
-    }
-}
 
 # Stop on a setup failure
 proc abort {message} {
@@ -231,5 +218,4 @@ if {$log ne ""} {
     check_query undecided $log 0 0x5A3C 0 1
 }
 
-puts "ctrl_cosim: $passes passed, $failures failed"
-exit [expr {$failures > 0}]
+check::summary

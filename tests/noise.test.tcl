@@ -1,16 +1,10 @@
 # Own-device noise from a noise summary
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib noise.tcl]
-
-set failures 0
-proc check {name ok detail} {
-    global failures
-    puts "noise: [expr {$ok ? {ok  } : {FAIL}}] $name ($detail)"
-    if {!$ok} { incr failures }
-}
 
 # Summary with known parts: 3 and 4 uV in x1, 12 uV in x2, a device total that must be skipped
 set summary {
@@ -53,5 +47,4 @@ set parts [noise::own $log {x1.* x2.* x3.* x4.*}]
 check "parts add up to the total" [expr {abs($parts - $total) < 1e-3 * $total}] "$parts against $total V"
 check "a latched point fails" [catch {noise::biased "v(out) = 1.19" out 0.6 0.005}] "error raised"
 
-puts "noise: [expr {$failures ? {FAIL} : {pass}}]"
-exit [expr {$failures != 0}]
+check::summary

@@ -1,16 +1,10 @@
 # Race probe against edges of known skew
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib race.tcl]
-
-set failures 0
-proc check {name ok detail} {
-    global failures
-    puts "race: [expr {$ok ? {ok  } : {FAIL}}] $name ($detail)"
-    if {!$ok} { incr failures }
-}
 
 set work [file join $root build tests race]
 file delete -force $work
@@ -50,5 +44,4 @@ check "garbled value fails" [catch {race::ps "probe_d = 1.0x-12" probe}] "error 
 set late [skewed $work late 1.000e-6 1.0000032e-6]
 check "3.2 ps race at 1 us" [expr {abs($late - 3.2) < 0.05}] "$late ps"
 
-puts "race: [expr {$failures ? {FAIL} : {pass}}]"
-exit [expr {$failures != 0}]
+check::summary

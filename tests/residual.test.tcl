@@ -1,14 +1,8 @@
 # Residual and offset from a trim walk
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
 source [file join $root benches lib residual.tcl]
-
-set failures 0
-proc check {name ok detail} {
-    global failures
-    puts "residual: [expr {$ok ? {ok  } : {FAIL}}] $name ($detail)"
-    if {!$ok} { incr failures }
-}
 
 # Walk of 15 codes, 1 ps per step, flip between codes +2 and +3 (indices 9 and 10)
 set skews {}
@@ -47,5 +41,4 @@ check "garbled decision fails" [catch {residual::from {1 x 0} {0 1 2} 1}] "error
 check "garbled skew fails" [catch {residual::from {1 1 0} {0 nan? 2} 1}] "error raised"
 check "length mismatch fails" [catch {residual::from {1 0} {0 1 2} 1}] "error raised"
 
-puts "residual: [expr {$failures ? {FAIL} : {pass}}]"
-exit [expr {$failures != 0}]
+check::summary

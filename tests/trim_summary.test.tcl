@@ -2,28 +2,9 @@
 # Trim codes, lines and the skew summary
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
 source [file join $root benches lib trim.tcl]
 
-set passes 0
-set failures 0
-
-# Record one check
-proc check {name ok detail} {
-    global passes failures
-    if {$ok} {
-        incr passes
-        puts "trim_summary: ok   $name ($detail)"
-    } else {
-        incr failures
-        puts "trim_summary: FAIL $name ($detail)"
-    }
-}
-
-# Expect an error whose message matches a pattern
-proc fails {name script pattern} {
-    set status [catch {uplevel #0 $script} message]
-    check $name [expr {$status == 1 && [string match $pattern $message]}] $message
-}
 
 proc near {a b} { return [expr {abs($a - $b) < 1e-9}] }
 
@@ -70,5 +51,4 @@ check dead_bit [expr {[dict get [trim::summary $dead] nonmonotonic] == 3}] "[dic
 fails short_list {trim::summary {1 2 3}} "*expected 15*"
 fails garbled_list {trim::summary [lreplace $ideal 4 4 n/a]} "*not a number*"
 
-puts "trim_summary: $passes passed, $failures failed"
-exit [expr {$failures > 0}]
+check::summary

@@ -1,0 +1,84 @@
+# elkarb
+
+elkarb is a delay-PUF response macro for a secure microcontroller, on IHP SG13G2 at 1.2 V. A rising edge is launched into two rails that race through 16 crossed transmission-gate stages, whose challenge bits decide where the rails swap. A gated NAND-latch arbiter decides which rail arrived first and returns one response bit per evaluation. At start-up the controller selects a calibration path that feeds both arbiter inputs from one node and searches a 4-bit signed capacitive trim, so that the bit follows device mismatch and not the arbiter's own offset.
+
+The arbiter is gated: while en is low, NMOS pull-downs hold both latch inputs low, so q and qb rest high and the cross-coupled PMOS stay off between queries. No device then holds a stress that depends on the last response.
+
+```
+            +--------+  la  +---------+       +---------+  xa  +--------+ ra  +------+  +---------+ q  +--------+
+ launch --->| launch |----->| stage 1 |- ... -| stage16 |----->| calmux |---->| trim |->| arbiter |--->| outbuf |---> resp
+            | driver |  lb  |         |       |         |  xb  |        | rb  |      |  |  (en)   | qb |        |---> resp_n
+            |        |----->|         |- ... -|         |----->|        |---->|      |->|         |--->|        |
+            |        |  lc  +---------+       +---------+      |  (cal) |     +------+  +---------+    +--------+
+            |        |------------------------------------------>|        |      t[3:0]
+            +--------+          c[0] ... c[15]                  +--------+
+```
+
+| Block | Cell | View |
+|---|---|---|
+| Launch driver | elkarb_launch | xschem leaf |
+| Racing stage (x16) | elkarb_stage | xschem leaf |
+| Calibration mux | elkarb_calmux | xschem leaf |
+| Skew trim | elkarb_trim | xschem leaf |
+| Gated arbiter | elkarb_arbiter | xschem leaf |
+| Output buffer | elkarb_outbuf | xschem leaf |
+| Core (stages 13 to 16, calmux, trim, arbiter) | elkarb_core | cells/elkarb_core.spice |
+| Macro | elkarb | cells/elkarb.spice |
+| Controller | elkarb_ctrl | rtl/elkarb_ctrl.sv |
+
+The race is D = t_B - t_A at the chain outputs xa and xb. A positive D means rail A arrived first, and resp is then high. resp and resp_n are both low while the arbiter is idle.
+
+## Results
+
+Every figure below is from the schematic (kit models, estimated wire loads between blocks), from the benches of `signoff run signoff/elkarb.toml` at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot). The macro figures at ff_hot come from a later `signoff sim signoff/elkarb.toml macro --corner ff_hot`, because the whole run stopped on a check of the bench itself there, since mended. Nothing is drawn or extracted yet.
+
+| Row | Specification | Figure | Met |
+|---|---|---|---|
+| chain_spread | at least 3 ps at tt | 16.4 ps (sigma of 40 seeds) | yes |
+| timing_noise | at most 0.3 ps | 0.90 (tt), 1.54 (ss_cold), 1.78 (ss_hot), 0.58 ps (ff_hot) | no |
+| spread over noise | at least 10 | 9.19 (16.4 ps over 1.78 ps) | no |
+| arbiter_decides | 0 wrong | 0 at every corner | yes |
+| arbiter_settle | at most 2 ns | 0.17 (tt), 0.52 (ss_cold), 0.35 (ss_hot), 0.10 ns (ff_hot) | yes |
+| trim_lsb | at most 2 ps | 0.69 (tt), 1.12 (ss_cold), 1.19 (ss_hot), 0.45 ps (ff_hot) | yes |
+| cal_clocks | at most 64 | 27 in every run | yes |
+| cal_residual | at most 1.5 ps | 0.57 to 0.62 (tt, 6 seeds), 0.86 and 1.88 (ss_cold), 0.94 and 1.03 (ss_hot), 0.36 and 0.37 ps (ff_hot) | no, ss_cold seed 2 |
+| cal_offset_before | reported | -2.32 to +1.46 ps over all runs | |
+| function | 0 failures | 0 at every corner, 2 seeds each | yes |
+| function_typical | 0 failures at tt | 0 over 6 seeds | yes |
+| hadamard_bits | 0 flips | 0, except 1 at ff_hot seed 1 | no |
+| power | at most 60 uW at tt | 38.5 uW | yes |
+| idle_current (stretch) | at most 100 nA at ff_hot | 1.32 uA | no |
+| model_agreement, model_uniformity | | not built | |
+| logic_bench, logic_reset, flow | | not built | |
+
+The timing noise misses the specification's limit by about six times at ss_hot. The chain's operating point and the three attempts that led to it are in the design notes, section Chain operating point, with the causes of the other misses. Every open item, with its reason, is in signoff/pending, which CI prints.
+
+## Quick start
+
+You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models, xschem, Icarus Verilog, Yosys with read_slang, Tcl 8.6, and the `signoff` command. `signoff` is the project's sign-off tool: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+
+Run the main job, the whole macro at typical with the default mismatch seed (1): reset, calibration, the calibration code, the offset before trim and the bits of the eight Hadamard challenges. Give another seed as `make demo SEED=7`.
+
+```
+make demo
+```
+
+Run the tests: the project's own tests of its Tcl measurements and controller, then `signoff run` on every configuration in signoff/, then the list of open items.
+
+```
+make check
+```
+
+`make check` takes about half an hour on an 8-core machine. Most of it is the macro and Hadamard benches, which run the whole macro with its controller in ngspice at every corner and seed that the rows name.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics and the netlisting script |
+| cells/ | SPICE upper levels |
+| rtl/ | controller, its d_cosim wrapper and build script |
+| benches/ | Tcl command benches, one per row group, and their shared procedures in benches/lib |
+| signoff/ | sign-off configuration, the locked limits, the pending list |
+| tests/ | tests of the Tcl measurements and the controller, and planted faults |
+| doc/ | design notes and the design review table |
