@@ -41,10 +41,7 @@ set run [macro::controlled $dir demo_run [file join $dir header.spice] [file joi
 set chosen [macro::signed [dict get $run code]]
 
 # Walk the codes around the chosen one and code 0 for the offset
-set codes {}
-for {set step -7} {$step <= 7} {incr step} {
-    if {$step == 0 || abs($step - $chosen) <= 2} { lappend codes $step }
-}
+set codes [macro::walk_codes $chosen]
 puts "demo: trim walk for the offset"
 set walk [macro::walk $dir demo_walk [file join $dir header.spice] [file join $dir cells.spice] 0xAAAA $codes]
 set decisions [dict get $walk decisions]

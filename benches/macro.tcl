@@ -33,10 +33,7 @@ lassign [count::against [dict get $run bits] [dict get $run undecided] [dict get
 # the same sample. The two decks differ around the macro and in their time grid, which moves a
 # race by up to about 0.1 ps, while another sample would move it by the spread.
 set chosen [macro::signed $code]
-set codes {}
-for {set step -7} {$step <= 7} {incr step} {
-    if {$step == 0 || abs($step - $chosen) <= 2} { lappend codes $step }
-}
+set codes [macro::walk_codes $chosen]
 puts "macro: trim walk"
 set walk [macro::walk $dir macro_walk $header $netlist [lindex $challenges 0] $codes]
 set repeat [dict get $walk chain]

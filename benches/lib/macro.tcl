@@ -180,6 +180,15 @@ proc macro::signed {code} {
     return [expr {($code & 8 ? 1 : -1) * ($code & 7)}]
 }
 
+# Codes of a trim walk: two steps either side of the chosen code, and code 0
+proc macro::walk_codes {chosen} {
+    set codes {}
+    for {set step -7} {$step <= 7} {incr step} {
+        if {$step == 0 || abs($step - $chosen) <= 2} { lappend codes $step }
+    }
+    return $codes
+}
+
 # Walk trim codes in calibration mode after one chain evaluation of the given challenge;
 # returns that chain race and, per code, the decision and the probed skew at the arbiter inputs
 proc macro::walk {dir name header netlist challenge codes} {
