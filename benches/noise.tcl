@@ -51,10 +51,16 @@ foreach {name net} $probes {
     dict set slews $name [expr {abs([spice::value $log slew_$name])}]
 }
 
-# Stage biased at its switching point between a driving stage and a load
-proc stage_deck {title header netlist load} {
+# Title, models, cells and supply of a block deck
+proc block_head {title header netlist} {
     set lines [list "* $title" ".include $header" ".include $netlist"]
     lappend lines ".option method=gear reltol=1e-4" "vdda vdda 0 {vdd}"
+    return $lines
+}
+
+# Stage biased at its switching point between a driving stage and a load
+proc stage_deck {title header netlist load} {
+    set lines [block_head "$title" $header $netlist]
     lappend lines "x0 src src 0 s0a s0b vdda 0 elkarb_stage"
     lappend lines "x1 s0a s0b 0 s1a s1b vdda 0 elkarb_stage"
     lappend lines "cw0a s0a 0 2f" "cw0b s0b 0 2f" "cw1a s1a 0 2f" "cw1b s1b 0 2f"
@@ -87,8 +93,7 @@ set vn_last [noise::own $log {x1.*}]
 # Deck of the launch driver, driven through a logic driver's source resistance and loaded by
 # stage 1 and the mux
 proc launch_deck {header netlist} {
-    set lines [list "* noise bench, launch driver" ".include $header" ".include $netlist"]
-    lappend lines ".option method=gear reltol=1e-4" "vdda vdda 0 {vdd}"
+    set lines [block_head "noise bench, launch driver" $header $netlist]
     lappend lines "rdrv src launch 1k noisy=0"
     lappend lines "xlaunch launch la lb lc vdda 0 elkarb_launch"
     lappend lines "x1 la lb 0 s1a s1b vdda 0 elkarb_stage"
@@ -99,8 +104,7 @@ proc launch_deck {header netlist} {
 
 # Deck of the calibration mux in chain mode, driven by stage 16 and loaded by the trim and arbiter
 proc calmux_deck {header netlist} {
-    set lines [list "* noise bench, calibration mux" ".include $header" ".include $netlist"]
-    lappend lines ".option method=gear reltol=1e-4" "vdda vdda 0 {vdd}"
+    set lines [block_head "noise bench, calibration mux" $header $netlist]
     lappend lines "x16 src src 0 xa xb vdda 0 elkarb_stage"
     lappend lines "xcalmux xa xb 0 0 ra rb vdda 0 elkarb_calmux"
     lappend lines "xtrim ra rb 0 0 0 0 vdda 0 elkarb_trim"
