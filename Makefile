@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff demo clean
+.PHONY: all netlist rtl check tests signoff rules demo clean
 
 all: netlist rtl
 
@@ -21,6 +21,9 @@ tests: all
 
 signoff: all
 	$(TCLSH) signoff/run.tcl
+
+rules:
+	$(TCLSH) layout/rules.tcl
 
 check: tests signoff
 

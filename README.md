@@ -55,7 +55,7 @@ The timing noise misses the specification's limit by about six times at ss_hot. 
 
 ## Quick start
 
-You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models, xschem, Icarus Verilog, Yosys with read_slang, Tcl 8.6, and the `signoff` command. `signoff` is the project's sign-off tool: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models, xschem, Icarus Verilog, Yosys with read_slang, Tcl 8.6, a Python interpreter with the `klayout` module named by `PYTHON_EXE`, and the `signoff` command. `signoff` is the project's sign-off tool: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 Run the main job, the whole macro at typical with the default mismatch seed (1): reset, calibration, the calibration code, the offset before trim and the bits of the eight Hadamard challenges. Give another seed as `make demo SEED=7`.
 
@@ -71,6 +71,31 @@ make check
 
 `make check` takes about half an hour on an 8-core machine. Most of it is the macro and Hadamard benches, which run the whole macro with its controller in ngspice at every corner and seed that the rows name.
 
+Measure the drawn layout in build/gds against two of the kit's rules, with the project's own script rather than the kit's deck. LU.b requires every part of N+ active outside a well to lie within 20 um of a substrate tie. The wide-line rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR set the space beside a wide line over a long parallel run. The target fails while build/gds holds no GDS.
+
+```
+make rules
+```
+
+You can also measure one layout, optionally naming its cell. It prints one `name = value` line per figure and exits with 1 on a violation and 2 when the layout cannot be measured.
+
+```
+$PYTHON_EXE layout/rules.py build/gds/elkarb_core.gds elkarb_core
+```
+
+| Figure | Meaning |
+|---|---|
+| lub_nplus_pieces, lub_ties | N+ active pieces and substrate ties outside every well |
+| lub_worst_um | largest distance from any point of that N+ active to the nearest tie, `inf` when there is no tie and absent when there is no such N+ |
+| lub_violations | N+ pieces with a part out of reach of every tie |
+| metalN_wide_space_min_um | least space beside a line wider than the .e rule's width, over a parallel run longer than the rule's run (N is 1 to 5) |
+| metalN_very_wide_space_min_um | the same for the .f rule |
+| topmetal2_wide_space_min_um | the same for TM2.bR |
+| ..._violations | gaps below the limit, one per gap |
+| spacing_violations | all spacing violations |
+
+A least space is printed only when a gap within twice the limit is found.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -80,5 +105,6 @@ make check
 | rtl/ | controller, its d_cosim wrapper and build script |
 | benches/ | Tcl command benches, one per row group, and their shared procedures in benches/lib |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
-| tests/ | tests of the Tcl measurements and the controller, and planted faults |
+| layout/ | the project's own measurement of the LU.b and wide-line spacing rules |
+| tests/ | tests of the Tcl and layout measurements and the controller, and planted faults |
 | doc/ | design notes and the design review table |
