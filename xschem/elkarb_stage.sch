@@ -81,29 +81,29 @@ C {devices/lab_pin.sym} 580 250 0 0 {name=l38 lab=cb}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l39 lab=yb}
 C {devices/lab_pin.sym} 620 250 0 1 {name=l40 lab=vdda}
 T {mirror of rail A} 640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MIAP l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.18p ad=2.28p ps=20.12u pd=13.52u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MIAP l=0.13u w=15u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.3p ad=3.3p ps=20.2u pd=20.2u}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l41 lab=vdda}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l42 lab=ya}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l43 lab=oa}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l44 lab=vdda}
-T {strong edge at the output keeps the noise low} 940 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MIAN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+T {large input capacitance behind the small gate: spread over noise grows with it} 940 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MIAN l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.18p ad=2.28p ps=20.12u pd=13.52u}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l45 lab=oa}
 C {devices/lab_pin.sym} 880 -150 0 0 {name=l46 lab=ya}
 C {devices/lab_pin.sym} 920 -120 0 1 {name=l47 lab=vssa}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l48 lab=vssa}
-T {half the PMOS width for a centred switching point} 940 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MIBP l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.18p ad=2.28p ps=20.12u pd=13.52u}
+T {PMOS 1.25 x NMOS: switching point 0.58 V at tt, equal 3 um fingers} 940 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MIBP l=0.13u w=15u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.3p ad=3.3p ps=20.2u pd=20.2u}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l49 lab=vdda}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l50 lab=yb}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l51 lab=ob}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l52 lab=vdda}
 T {mirror of rail A} 940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MIBN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MIBN l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.18p ad=2.28p ps=20.12u pd=13.52u}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l53 lab=ob}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l54 lab=yb}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l55 lab=vssa}
