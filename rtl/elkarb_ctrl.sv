@@ -19,6 +19,8 @@ module elkarb_ctrl (
     output logic        cal_undecided
 );
 
+    localparam logic [15:0] PARKED = 16'h0000;
+
     logic [1:0] reset_sync;
     logic       armed;
     logic [1:0] round;
@@ -118,12 +120,17 @@ module elkarb_ctrl (
         else if (decide)
             t <= next_trim;
 
-    // Challenge
+    // Challenge, parked between queries
+    // c returns to one fixed word once an evaluation has been sampled, so the
+    // gate bias that the chain holds at rest never depends on past challenges.
+    // The rails are at rest then, with both inputs of every mux at one level.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            c <= 16'd0;
+            c <= PARKED;
         else if (load)
             c <= challenge;
+        else if (query_sample)
+            c <= PARKED;
 
     // Host results
     always_ff @(posedge clk or negedge rst_n)

@@ -68,11 +68,13 @@ proc run_case {name resp resp_n challenges} {
         set sample [dict get $evaluation sample]
         set early [expr {[dict get $evaluation load] + 5e-9}]
         lappend lines ".meas tran q${index}_en when v(en)=$threshold rise=1 td=$from"
-        lappend lines ".meas tran q${index}_en_fall when v(en)=$threshold fall=1 td=$from"
+        # Back to back, the previous query's en, launch and valid end after this load
+        set opened [expr {[dict get $evaluation rise] - $period / 4}]
+        lappend lines ".meas tran q${index}_en_fall when v(en)=$threshold fall=1 td=$opened"
         lappend lines ".meas tran q${index}_launch when v(launch)=$threshold rise=1 td=$from"
-        lappend lines ".meas tran q${index}_launch_fall when v(launch)=$threshold fall=1 td=$from"
+        lappend lines ".meas tran q${index}_launch_fall when v(launch)=$threshold fall=1 td=$opened"
         lappend lines ".meas tran q${index}_negedge when v(clk)=$threshold fall=1 td=[dict get $evaluation rise]"
-        lappend lines ".meas tran q${index}_valid when v(valid)=$threshold rise=1 td=$from"
+        lappend lines ".meas tran q${index}_valid when v(valid)=$threshold rise=1 td=$opened"
         for {set b 0} {$b < 16} {incr b} {
             lappend lines ".meas tran q${index}_c$b find v(c$b) when v(en)=$threshold rise=1 td=$from"
             lappend lines ".meas tran q${index}_early_c$b find v(c$b) at=$early"
@@ -81,6 +83,18 @@ proc run_case {name resp resp_n challenges} {
             lappend lines ".meas tran q${index}_$net find v($net) at=[expr {$sample + $period / 4}]"
         }
         incr index
+    }
+
+    # Measure the parked challenge during calibration and after the last query
+    set parked_at {}
+    lappend parked_at cal [expr {[dict get [lindex [dict get $plan calibration] end] launch]}]
+    if {$index} {
+        lappend parked_at rest [expr {[dict get [lindex [dict get $plan evaluations] end] sample] + $period / 2}]
+    }
+    foreach {tag time} $parked_at {
+        for {set b 0} {$b < 16} {incr b} {
+            lappend lines ".meas tran ${tag}_c$b find v(c$b) at=$time"
+        }
     }
     lappend lines ".end"
 
@@ -196,9 +210,21 @@ proc check_query {name log index challenge bit undecided} {
     check "$tag undecided" [expr {($level > $threshold) == $undecided}] "[format %.3f $level] V, expected $undecided"
 }
 
+# Check that c holds the parked word while no query runs
+proc check_parked {name log tag} {
+    global threshold
+    set word 0
+    for {set b 0} {$b < 16} {incr b} {
+        set level [measured $log ${tag}_c$b]
+        if {$level eq ""} { return }
+        set word [expr {$word | (($level > $threshold) << $b)}]
+    }
+    check "$name c parked ($tag)" [expr {$word == 0}] [format "c = 0x%04X, expected 0x0000" $word]
+}
+
 # Run the three response cases side by side
 set runs [dict create]
-dict set runs rail_a [run_case rail_a 1 0 {0xA5C3}]
+dict set runs rail_a [run_case rail_a 1 0 {0xA5C3 0x3C5A}]
 dict set runs rail_b [run_case rail_b 0 1 {}]
 dict set runs undecided [run_case undecided 0 0 {0x5A3C}]
 
@@ -207,6 +233,9 @@ set log [collect rail_a [dict get $runs rail_a]]
 if {$log ne ""} {
     check_calibration rail_a $log 1111 0
     check_query rail_a $log 0 0xA5C3 1 0
+    check_query rail_a $log 1 0x3C5A 1 0
+    check_parked rail_a $log cal
+    check_parked rail_a $log rest
 }
 set log [collect rail_b [dict get $runs rail_b]]
 if {$log ne ""} {
@@ -216,6 +245,7 @@ set log [collect undecided [dict get $runs undecided]]
 if {$log ne ""} {
     check_calibration undecided $log 0111 1
     check_query undecided $log 0 0x5A3C 0 1
+    check_parked undecided $log rest
 }
 
 check::summary
