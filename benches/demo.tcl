@@ -6,6 +6,7 @@ source [file join $root benches lib race.tcl]
 source [file join $root benches lib macro.tcl]
 source [file join $root benches lib ctrl.tcl]
 source [file join $root benches lib residual.tcl]
+source [file join $root benches lib trim.tcl]
 
 # Take the default seed unless one is given
 set seed [expr {[llength $argv] ? [lindex $argv 0] : 1}]
@@ -34,18 +35,14 @@ foreach cell {elkarb_launch elkarb_stage elkarb_calmux elkarb_trim elkarb_arbite
 close $handle
 array set ::env [list SIGNOFF_VDD 1.2 SIGNOFF_VDDD 1.2]
 
-# Calibrate and query
+# Calibrate, query, then walk the trim codes for the offset
 set challenges {0xAAAA 0xCCCC 0xF0F0 0xFF00 0x5555 0x3333 0x0F0F 0x00FF}
-puts "demo: reset, calibration and eight queries at tt, seed $seed"
-set run [macro::controlled $dir demo_run [file join $dir header.spice] [file join $dir cells.spice] $challenges]
+puts "demo: reset, calibration, eight queries and a trim walk at tt, seed $seed"
+set run [macro::controlled $dir demo_run [file join $dir header.spice] [file join $dir cells.spice] $challenges 1]
 set chosen [macro::signed [dict get $run code]]
-
-# Walk the codes around the chosen one and code 0 for the offset
-set codes [macro::walk_codes $chosen]
-puts "demo: trim walk for the offset"
-set walk [macro::walk $dir demo_walk [file join $dir header.spice] [file join $dir cells.spice] 0xAAAA $codes]
-set decisions [dict get $walk decisions]
-set skews [dict get $walk skews]
+set codes [dict get $run codes]
+set decisions [dict get $run decisions]
+set skews [dict get $run skews]
 
 # Report
 puts ""

@@ -7,6 +7,7 @@ source [file join $root benches lib macro.tcl]
 source [file join $root benches lib ctrl.tcl]
 source [file join $root benches lib residual.tcl]
 source [file join $root benches lib count.tcl]
+source [file join $root benches lib trim.tcl]
 
 set corner [macro::corner]
 set dir [dict get $corner dir]
@@ -18,9 +19,9 @@ spice::init $dir
 set challenges {0xAAAA 0x5555 0xCCCC 0x3333 0xF0F0 0x0F0F 0xFF00 0x00FF
                 0x0000 0xFFFF 0x1234 0xEDCB 0x8421 0x7BDE 0x9669 0x6996}
 
-# Run the controller: reset, calibration, then the queries at 10 MHz
-puts "macro: controller run at $::env(SIGNOFF_CORNER)"
-set run [macro::controlled $dir macro_run $header $netlist $challenges]
+# Run the controller: reset, calibration, then the queries at 10 MHz, then the trim walk
+puts "macro: controller run and trim walk at $::env(SIGNOFF_CORNER)"
+set run [macro::controlled $dir macro_run $header $netlist $challenges 1]
 set clocks [dict get $run clocks]
 set code [dict get $run code]
 
@@ -28,21 +29,11 @@ set code [dict get $run code]
 set late [expr {$clocks eq "" || $clocks > 64}]
 lassign [count::against [dict get $run bits] [dict get $run undecided] [dict get $run races] 3.0] undecided against
 
-# Walk the trim codes around the chosen one, and code 0, on the same sample in calibration mode.
-# A first chain evaluation must repeat the controller run's first race, so that both runs hold
-# the same sample. The two decks differ around the macro and in their time grid, which moves a
-# race by up to about 0.1 ps, while another sample would move it by the spread.
+# Take the residual and the offset from the walk over every code in calibration mode
 set chosen [macro::signed $code]
-set codes [macro::walk_codes $chosen]
-puts "macro: trim walk"
-set walk [macro::walk $dir macro_walk $header $netlist [lindex $challenges 0] $codes]
-set repeat [dict get $walk chain]
-set first [lindex [dict get $run races] 0]
-if {abs($repeat - $first) > 0.5} {
-    error "macro: the trim walk is not the controller run's sample ($repeat ps against $first ps)"
-}
-set decisions [dict get $walk decisions]
-set skews [dict get $walk skews]
+set codes [dict get $run codes]
+set decisions [dict get $run decisions]
+set skews [dict get $run skews]
 
 # Report the counts with their analog figures beside them
 set index [lsearch -exact $codes $chosen]

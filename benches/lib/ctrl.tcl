@@ -19,8 +19,10 @@ proc ctrl::image {} {
     return $path
 }
 
-# Nominal times in s: period, release, cal_done, stop, calibration {rise launch sample} and evaluations {challenge apply load rise launch sample}
-proc ctrl::schedule {challenges} {
+# Nominal times in s: period, release, cal_done, stop, calibration {rise launch sample},
+# evaluations {challenge apply load rise launch sample} and the bench's own trim walk
+# {set rise launch sample}, which follows the queries
+proc ctrl::schedule {challenges {walk 0}} {
     variable period
     variable reset_clocks
     variable sync_clocks
@@ -49,15 +51,25 @@ proc ctrl::schedule {challenges} {
             sample [expr {($edge + 1) * $period}]]
         incr index
     }
-    set stop [expr {($done + 2 * [llength $challenges] + 4) * $period}]
+    # Walk the trim after the last query has closed, setting each code on the sampling edge
+    # before its evaluation, as the controller does
+    set last [expr {$done + 2 * [llength $challenges]}]
+    set slots {}
+    for {set k 0} {$k < $walk} {incr k} {
+        set edge [expr {$last + 3 + 2 * $k}]
+        lappend slots [dict create set [expr {($edge - 1) * $period}] rise [expr {$edge * $period}] \
+            launch [expr {($edge + 0.5) * $period}] sample [expr {($edge + 1) * $period}]]
+    }
+    set stop [expr {($last + 4 + ($walk ? 2 * $walk + 1 : 0)) * $period}]
     return [dict create period $period release $release cal_done [expr {$done * $period}] \
-        stop $stop calibration $calibration evaluations $evaluations]
+        settled [expr {($last + 1.5) * $period}] stop $stop calibration $calibration \
+        evaluations $evaluations walk $slots]
 }
 
 # d_source text for clk, rst_n, query and challenge; writes ctrl_stimulus.txt into dir
-proc ctrl::stimulus {dir challenges} {
+proc ctrl::stimulus {dir challenges {walk 0}} {
     variable period
-    set plan [ctrl::schedule $challenges]
+    set plan [ctrl::schedule $challenges $walk]
     set release [dict get $plan release]
     set evaluations [dict get $plan evaluations]
     set count [llength $evaluations]
@@ -97,8 +109,9 @@ proc ctrl::stimulus {dir challenges} {
         ".model ctrl_stimulus d_source(input_file=\"$path\")"] \n]
 }
 
-# d_cosim controller and bridges; each macro input is fed through a 1 kOhm source resistance, like a logic driver's
-proc ctrl::controller {} {
+# d_cosim controller and bridges; each macro input is fed through a 1 kOhm source resistance, like a logic driver's.
+# The bridge of a net listed in mixed takes d_mix_NET, which the bench makes from the controller's d_NET.
+proc ctrl::controller {{mixed {}}} {
     variable controls
     variable status
     set image [ctrl::image]
@@ -125,7 +138,7 @@ proc ctrl::controller {} {
     set digital {}
     set analog {}
     foreach net $controls {
-        lappend digital d_$net
+        lappend digital [expr {$net in $mixed ? "d_mix_$net" : "d_$net"}]
         lappend analog ctrl_$net
     }
     lappend lines "actrl_controls \[[join $digital]\] \[[join $analog]\] ctrl_dac"
@@ -141,6 +154,6 @@ proc ctrl::controller {} {
 }
 
 # Stimulus and controller together
-proc ctrl::netlist {dir challenges} {
-    return [join [list [ctrl::stimulus $dir $challenges] [ctrl::controller]] \n]
+proc ctrl::netlist {dir challenges {walk 0} {mixed {}}} {
+    return [join [list [ctrl::stimulus $dir $challenges $walk] [ctrl::controller $mixed]] \n]
 }

@@ -101,21 +101,26 @@ proc macro::race_window {} {
     return [expr {$::env(SIGNOFF_VDD) < 1.1 ? 5e-9 : 3.5e-9}]
 }
 
-# Reset, calibrate and query with the controller in d_cosim; returns the clocks, code, bits and races
-proc macro::controlled {dir name header netlist challenges} {
+# Reset, calibrate and query with the controller in d_cosim; returns the clocks, code, bits and races.
+# With walk set, the same deck then walks every trim code in calibration mode and also returns, per
+# code, the decision and the probed skew at the arbiter inputs. Deciding the walk on the controller's
+# own deck and time grid keeps it in step with calibration near the switching point.
+proc macro::controlled {dir name header netlist challenges {walk 0}} {
     set vddd $::env(SIGNOFF_VDDD)
     set mid [expr {$::env(SIGNOFF_VDD) / 2}]
     set logic [expr {$vddd / 2}]
-    set plan [ctrl::schedule $challenges]
+    set codes [expr {$walk ? [trim::codes] : {}}]
+    set plan [ctrl::schedule $challenges [llength $codes]]
     set period [dict get $plan period]
     set stop [dict get $plan stop]
 
     # Place the macro first so that its mismatch draws do not depend on the bench around it
     set deck [list [macro::head "$name, controller run" $header $netlist] [macro::instance]]
-    lappend deck [ctrl::netlist $dir $challenges]
+    set mixed [expr {$walk ? {launch en cal t0 t1 t2 t3} : {}}]
+    lappend deck [ctrl::netlist $dir $challenges [llength $codes] $mixed]
     lappend deck ".meas tran cal_off when v(cal)=$logic fall=1"
     foreach bit {t0 t1 t2 t3} {
-        lappend deck ".meas tran code_$bit find v($bit) at=[expr {$stop - $period}]"
+        lappend deck ".meas tran code_$bit find v($bit) at=[dict get $plan settled]"
     }
     set windows {}
     foreach evaluation [dict get $plan calibration] {
@@ -129,6 +134,16 @@ proc macro::controlled {dir name header netlist challenges} {
         lappend deck ".meas tran respn_$index find v(resp_n) at=$sample"
         lappend deck [race::meas eval$index xm.xcore.xa xm.xcore.xb $mid [expr {[dict get $evaluation launch] - 1e-9}]]
         incr index
+    }
+    if {$walk} {
+        lappend deck [macro::walk_logic $dir [dict get $plan walk] $codes]
+        set slot 0
+        foreach evaluation [dict get $plan walk] {
+            lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] 1.5e-9
+            lappend deck ".meas tran walk_resp_$slot find v(resp) at=[expr {[dict get $evaluation sample] - 1e-9}]"
+            lappend deck [race::meas walk$slot xm.xcore.ra xm.xcore.rb $mid [expr {[dict get $evaluation launch] - 1e-9}]]
+            incr slot
+        }
     }
     lappend deck [macro::grid $windows]
     lappend deck ".tran 1n $stop 0 5n"
@@ -152,7 +167,68 @@ proc macro::controlled {dir name header netlist challenges} {
         lappend undecided [expr {$resp == $resp_n}]
         lappend races [race::ps $log eval$k]
     }
-    return [dict create clocks $clocks code $code bits $bits undecided $undecided races $races]
+    set result [dict create clocks $clocks code $code bits $bits undecided $undecided races $races]
+
+    # Read the walk
+    if {$walk} {
+        set decisions {}
+        set skews {}
+        for {set slot 0} {$slot < [llength $codes]} {incr slot} {
+            lappend decisions [expr {[spice::value $log walk_resp_$slot] > $logic}]
+            lappend skews [race::ps $log walk$slot]
+        }
+        dict set result codes $codes
+        dict set result decisions $decisions
+        dict set result skews $skews
+    }
+    return $result
+}
+
+# Bench logic that takes the mode, enable, launch and trim lines from the controller while
+# select is low, and from the walk while it is high. The controller idles with cal, en and launch
+# low once its queries are done, so those lines are ORed, and the trim lines are multiplexed.
+proc macro::walk_logic {dir slots codes} {
+    set path [file join [file normalize $dir] walk_stimulus.txt]
+    set rows [list "* time select cal en launch t0 t1 t2 t3"]
+    set events {}
+    foreach slot $slots code $codes {
+        dict lappend events [format %.6e [dict get $slot set]] {*}[trim::bits $code]
+        dict lappend events [format %.6e [dict get $slot rise]] en 1
+        dict lappend events [format %.6e [dict get $slot launch]] launch 1
+        dict lappend events [format %.6e [dict get $slot sample]] en 0
+        dict lappend events [format %.6e [expr {[dict get $slot sample] + 25e-9}]] launch 0
+    }
+    set columns {select cal en launch t0 t1 t2 t3}
+    set state [dict create select 0 cal 0 en 0 launch 0 t0 0 t1 0 t2 0 t3 0]
+    lappend rows "0[string repeat { 0s} [llength $columns]]"
+    dict set state select 1
+    dict set state cal 1
+    foreach time [lsort -real [dict keys $events]] {
+        set state [dict merge $state [dict get $events $time]]
+        set row $time
+        foreach key $columns { append row " [dict get $state $key]s" }
+        lappend rows $row
+    }
+    set handle [open $path w]
+    puts $handle [join $rows \n]
+    close $handle
+
+    set lines [list "* trim walk" \
+        "awalk_source \[d_select d_walk_cal d_walk_en d_walk_launch d_walk_t0 d_walk_t1 d_walk_t2 d_walk_t3\] walk_source" \
+        ".model walk_source d_source(input_file=\"$path\")" \
+        ".model walk_or d_or(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)" \
+        ".model walk_and d_and(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)" \
+        ".model walk_not d_inverter(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)" \
+        "awalk_keep d_select d_keep walk_not"]
+    foreach net {cal en launch} {
+        lappend lines "awalk_$net \[d_$net d_walk_$net\] d_mix_$net walk_or"
+    }
+    foreach net {t0 t1 t2 t3} {
+        lappend lines "awalk_${net}_ctrl \[d_$net d_keep\] d_ctrl_$net walk_and" \
+            "awalk_${net}_walk \[d_walk_$net d_select\] d_own_$net walk_and" \
+            "awalk_$net \[d_ctrl_$net d_own_$net\] d_mix_$net walk_or"
+    }
+    return [join $lines \n]
 }
 
 # Breakpoints every step inside each {start length} window, so that races are integrated finely
@@ -178,69 +254,4 @@ proc macro::grid {windows {step 10e-12}} {
 # Signed trim code: positive loads rail A
 proc macro::signed {code} {
     return [expr {($code & 8 ? 1 : -1) * ($code & 7)}]
-}
-
-# Codes of a trim walk: two steps either side of the chosen code, and code 0
-proc macro::walk_codes {chosen} {
-    set codes {}
-    for {set step -7} {$step <= 7} {incr step} {
-        if {$step == 0 || abs($step - $chosen) <= 2} { lappend codes $step }
-    }
-    return $codes
-}
-
-# Walk trim codes in calibration mode after one chain evaluation of the given challenge;
-# returns that chain race and, per code, the decision and the probed skew at the arbiter inputs
-proc macro::walk {dir name header netlist challenge codes} {
-    set mid [expr {$::env(SIGNOFF_VDD) / 2}]
-    set logic [expr {$::env(SIGNOFF_VDDD) / 2}]
-    set window 150e-9
-
-    # Set the trim code a clock before each evaluation, while the rails rest
-    set events [list cal {0 0} en {0 0} launch {0 0} t0 {0 0} t1 {0 0} t2 {0 0} t3 {0 0}]
-    set slot 0
-    foreach step [concat chain $codes] {
-        set start [expr {($slot + 1) * $window}]
-        if {$step eq "chain"} {
-            set magnitude 0
-            set sign 0
-        } else {
-            dict lappend events cal $start 1
-            set magnitude [expr {abs($step)}]
-            set sign [expr {$step > 0}]
-        }
-        foreach bit {t0 t1 t2} weight {1 2 4} {
-            dict lappend events $bit $start [expr {($magnitude & $weight) != 0}]
-        }
-        dict lappend events t3 $start $sign
-        dict lappend events en [expr {$start + 50e-9}] 1 [expr {$start + 100e-9}] 0
-        dict lappend events launch [expr {$start + 75e-9}] 1 [expr {$start + 125e-9}] 0
-        incr slot
-    }
-
-    # Place the macro first so that it draws the same mismatch as in the controller run
-    set deck [list [macro::head "$name, trim walk" $header $netlist] [macro::instance]]
-    dict for {net points} $events { lappend deck [macro::drive $net $points] }
-    foreach bit [macro::bits $challenge] net [lsearch -all -inline -regexp $macro::pins {^c[0-9]+$}] {
-        lappend deck [macro::tie $net $bit]
-    }
-    lappend deck [race::meas chain xm.xcore.xa xm.xcore.xb $mid [expr {$window + 75e-9 - 1e-9}]]
-    set windows [list [expr {$window + 75e-9 - 0.2e-9}] [macro::race_window]]
-    for {set slot 1} {$slot <= [llength $codes]} {incr slot} {
-        set start [expr {($slot + 1) * $window}]
-        lappend deck [race::meas code$slot xm.xcore.ra xm.xcore.rb $mid [expr {$start + 75e-9 - 1e-9}]]
-        lappend deck ".meas tran resp$slot find v(resp) at=[expr {$start + 99e-9}]"
-        lappend windows [expr {$start + 75e-9 - 0.2e-9}] 1.5e-9
-    }
-    lappend deck [macro::grid $windows]
-    lappend deck ".tran 1n [expr {($slot + 1) * $window}] 0 5n"
-    set log [macro::simulate $dir $name [join $deck \n]]
-
-    set decisions {}
-    set skews {}
-    for {set slot 1} {$slot <= [llength $codes]} {incr slot} {
-        lappend decisions [expr {[spice::value $log resp$slot] > $logic}]
-        lappend skews [race::ps $log code$slot]
-    }
-    return [dict create chain [race::ps $log chain] decisions $decisions skews $skews]
 }
