@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff rules demo clean
+.PHONY: all netlist rtl check tests signoff rules demo crossings sensitivity clean
 
 all: netlist rtl
 
@@ -29,6 +29,12 @@ check: tests signoff
 
 demo: all
 	$(TCLSH) benches/demo.tcl $(SEED)
+
+crossings: all
+	$(TCLSH) benches/crossings.tcl
+
+sensitivity: netlist
+	$(TCLSH) benches/sensitivity.tcl
 
 clean:
 	rm -rf build

@@ -106,6 +106,89 @@ only as the square root of power. The remaining lever of the plan, a
 current-starved stage, raises the gain at the switching point, which the
 estimate punishes, so it was not tried.
 
+Attempt 4: inverter behind the small gate, sized for the ratio
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the timing noise out of reach, the stage is sized for the ratio of
+spread to noise instead. The ratio grows about as the square root of the
+inverter's input capacitance over the gate width, because the small gate
+sets the delay and its mismatch, while its noise, amplified by the
+inverter, changes little. The gates stay at 0.9 um and only the inverter
+changes. Each line is a whole-macro run on the schematic: the spread bench
+at tt over 40 seeds, the noise bench at ss_hot and the power bench at tt
+(``signoff sim signoff/elkarb.toml BENCH``), with the switching point of
+the inverter from a DC sweep at tt.
+
+==========  =========  ======  ===========  =====  =======
+Inverter    Switching  Spread  Noise        Ratio  Power
+NMOS/PMOS   point      (tt)    (ss_hot)            (tt)
+==========  =========  ======  ===========  =====  =======
+6u/12u (a)  0.607 V    16.4    1.78 ps      9.19   38.5 uW
+9u/12u      0.587 V    18.2    1.76 ps      10.4   43.7 uW
+12u/12u     0.572 V    20.3    1.78 ps      11.4   48.2 uW
+10u/15u     0.594 V    21.3    1.89 ps      11.3   49.9 uW
+12u/15u     0.583 V    22.7    1.89 ps      12.0   53.6 uW
+12u/18u     0.592 V    25.3    2.00 ps      12.6   59.4 uW
+12u/24u     0.607 V    30.6    2.23 ps      13.7   71.0 uW
+==========  =========  ======  ===========  =====  =======
+
+(a) the first cut. Spreads are sigmas in ps.
+
+The chosen inverter is NMOS 12 um in four fingers and PMOS 15 um in five,
+all fingers 3 um wide. It gives a ratio of 12.0 with the power 6.4 uW
+under the specification's 60 uW, and its switching point sits 17 mV below
+mid-supply. The two wider PMOS reach higher ratios but break the power
+row. The timing noise itself stays near 1.9 ps at ss_hot.
+
+Chain race across corners
+-------------------------
+
+A Hadamard bit at another corner must follow the typical bit wherever the
+typical race exceeds 1.2 ps, yet the chain race of one sample does not
+scale alike between corners. ``make sensitivity`` runs
+benches/sensitivity.tcl, which moves the threshold of each device that
+carries rail A's edge through a stage (c low) by 5 mV, at each corner
+without mismatch, and scales the delay shift to one sigma of that device
+(the kit's Avt over the root of its gate area). A stage sees a rising
+input in odd positions and a falling one in even positions, so the
+correlation of the chain race between a corner and tt follows from these
+eight weights. Threshold mismatch only, schematic, 12u/15u inverter:
+
+=========  =====  ======  =====  =====  =====  =====
+Corner     Input  Delay   MSAN   MSAP   MIAN   MIAP
+=========  =====  ======  =====  =====  =====  =====
+tt         rise   186 ps  2.56   1.26   0.77   -0.19
+tt         fall   197 ps  2.55   0.62   -0.20  0.21
+ss_cold    rise   325 ps  3.67   3.40   1.33   -0.13
+ss_cold    fall   326 ps  5.34   1.17   -0.15  0.40
+ss_hot     rise   280 ps  3.82   2.49   1.26   -0.21
+ss_hot     fall   299 ps  4.51   1.03   -0.20  0.38
+ff_hot     rise   124 ps  1.85   0.64   0.58   -0.18
+ff_hot     fall   139 ps  1.59   0.44   -0.26  0.14
+=========  =====  ======  =====  =====  =====  =====
+
+Weights are ps of delay for one sigma of threshold. The device that
+changes weight is the PMOS half of the pass gate on a rising input. At tt
+it carries half the weight of the NMOS half, at ss_cold almost all of it
+(0.93), and at ff_hot a third. At 1.08 V and -40 C the NMOS half has
+little overdrive left when its output nears the inverter's threshold, so
+the PMOS half passes the upper part of the edge. The race correlates with
+tt by 0.975 at ss_cold, 0.995 at ss_hot and 0.993 at ff_hot. With a race
+spread of 22.7 ps, a Gaussian estimate from these correlations gives
+about 1.4 flips expected over the row's 48 bits (two seeds, eight
+challenges, three corners) with the typical race above 1.2 ps, so the
+row passes or fails by its two seeds.
+
+Two changes of the stage were measured with the same script. A lower
+switching point (inverter 12u/12u, then 12u/9u) makes it worse (0.972
+and 0.967 at ss_cold), and a PMOS half of 1.35 um instead of 0.9 um
+raises the ss_cold correlation only to about 0.98 while the rail sigma
+falls by 17%, which costs the main figure as the wider gate did before.
+A stage whose mismatch scales alike would need pass devices of one
+polarity, which the crossed transmission gates of the specification do
+not allow. The stage is therefore not changed for this finding, and the
+hadamard row stands with whatever its two seeds give.
+
 First-cut figures of the macro
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
