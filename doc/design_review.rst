@@ -98,3 +98,63 @@ covers it. No limit was eased.
      - moderate
      - Every cap_cmim is at least 1.15 um square (1.3225 um square).
      - trim and stage schematics; DRC once the core is drawn
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed on its netlists, logs and waveforms: a whole
+sign-off run on a clean clone, the noise bench at ss_hot with every
+device's contribution, the macro at tt, and decks of the macro at ss_cold
+and ff_hot. The findings below were repaired on the schematic before the
+core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Spread over noise 9.19 (16.4 ps over 1.78 ps at ss_hot), below the
+       specification's 10. The timing noise row is out of reach.
+     - serious
+     - The inverter behind the small gate was widened to NMOS 12 um and
+       PMOS 15 um, which raises the ratio to 12.0 at 53.6 uW on the
+       schematic (design notes, Attempt 4).
+     - spread, noise and power benches; the goal spread_to_noise
+   * - R2
+     - The calibration mux's chain path differs between the rails by up
+       to 9 ps from its calibration path at ss_cold, so 2 of 6 seeds
+       decide against races of 3.6 and 5.5 ps.
+     - serious
+     - See the design notes, section Calibration mux and trim.
+     - calmux bench and its row calmux_path (10 seeds, every corner);
+       macro bench at ss_cold over 6 seeds, recorded in the design notes
+   * - R3
+     - Residual of two trim steps, 1.88 ps at ss_cold seed 2, because the
+       controller run and the trim walk decided differently 0.24 ps from
+       the switching point.
+     - serious
+     - The trim walk now runs in the controller's own deck, after the
+       queries, on the same time grid. The LSB and range are in the
+       design notes, section Calibration mux and trim.
+     - trim and macro benches
+   * - R4
+     - Challenge 0x0F0F of seed 1 races +3.0 ps at tt and -0.3 ps at
+       ff_hot.
+     - serious
+     - Not mended. The PMOS half of the pass gate changes weight between
+       corners, and no stage within the ratio and power budgets scales
+       alike (design notes, Chain race across corners).
+     - hadamard bench; ``make sensitivity``
+   * - R5
+     - The challenge bits hold the last challenge through idle, so the
+       gate bias of the chain at rest follows the challenges.
+     - moderate
+     - The controller parks c at 0x0000 once each query has been sampled,
+       and holds it there through calibration.
+     - controller cosimulation test (parked word during calibration,
+       between and after queries)
