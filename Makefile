@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff rules demo clean
+.PHONY: all netlist rtl check tests signoff rules layout layout-plot demo clean
 
 all: netlist rtl
 
@@ -24,6 +24,13 @@ signoff: all
 
 rules:
 	$(TCLSH) layout/rules.tcl
+
+# Magic runs headless; its own rc file loads the kit's device generators
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/elkarb.tcl < /dev/null
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/elkarb_core.gds elkarb_core doc/core_layout.png 1200
 
 check: tests signoff
 

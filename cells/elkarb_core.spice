@@ -1,6 +1,6 @@
 * elkarb core
 * Stages 13 to 16, calibration mux, skew trim and arbiter: the part that is drawn.
-* Wire loads are estimates for the schematic and are equal on both rails.
+* Its wires come from the extracted layout, so the schematic holds no wire loads.
 
 .subckt elkarb_core xa13 xb13 c12 c13 c14 c15 lc cal t0 t1 t2 t3 en q qb vdda vssa
 
@@ -14,23 +14,5 @@ xs16 n15a n15b c15 xa xb vdda vssa elkarb_stage
 xcalmux xa xb lc cal ra rb vdda vssa elkarb_calmux
 xtrim ra rb t0 t1 t2 t3 vdda vssa elkarb_trim
 xarbiter ra rb en q qb vdda vssa elkarb_arbiter
-
-* wire loads between stages, about 15 um of Metal2
-cw13a n13a vssa 2f
-cw13b n13b vssa 2f
-cw14a n14a vssa 2f
-cw14b n14b vssa 2f
-cw15a n15a vssa 2f
-cw15b n15b vssa 2f
-cwxa xa vssa 2f
-cwxb xb vssa 2f
-
-* rail nodes run past the trim array to the arbiter
-cwra ra vssa 4f
-cwrb rb vssa 4f
-
-* latch outputs to the output buffer
-cwq q vssa 2f
-cwqb qb vssa 2f
 
 .ends elkarb_core
