@@ -17,7 +17,7 @@ spice::init $dir
 proc code_deck {code} {
     global root vdd env
     set lines [list "* trim code $code" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\"" \
-        ".include \"[file join $root cells elkarb_core.spice]\"" ".include \"[file join $root cells elkarb.spice]\"" \
+        [spice::core_include $env(SIGNOFF_NETLIST) $root] ".include \"[file join $root cells elkarb.spice]\"" \
         "vdd vdda 0 $vdd" "vss vssa 0 0"]
 
     # Trim lines held at the code, challenge low, cal high

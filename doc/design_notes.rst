@@ -199,3 +199,169 @@ Calibration mux chain path at ss_cold
    launch branch. A first inverter with its threshold near vdda/2, and gates
    that leave the input slope to the stage in both modes, is the fix to try.
    The two seeds that the specification names at ss_cold pass.
+
+Cap units of the trim without a Vmim
+   The first core layout failed MIM.h (TopVia1 must be over MIM) on all 14
+   trim units of 1.15 um. The kit's generator insets the MIM contact by
+   0.2 um, and Magic places a Vmim cut only where the contact leaves 0.36 um
+   on every side, so a unit under about 1.55 um got no cut. The trim units
+   are now generated with ``cap_surround 0``, which gives one cut 0.365 um
+   inside the MIM edge. The kit's generator also raises every cap_cmim to its
+   own minimum of 2 um unless ``wmin`` and ``lmin`` are given, so the script
+   gives it a minimum of 1.15 um, against 1.14 um in MIM.a.
+
+Gate contacts of narrow devices
+   KLayout's M1.b flagged the challenge inverter halves (0.15 and 0.3 um)
+   and the first rows of the other blocks. On a device this narrow the
+   generator's source and drain metal1 ends 0.16 um from the gate contact,
+   and a gate pad or a via pad made taller than the contact's own metal1
+   closed that gap. Gate pads now keep the contact's 0.16 um height, and the
+   via of a source or drain sits on the end of its column away from the gate.
+
+Notches beside via pads
+   A via pad wider than the wire it sat on left a notch that M1.b and M3.b
+   count as spacing. Wires that carry vias are now as wide as the pads
+   (0.3 um), and the stacked vias of the core use pads of 0.3 by 0.5 um,
+   which also meet the minimum metal area.
+
+Risers of the two rows on one layer
+   In the first calmux the gate risers of an NMOS and a PMOS at the same x
+   met on metal2 whatever order their tracks took. The layout script stops
+   on such a meeting. NMOS terminals now rise on metal2 and PMOS terminals
+   come down on metal4, and every track lies below the PMOS gate contacts.
+
+Labels on subcell shapes
+   ``signoff extract`` refused the first core: "the port xa13 has no label
+   on a drawn shape of the top cell", and the same for c12 to c15, whose
+   metal lies in the stage instances. A small piece of the label's metal is
+   now drawn in the top cell under every port and probe label. The first
+   calmux probe labels also sat off their tracks and left floating metal,
+   so they are now placed on a riser of their net.
+
+Arbiter bench judged on the schematic
+   The first run of signoff/elkarb_core.toml failed core_decides with
+   "elkarb_outbuf has no layout yet; met on the schematic", because the
+   bench listed the output buffer among its cells. The buffer only loads
+   the latch, so the configuration now includes its netlist as a plain
+   subcircuit and the bench holds the core alone.
+
+Rail nodes loaded unequally by the trim
+   On the first extracted core, ra carried 25.18 fF of wiring and rb
+   22.81 fF, and the arbiter switched at +1.26 ps (tt), +3.19 ps (ss_cold)
+   and +0.58 ps (ff_hot) of input skew, against -0.005 ps for the schematic
+   core at tt (``signoff sim signoff/elkarb_core.toml arbiter --schematic``).
+   The track next to the rail node carried t3 on both halves, and t3 runs
+   the whole length of the trim under rail A but only reaches the select
+   inverter under rail B. Each rail's own select line now takes that track,
+   which gives 25.18 and 25.13 fF and a switching point of +0.26 ps at tt,
+   +0.66 ps at ss_cold and +0.07 ps at ff_hot.
+
+Layout
+------
+
+One Magic script, layout/elkarb.tcl, draws elkarb_stage and then
+elkarb_core from the kit's device generators. You build both with
+``make layout``, which writes build/gds/elkarb_stage.gds and
+build/gds/elkarb_core.gds, and ``make layout-plot`` draws
+doc/core_layout.png from the core's GDS. The script places and wires by
+coordinates and has no router. It stops on two wires of different nets that
+would come too close on a riser layer or a track.
+
+Floorplan
+~~~~~~~~~
+
+Every cell is 25.4 um tall with vssa on the racing axis and vdda on both
+outer edges. Rail A lies above the axis and rail B below it. Each half holds
+an NMOS row next to the axis and a PMOS row in the well under vdda, and the
+tracks between the rows carry the signals along the axis.
+
+The stage is 16 um wide. From the left it holds the challenge inverter, the
+four transmission gates of each rail, the restoring inverter and the load
+capacitor. The inputs enter and the outputs leave on metal3, 3 um from the
+axis, so stages abut. The core places stages 13 to 16 from x = 0 to 64 um,
+then the calmux, the trim and the arbiter, and is 145.7 um long.
+
+.. image:: core_layout.png
+   :alt: elkarb_core, stages 13 to 16 on the left, then calmux, trim and arbiter
+
+========================  ==============================================
+Cell                      Contents along the axis
+========================  ==============================================
+elkarb_stage (x4)         challenge inverter, gates, inverter, load
+elkarb_calmux             gates from xa or lc, first and second inverter
+elkarb_trim               t3 inverter, three groups of NAND, inverter and
+                          switch, 1, 2 and 4 cap units over them
+elkarb_arbiter            gate, hold NMOS, latch, en inverter
+========================  ==============================================
+
+In the calmux, trim and arbiter every NMOS terminal rises on metal2 to a
+metal3 track of its net, and every PMOS terminal comes down on metal4. The
+procedures ``calmux``, ``trim`` and ``arbiter`` keep their device sizes in
+variables at their top, so that you can redraw a resized block by changing
+them.
+
+Symmetry
+~~~~~~~~
+
+Each half is drawn by the same code with y mirrored, and each device of
+rail B is the generator's cell of rail A placed flipped, so the two rails
+hold the same devices and wires. The challenge, cal, lc, en and trim lines
+are vertical and cross the axis at right angles. A net shared by the two
+halves, such as cal or t3b, joins its two tracks with one metal4 line.
+Shared inverters (the stage's challenge inverter, the cal, en and t3
+inverters) are split into two equal halves, one under each rail, which the
+extraction merges back into the schematic's device.
+
+Two pairs of wires cannot be mirror images, because each wire of the pair
+goes to the other half: the stage's input crossers (ia to rail B, ib to
+rail A) and the arbiter's q and qb crossers. The two wires of a pair have
+the same length and layer and lie 1 um (stage) or 0.8 um (arbiter) apart
+along the axis. In the stage bench the rails differ by 0.024 ps or less.
+
+Ties and dummies
+~~~~~~~~~~~~~~~~
+
+A ptap strip runs under vssa on the axis and an ntap strip 1 um wide under
+each vdda rail, the whole length of every cell. ``layout/rules.py`` gives
+3.9 um or less from any NMOS diffusion to a substrate tie in both cells
+(LU.b allows 20 um) and no wide-line spacing violation. The stage inverter
+has a 3 um dummy at each end of both rows, and every row of the calmux,
+trim and arbiter starts and ends with a dummy. Dummies have gate, source and
+drain on their rail, so LVS drops them.
+
+Results
+~~~~~~~
+
+These figures come from the extracted layouts, in the runs
+``signoff run signoff/elkarb_stage.toml`` and
+``signoff run signoff/elkarb_core.toml``. Wiring is the total coupling and
+ground capacitance that Magic extracts (parasitics = "c").
+
+==============================  =============  ==============
+Figure                          elkarb_stage   elkarb_core
+==============================  =============  ==============
+DRC (kit's KLayout deck)        0 errors       0 errors
+LVS                             matched        matched
+Area                            418.9 um2      3701.1 um2
+Wiring capacitance              41.2 fF        421.7 fF
+==============================  =============  ==============
+
+==================================  =======  =======  =======  ========
+Figure                              tt       ss_cold  ff_hot   Limit
+==================================  =======  =======  =======  ========
+stage_delay, rail delay (ps)        139.4    262.9    89.0     300
+Rail B minus rail A, stage (ps)     0.024    0.005    0.020
+core_decides, wrong decisions       0        0        0        0
+Arbiter switching point (ps)        +0.26    +0.66    +0.07
+Arbiter settling (ns)               0.20     0.60     0.12
+==================================  =======  =======  =======  ========
+
+The stage row allows 300 ps because sixteen stages must fit the 5 ns race
+window that the macro benches give the slow corners. The arbiter figures
+are printed by the arbiter bench of the core's run. Its switching point is
+the skew at the core inputs at which the decision flips, and the schematic
+core switches at -0.005 ps at tt.
+
+The layout fault tests/faults/crosser_via_sign.patch gives the far-end via
+of each stage crosser the sign of the near end. LVS of the core catches it,
+because the crossed gates of the other rail lose their input.

@@ -729,18 +729,19 @@ proc trim {x0} {
     set select_pw 0.3
 
     # Tracks (rail A side), lines across the axis, cap row
-    set heights {t0 1.2 t1 1.8 t2 2.4 ra 3.0 t3 3.6 t3b 4.2 m 4.8 n 5.4 g 6.0 p 6.6}
+    set heights {t0 1.2 t1 1.8 t2 2.4 ra 3.0 select 3.6 unused 4.2 m 4.8 n 5.4 g 6.0 p 6.6}
     set lines {t0 1.0 t1 1.6 t2 2.2 t3 2.8 t3b 3.4}
     set start [expr {$x0 + 5.2}]
     set cap_pitch 2.7
     set cap_y 3.0
     set plate [expr {$unit_side + 1.2}]
 
-    foreach s {1 -1} r {a b} select {t3 t3b} {
-        # Rows: the select inverter half, then one group per bit
+    foreach s {1 -1} r {a b} select {t3 t3b} unused {t3b t3} {
+        # Rows: the select inverter half, then one group per bit. Each rail's own select line
+        # takes the track next to the rail node, so that both rail nodes see the same neighbour.
         set nrow [list {dummy 0.3} [list min $select_nw 1 {vssa t3b} t3]]
         set prow [list {dummy 0.3} [list mip $select_pw 1 {vdda t3b} t3]]
-        set own [dict create ra$r 3.0 t0 1.2 t1 1.8 t2 2.4 t3 3.6 t3b 4.2]
+        set own [dict create ra$r 3.0 t0 1.2 t1 1.8 t2 2.4 $select 3.6 $unused 4.2]
         set extra [list ra$r $x0 ra$r end]
         foreach {net x} $lines { lappend extra $net [expr {$x0 + $x}] }
         foreach k {0 1 2} {
@@ -804,9 +805,8 @@ proc trim {x0} {
 
     # Lines across the axis; the trim bits and t3 reach both edges for their ports
     row::rails $x0 $end
-    foreach {net x} $lines {
-        set y [dict get $heights $net]
-        row::cross [expr {$x0 + $x}] $y -$y
+    foreach {net x} $lines ya {1.2 1.8 2.4 3.6 4.2} yb {1.2 1.8 2.4 4.2 3.6} {
+        row::cross [expr {$x0 + $x}] $ya -$yb
         if {$net ne "t3b"} { lay::vwire metal4 [expr {$x0 + $x}] -$::row::top $::row::top }
     }
     return $end

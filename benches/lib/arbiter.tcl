@@ -25,10 +25,8 @@ proc arbiter::race_deck {header netlist vdd skew} {
     set high [expr {(1 - $band) * $vdd}]
     set edge_a [expr {$edge - $skew * 0.5e-12}]
     set edge_b [expr {$edge + $skew * 0.5e-12}]
-    set core [file join $root cells elkarb_core.spice]
-
     set lines [list "* arbiter race, skew $skew ps" \
-        ".include \"$header\"" ".include \"$netlist\"" ".include \"$core\"" ""]
+        ".include \"$header\"" ".include \"$netlist\"" [spice::core_include $netlist $root] ""]
 
     # Supplies and rail drivers sized like a launch branch
     lappend lines "vdd vdda 0 $vdd" "vss vssa 0 0" \

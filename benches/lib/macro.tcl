@@ -36,7 +36,7 @@ proc macro::typical_header {header path} {
 proc macro::head {title header netlist} {
     variable root
     set lines [list "* $title" ".include $header" ".include $netlist"]
-    lappend lines ".include [file join $root cells elkarb_core.spice]"
+    lappend lines [spice::core_include $netlist $root]
     lappend lines ".include [file join $root cells elkarb.spice]"
     set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     if {![file exists $cells]} { error "macro: missing $cells" }

@@ -27,6 +27,14 @@ proc spice::slurp {path} {
     return $text
 }
 
+# Include line for the core's schematic, or nothing when the netlist that signoff hands over
+# already defines elkarb_core, as the extracted layout does. A second definition would
+# replace the extracted core with the schematic.
+proc spice::core_include {netlist root} {
+    if {[regexp -nocase -line {^\s*\.subckt\s+elkarb_core\s} [spice::slurp $netlist]]} { return "" }
+    return ".include [file join $root cells elkarb_core.spice]"
+}
+
 # Run one deck in its folder and return the log; a crash or an ngspice error fails
 proc spice::run {dir deck {may_fail {}}} {
     set log [file rootname $deck].log
