@@ -19,7 +19,7 @@ rtl:
 tests: all
 	$(TCLSH) tests/run.tcl
 
-signoff: all
+signoff: all layout
 	$(TCLSH) signoff/run.tcl
 
 rules:

@@ -63,13 +63,33 @@ proc edge_time {deck rail} {
     regexp "vedge$rail edge${rail}_src 0 pwl\\(0 0 (\\S+) 0" $deck -> time
     return $time
 }
-set deck [arbiter::race_deck header.spice cells.spice 1.2 2.0]
+# Netlists as signoff hands them over: leaf schematics only, or with the extracted core
+set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] arbiter_judge_[pid]]
+file mkdir $folder
+set leaves [file join $folder leaves.spice]
+set extracted [file join $folder extracted.spice]
+set handle [open $leaves w]
+puts $handle ".subckt elkarb_outbuf q qb resp resp_n vdda vssa\n.ends"
+close $handle
+set handle [open $extracted w]
+puts $handle "* elkarb_core, extracted by Magic\n.subckt elkarb_core xa13 xb13 c12 c13 c14 c15 lc cal t0 t1 t2 t3 en q qb vdda vssa\n.ends elkarb_core"
+close $handle
+
+# The core's schematic comes in only where the netlist has no core of its own
+set with_schematic [arbiter::race_deck header.spice $leaves 1.2 2.0]
+set with_layout [arbiter::race_deck header.spice $extracted 1.2 2.0]
+check core_schematic [string match "*cells/elkarb_core.spice*" $with_schematic] "schematic core included"
+check core_extracted [expr {![string match "*elkarb_core.spice*" $with_layout]}] "extracted core kept alone"
+fails core_no_netlist {arbiter::race_deck header.spice [file join $folder none.spice] 1.2 2.0} "*missing*"
+
+set deck [arbiter::race_deck header.spice $leaves 1.2 2.0]
 set lead [expr {[edge_time $deck b] - [edge_time $deck a]}]
 check deck_positive [near $lead 2e-12 1e-18] "B after A by $lead s"
-set deck [arbiter::race_deck header.spice cells.spice 1.2 -0.5]
+set deck [arbiter::race_deck header.spice $leaves 1.2 -0.5]
 set lead [expr {[edge_time $deck b] - [edge_time $deck a]}]
 check deck_negative [near $lead -0.5e-12 1e-18] "B after A by $lead s"
 check deck_probes [expr {[regexp {(?n)^\.meas tran r_d trig v\(xcore\.ra\)} $deck] && [regexp {targ v\(xcore\.rb\)} $deck]}] "race from xcore.ra to xcore.rb"
-fails deck_garbled {arbiter::race_deck header.spice cells.spice 1.2 one} "*skew*"
+fails deck_garbled {arbiter::race_deck header.spice $leaves 1.2 one} "*skew*"
+file delete -force $folder
 
 check::summary
