@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff rules demo crossings sensitivity clean
+.PHONY: all netlist rtl check tests signoff rules layout layout-plot demo crossings sensitivity clean
 
 all: netlist rtl
 
@@ -19,11 +19,18 @@ rtl:
 tests: all
 	$(TCLSH) tests/run.tcl
 
-signoff: all
+signoff: all layout
 	$(TCLSH) signoff/run.tcl
 
 rules:
 	$(TCLSH) layout/rules.tcl
+
+# Magic runs headless; its own rc file loads the kit's device generators
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/elkarb.tcl < /dev/null
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/elkarb_core.gds elkarb_core doc/core_layout.png 1600
 
 check: tests signoff
 
