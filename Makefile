@@ -22,7 +22,7 @@ tests: all
 signoff: all layout
 	$(TCLSH) signoff/run.tcl
 
-rules:
+rules: layout
 	$(TCLSH) layout/rules.tcl
 
 # Magic runs headless; its own rc file loads the kit's device generators
@@ -32,7 +32,7 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/elkarb_core.gds elkarb_core doc/core_layout.png 1600
 
-check: tests signoff
+check: tests rules signoff
 
 demo: all
 	$(TCLSH) benches/demo.tcl $(SEED)

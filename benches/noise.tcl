@@ -36,7 +36,7 @@ for {set k 1} {$k <= 16} {incr k} {
         lappend probes stage$k$side $net
     }
 }
-lappend probes calmux1a xm.xcore.xcalmux.da calmux1b xm.xcore.xcalmux.db
+lappend probes calmux1a [macro::core_net $netlist xcalmux.da] calmux1b [macro::core_net $netlist xcalmux.db]
 lappend probes calmux2a xm.xcore.ra calmux2b xm.xcore.rb
 lappend deck ".tran 2p 12n 0 5p" ".control" "run"
 foreach {name net} $probes {

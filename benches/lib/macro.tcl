@@ -48,6 +48,12 @@ proc macro::head {title header netlist} {
     return [join $lines \n]
 }
 
+# Probe path of a net inside a core subcell (xcalmux.da), which the flat extracted core names xcalmux_da
+proc macro::core_net {netlist path} {
+    if {[spice::core_include $netlist ""] eq ""} { return xm.xcore.[string map {. _} $path] }
+    return xm.xcore.$path
+}
+
 # The macro with its outputs loaded like the controller's inputs
 proc macro::instance {} {
     variable pins
