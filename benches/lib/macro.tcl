@@ -130,11 +130,11 @@ proc macro::controlled {dir name header netlist challenges {walk 0}} {
     }
     set windows {}
     foreach evaluation [dict get $plan calibration] {
-        lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] 1.5e-9
+        lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] 1.5e-9 10e-12
     }
     set index 0
     foreach evaluation [dict get $plan evaluations] {
-        lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] [macro::race_window]
+        lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] [macro::race_window] 20e-12
         set sample [expr {[dict get $evaluation sample] - 1e-9}]
         lappend deck ".meas tran resp_$index find v(resp) at=$sample"
         lappend deck ".meas tran respn_$index find v(resp_n) at=$sample"
@@ -145,7 +145,7 @@ proc macro::controlled {dir name header netlist challenges {walk 0}} {
         lappend deck [macro::walk_logic $dir [dict get $plan walk] $codes]
         set slot 0
         foreach evaluation [dict get $plan walk] {
-            lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] 1.5e-9
+            lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] 1.5e-9 10e-12
             lappend deck ".meas tran walk_resp_$slot find v(resp) at=[expr {[dict get $evaluation sample] - 1e-9}]"
             lappend deck [race::meas walk$slot xm.xcore.ra xm.xcore.rb $mid [expr {[dict get $evaluation launch] - 1e-9}]]
             incr slot
@@ -237,13 +237,16 @@ proc macro::walk_logic {dir slots codes} {
     return [join $lines \n]
 }
 
-# Breakpoints every step inside each {start length} window, so that races are integrated finely
-# while the rest of a long transient runs at its own step
-proc macro::grid {windows {step 10e-12}} {
+# Breakpoints every step inside each {start length step} window, so that races are integrated
+# finely while the rest of a long transient runs at its own step. Calibration-mode races, which
+# calibration and the trim walk decide near the switching point, take a 10 ps grid. Chain races,
+# judged against a 3 ps threshold, take 20 ps, which moves them by about 0.15 ps and shortens a
+# controller run on the extracted core.
+proc macro::grid {windows} {
     set points {}
     set level 0
     set last -1
-    foreach {start length} [lsort -real -stride 2 -index 0 $windows] {
+    foreach {start length step} [lsort -real -stride 3 -index 0 $windows] {
         set count [expr {int(ceil($length / $step))}]
         for {set k 0} {$k <= $count} {incr k} {
             set time [expr {$start + $k * $step}]
