@@ -268,7 +268,24 @@ Chain race changing sign across corners
    In ff_hot seed 1 challenge 0x0F0F races +3.0 ps at tt and -0.3 ps at
    ff_hot, both at the chain outputs, so its bit flips although the typical
    race is wider than 1.2 ps. The stage mismatch does not scale alike at the
-   two corners. Not fixed.
+   two corners, because the PMOS half of each pass gate changes weight (see
+   Chain race across corners). Not fixed.
+
+Chain slower and spread lower once extracted
+   With the extracted stage and core the chain takes 2.39 ns at tt instead
+   of 1.98 ns, the spread over 40 seeds falls from 22.7 to 20.4 ps and the
+   noise at ss_hot rises from 1.89 to 1.95 ps, so the ratio falls from 12.0
+   to 10.5 (spread, noise and power benches, extracted core, before the
+   calmux and trim were resized). About half of the delay comes from
+   Magic's extraction of each finger as its own device. In the kit's model
+   four 3 um devices carry about a third more gate capacitance than one
+   12 um device of four fingers, which the schematic uses (an RC test of
+   both at tt). The rest is wiring, about 6 fF on each stage output.
+   Coupling between the rails is not the cause: removing it from the
+   extracted stage lowers the spread further, to 17.6 ps. The extracted
+   figures stand, and the ratio still meets the specification's 10. The
+   extracted devices also make a controller run about 2.5 times longer,
+   which is why chain races are integrated on a 20 ps grid.
 
 Calibration mux chain path at ss_cold
    A run of the macro bench at ss_cold over six seeds (more than the two
