@@ -4,121 +4,205 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -300 0 0 {name=plaunch lab=launch}
-C {devices/opin.sym} -400 -270 0 0 {name=pla lab=la}
-C {devices/opin.sym} -400 -240 0 0 {name=plb lab=lb}
-C {devices/opin.sym} -400 -210 0 0 {name=plc lab=lc}
-C {devices/iopin.sym} -400 -180 0 0 {name=pvdda lab=vdda}
-C {devices/iopin.sym} -400 -150 0 0 {name=pvssa lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MT1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+N -400 0 -20 0 {lab=launch}
+N -20 -60 -20 0 {lab=launch}
+N -20 0 -20 60 {lab=launch}
+N 20 -30 20 0 {lab=tn}
+N 20 0 20 30 {lab=tn}
+N 20 -60 40 -60 {lab=vdda}
+N 40 -60 40 -90 {lab=vdda}
+N 40 -90 20 -90 {lab=vdda}
+N 20 -90 20 -120 {lab=vdda}
+N 20 60 40 60 {lab=vssa}
+N 40 60 40 90 {lab=vssa}
+N 40 90 20 90 {lab=vssa}
+N 20 90 20 120 {lab=vssa}
+N 20 0 260 0 {lab=tn}
+N 260 0 480 0 {lab=tn}
+N 480 -60 480 0 {lab=tn}
+N 480 0 480 60 {lab=tn}
+N 520 -30 520 0 {lab=tr}
+N 520 0 520 30 {lab=tr}
+N 520 -60 540 -60 {lab=vdda}
+N 540 -60 540 -90 {lab=vdda}
+N 540 -90 520 -90 {lab=vdda}
+N 520 -90 520 -120 {lab=vdda}
+N 520 60 540 60 {lab=vssa}
+N 540 60 540 90 {lab=vssa}
+N 540 90 520 90 {lab=vssa}
+N 520 90 520 120 {lab=vssa}
+N 520 0 700 0 {lab=tr}
+N 700 0 900 0 {lab=tr}
+N 900 0 900 -440 {lab=tr}
+N 900 0 900 440 {lab=tr}
+N 900 440 900 1000 {lab=tr}
+N 900 -440 1080 -440 {lab=tr}
+N 900 440 1080 440 {lab=tr}
+N 900 1000 1080 1000 {lab=tr}
+N 1080 -500 1080 -440 {lab=tr}
+N 1080 -440 1080 -380 {lab=tr}
+N 1120 -470 1120 -440 {lab=ba}
+N 1120 -440 1120 -410 {lab=ba}
+N 1120 -500 1140 -500 {lab=vdda}
+N 1140 -500 1140 -530 {lab=vdda}
+N 1140 -530 1120 -530 {lab=vdda}
+N 1120 -530 1120 -560 {lab=vdda}
+N 1120 -380 1140 -380 {lab=vssa}
+N 1140 -380 1140 -350 {lab=vssa}
+N 1140 -350 1120 -350 {lab=vssa}
+N 1120 -350 1120 -320 {lab=vssa}
+N 1120 -440 1300 -440 {lab=ba}
+N 1300 -440 1480 -440 {lab=ba}
+N 1480 -500 1480 -440 {lab=ba}
+N 1480 -440 1480 -380 {lab=ba}
+N 1520 -470 1520 -440 {lab=la}
+N 1520 -440 1520 -410 {lab=la}
+N 1520 -500 1540 -500 {lab=vdda}
+N 1540 -500 1540 -530 {lab=vdda}
+N 1540 -530 1520 -530 {lab=vdda}
+N 1520 -530 1520 -560 {lab=vdda}
+N 1520 -380 1540 -380 {lab=vssa}
+N 1540 -380 1540 -350 {lab=vssa}
+N 1540 -350 1520 -350 {lab=vssa}
+N 1520 -350 1520 -320 {lab=vssa}
+N 1520 -440 1900 -440 {lab=la}
+N 1080 500 1080 440 {lab=tr}
+N 1080 440 1080 380 {lab=tr}
+N 1120 470 1120 440 {lab=bb}
+N 1120 440 1120 410 {lab=bb}
+N 1120 500 1140 500 {lab=vdda}
+N 1140 500 1140 530 {lab=vdda}
+N 1140 530 1120 530 {lab=vdda}
+N 1120 530 1120 560 {lab=vdda}
+N 1120 380 1140 380 {lab=vssa}
+N 1140 380 1140 350 {lab=vssa}
+N 1140 350 1120 350 {lab=vssa}
+N 1120 350 1120 320 {lab=vssa}
+N 1120 440 1300 440 {lab=bb}
+N 1300 440 1480 440 {lab=bb}
+N 1480 500 1480 440 {lab=bb}
+N 1480 440 1480 380 {lab=bb}
+N 1520 470 1520 440 {lab=lb}
+N 1520 440 1520 410 {lab=lb}
+N 1520 500 1540 500 {lab=vdda}
+N 1540 500 1540 530 {lab=vdda}
+N 1540 530 1520 530 {lab=vdda}
+N 1520 530 1520 560 {lab=vdda}
+N 1520 380 1540 380 {lab=vssa}
+N 1540 380 1540 350 {lab=vssa}
+N 1540 350 1520 350 {lab=vssa}
+N 1520 350 1520 320 {lab=vssa}
+N 1520 440 1900 440 {lab=lb}
+N 1080 940 1080 1000 {lab=tr}
+N 1080 1000 1080 1060 {lab=tr}
+N 1120 970 1120 1000 {lab=bc}
+N 1120 1000 1120 1030 {lab=bc}
+N 1120 940 1140 940 {lab=vdda}
+N 1140 940 1140 910 {lab=vdda}
+N 1140 910 1120 910 {lab=vdda}
+N 1120 910 1120 880 {lab=vdda}
+N 1120 1060 1140 1060 {lab=vssa}
+N 1140 1060 1140 1090 {lab=vssa}
+N 1140 1090 1120 1090 {lab=vssa}
+N 1120 1090 1120 1120 {lab=vssa}
+N 1120 1000 1300 1000 {lab=bc}
+N 1300 1000 1480 1000 {lab=bc}
+N 1480 940 1480 1000 {lab=bc}
+N 1480 1000 1480 1060 {lab=bc}
+N 1520 970 1520 1000 {lab=lc}
+N 1520 1000 1520 1030 {lab=lc}
+N 1520 940 1540 940 {lab=vdda}
+N 1540 940 1540 910 {lab=vdda}
+N 1540 910 1520 910 {lab=vdda}
+N 1520 910 1520 880 {lab=vdda}
+N 1520 1060 1540 1060 {lab=vssa}
+N 1540 1060 1540 1090 {lab=vssa}
+N 1540 1090 1520 1090 {lab=vssa}
+N 1520 1090 1520 1120 {lab=vssa}
+N 1520 1000 1900 1000 {lab=lc}
+N -400 -640 -360 -640 {lab=vdda}
+N -400 1160 -360 1160 {lab=vssa}
+C {devices/ipin.sym} -400 0 0 0 {name=plaunch lab=launch}
+C {devices/opin.sym} 1900 -440 0 0 {name=pla lab=la}
+C {devices/opin.sym} 1900 440 0 0 {name=plb lab=lb}
+C {devices/opin.sym} 1900 1000 0 0 {name=plc lab=lc}
+C {devices/iopin.sym} -400 -640 0 1 {name=pvdda lab=vdda}
+C {devices/iopin.sym} -400 1160 0 1 {name=pvssa lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MT1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdda}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=launch}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=tn}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdda}
-T {light load on the logic driver} 40 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MT1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MT1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 20 -180 0 1 {name=l5 lab=tn}
-C {devices/lab_pin.sym} -20 -150 0 0 {name=l6 lab=launch}
-C {devices/lab_pin.sym} 20 -120 0 1 {name=l7 lab=vssa}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l8 lab=vssa}
-T {light load on the logic driver} 40 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MT2P l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=MT2P l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
-C {devices/lab_pin.sym} 320 -330 0 1 {name=l9 lab=vdda}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l10 lab=tn}
-C {devices/lab_pin.sym} 320 -270 0 1 {name=l11 lab=tr}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=l12 lab=vdda}
-T {drives three branch inputs, fanout about 2} 340 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=MT2N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=MT2N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {devices/lab_pin.sym} 320 -180 0 1 {name=l13 lab=tr}
-C {devices/lab_pin.sym} 280 -150 0 0 {name=l14 lab=tn}
-C {devices/lab_pin.sym} 320 -120 0 1 {name=l15 lab=vssa}
-C {devices/lab_pin.sym} 320 -150 0 1 {name=l16 lab=vssa}
-T {drives three branch inputs, fanout about 2} 340 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MA1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -500 0 0 {name=MA1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {devices/lab_pin.sym} 620 -330 0 1 {name=l17 lab=vdda}
-C {devices/lab_pin.sym} 580 -300 0 0 {name=l18 lab=tr}
-C {devices/lab_pin.sym} 620 -270 0 1 {name=l19 lab=ba}
-C {devices/lab_pin.sym} 620 -300 0 1 {name=l20 lab=vdda}
-T {same in every branch} 640 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=MA1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -380 0 0 {name=MA1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 620 -180 0 1 {name=l21 lab=ba}
-C {devices/lab_pin.sym} 580 -150 0 0 {name=l22 lab=tr}
-C {devices/lab_pin.sym} 620 -120 0 1 {name=l23 lab=vssa}
-C {devices/lab_pin.sym} 620 -150 0 1 {name=l24 lab=vssa}
-T {same in every branch} 640 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MA2P l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -500 0 0 {name=MA2P l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.18p ad=2.28p ps=20.12u pd=13.52u}
-C {devices/lab_pin.sym} 920 -330 0 1 {name=l25 lab=vdda}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l26 lab=ba}
-C {devices/lab_pin.sym} 920 -270 0 1 {name=l27 lab=la}
-C {devices/lab_pin.sym} 920 -300 0 1 {name=l28 lab=vdda}
-T {as strong as a chain stage, so la looks like a stage output} 940 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MA2N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -380 0 0 {name=MA2N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
-C {devices/lab_pin.sym} 920 -180 0 1 {name=l29 lab=la}
-C {devices/lab_pin.sym} 880 -150 0 0 {name=l30 lab=ba}
-C {devices/lab_pin.sym} 920 -120 0 1 {name=l31 lab=vssa}
-C {devices/lab_pin.sym} 920 -150 0 1 {name=l32 lab=vssa}
-T {as strong as a chain stage} 940 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MB1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 500 2 1 {name=MB1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {devices/lab_pin.sym} 620 70 0 1 {name=l33 lab=vdda}
-C {devices/lab_pin.sym} 580 100 0 0 {name=l34 lab=tr}
-C {devices/lab_pin.sym} 620 130 0 1 {name=l35 lab=bb}
-C {devices/lab_pin.sym} 620 100 0 1 {name=l36 lab=vdda}
-T {same in every branch} 640 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MB1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 380 2 1 {name=MB1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 620 220 0 1 {name=l37 lab=bb}
-C {devices/lab_pin.sym} 580 250 0 0 {name=l38 lab=tr}
-C {devices/lab_pin.sym} 620 280 0 1 {name=l39 lab=vssa}
-C {devices/lab_pin.sym} 620 250 0 1 {name=l40 lab=vssa}
-T {same in every branch} 640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MB2P l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 2 1 {name=MB2P l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.18p ad=2.28p ps=20.12u pd=13.52u}
-C {devices/lab_pin.sym} 920 70 0 1 {name=l41 lab=vdda}
-C {devices/lab_pin.sym} 880 100 0 0 {name=l42 lab=bb}
-C {devices/lab_pin.sym} 920 130 0 1 {name=l43 lab=lb}
-C {devices/lab_pin.sym} 920 100 0 1 {name=l44 lab=vdda}
-T {mirror of branch A} 940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MB2N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 380 2 1 {name=MB2N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
-C {devices/lab_pin.sym} 920 220 0 1 {name=l45 lab=lb}
-C {devices/lab_pin.sym} 880 250 0 0 {name=l46 lab=bb}
-C {devices/lab_pin.sym} 920 280 0 1 {name=l47 lab=vssa}
-C {devices/lab_pin.sym} 920 250 0 1 {name=l48 lab=vssa}
-T {mirror of branch A} 940 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MC1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 940 0 0 {name=MC1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {devices/lab_pin.sym} 620 470 0 1 {name=l49 lab=vdda}
-C {devices/lab_pin.sym} 580 500 0 0 {name=l50 lab=tr}
-C {devices/lab_pin.sym} 620 530 0 1 {name=l51 lab=bc}
-C {devices/lab_pin.sym} 620 500 0 1 {name=l52 lab=vdda}
-T {same in every branch} 640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 650 0 0 {name=MC1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1060 0 0 {name=MC1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 620 620 0 1 {name=l53 lab=bc}
-C {devices/lab_pin.sym} 580 650 0 0 {name=l54 lab=tr}
-C {devices/lab_pin.sym} 620 680 0 1 {name=l55 lab=vssa}
-C {devices/lab_pin.sym} 620 650 0 1 {name=l56 lab=vssa}
-T {same in every branch} 640 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MC2P l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 940 0 0 {name=MC2P l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.18p ad=2.28p ps=20.12u pd=13.52u}
-C {devices/lab_pin.sym} 920 470 0 1 {name=l57 lab=vdda}
-C {devices/lab_pin.sym} 880 500 0 0 {name=l58 lab=bc}
-C {devices/lab_pin.sym} 920 530 0 1 {name=l59 lab=lc}
-C {devices/lab_pin.sym} 920 500 0 1 {name=l60 lab=vdda}
-T {same as A and B, so the calibration edge matches} 940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 650 0 0 {name=MC2N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1060 0 0 {name=MC2N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
-C {devices/lab_pin.sym} 920 620 0 1 {name=l61 lab=lc}
-C {devices/lab_pin.sym} 880 650 0 0 {name=l62 lab=bc}
-C {devices/lab_pin.sym} 920 680 0 1 {name=l63 lab=vssa}
-C {devices/lab_pin.sym} 920 650 0 1 {name=l64 lab=vssa}
-T {same as A and B} 940 690 0 0 0.2 0.2 {}
+C {devices/vdd.sym} 20 -120 0 0 {name=l1 lab=vdda global=false}
+C {devices/gnd.sym} 20 120 0 0 {name=l2 lab=vssa global=false}
+C {devices/lab_wire.sym} 260 0 0 0 {name=l3 lab=tn}
+C {devices/vdd.sym} 520 -120 0 0 {name=l4 lab=vdda global=false}
+C {devices/gnd.sym} 520 120 0 0 {name=l5 lab=vssa global=false}
+C {devices/lab_wire.sym} 700 0 0 0 {name=l6 lab=tr}
+C {devices/vdd.sym} 1120 -560 0 0 {name=l7 lab=vdda global=false}
+C {devices/gnd.sym} 1120 -320 0 0 {name=l8 lab=vssa global=false}
+C {devices/lab_wire.sym} 1300 -440 0 0 {name=l9 lab=ba}
+C {devices/vdd.sym} 1520 -560 0 0 {name=l10 lab=vdda global=false}
+C {devices/gnd.sym} 1520 -320 0 0 {name=l11 lab=vssa global=false}
+C {devices/vdd.sym} 1120 560 2 0 {name=l12 lab=vdda global=false}
+C {devices/gnd.sym} 1120 320 2 0 {name=l13 lab=vssa global=false}
+C {devices/lab_wire.sym} 1300 440 0 0 {name=l14 lab=bb}
+C {devices/vdd.sym} 1520 560 2 0 {name=l15 lab=vdda global=false}
+C {devices/gnd.sym} 1520 320 2 0 {name=l16 lab=vssa global=false}
+C {devices/vdd.sym} 1120 880 0 0 {name=l17 lab=vdda global=false}
+C {devices/gnd.sym} 1120 1120 0 0 {name=l18 lab=vssa global=false}
+C {devices/lab_wire.sym} 1300 1000 0 0 {name=l19 lab=bc}
+C {devices/vdd.sym} 1520 880 0 0 {name=l20 lab=vdda global=false}
+C {devices/gnd.sym} 1520 1120 0 0 {name=l21 lab=vssa global=false}
+C {devices/vdd.sym} -360 -640 0 0 {name=l22 lab=vdda global=false}
+C {devices/gnd.sym} -360 1160 0 0 {name=l23 lab=vssa global=false}
+T {light load on the logic driver} 110 -70 0 0 0.2 0.2 {}
+T {light load on the logic driver} 110 50 0 0 0.2 0.2 {}
+T {drives three branch inputs,
+fanout about 2} 610 -80 0 0 0.2 0.2 {}
+T {drives three branch inputs,
+fanout about 2} 610 40 0 0 0.2 0.2 {}
+T {same in every branch} 1210 -510 0 0 0.2 0.2 {}
+T {same in every branch} 1210 -390 0 0 0.2 0.2 {}
+T {as strong as a chain stage, so la
+looks like a stage output} 1610 -520 0 0 0.2 0.2 {}
+T {as strong as a chain stage} 1610 -390 0 0 0.2 0.2 {}
+T {same in every branch} 1210 490 0 0 0.2 0.2 {}
+T {same in every branch} 1210 370 0 0 0.2 0.2 {}
+T {mirror of branch A} 1610 490 0 0 0.2 0.2 {}
+T {mirror of branch A} 1610 370 0 0 0.2 0.2 {}
+T {same in every branch} 1210 930 0 0 0.2 0.2 {}
+T {same in every branch} 1210 1050 0 0 0.2 0.2 {}
+T {same as A and B, so the
+calibration edge matches} 1610 920 0 0 0.2 0.2 {}
+T {same as A and B} 1610 1050 0 0 0.2 0.2 {}
+T {branch A} 940 -620 0 0 0.3 0.3 {}
+T {branch B} 940 590 0 0 0.3 0.3 {}
+T {branch C, to the calibration mux} 940 820 0 0 0.3 0.3 {}
