@@ -37,7 +37,7 @@ check: tests rules signoff
 demo: all
 	$(TCLSH) benches/demo.tcl $(SEED)
 
-crossings: all
+crossings: all layout
 	$(TCLSH) benches/crossings.tcl
 
 sensitivity: netlist

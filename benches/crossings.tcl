@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set configuration signoff/crossings/elkarb.toml
 set corners {slow_cold fast_hot_low slow_passives_fast fast_passives_slow}
+set jobs [expr {[info exists ::env(JOBS)] && $::env(JOBS) ne "" ? $::env(JOBS) : 1}]
 
 # Bench and mismatch samples; the chain and the calibration mux need mismatch to show a race
 set benches {stage 0 spread 2 calmux 2 trim 0 arbiter 0}
@@ -17,7 +18,7 @@ set failed 0
 foreach corner $corners {
     foreach {bench samples} $benches {
         set log [file join $out $bench.$corner.log]
-        set command [list signoff sim $configuration $bench --corner $corner]
+        set command [list signoff sim $configuration $bench --corner $corner -j $jobs]
         if {$samples} { lappend command --samples $samples }
         puts "crossings: $bench at $corner"
         set status [catch {exec {*}$command > $log 2>@1}]
