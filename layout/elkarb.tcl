@@ -650,47 +650,61 @@ proc row::half {s x nrow prow heights extra {shift 0}} {
 # ---------------------------------------------------------------- calmux
 
 # Calibration mux from x0; returns its right edge. Per rail a transmission-gate mux chooses
-# the chain (cal low) or lc (cal high), and two inverters drive the rail node. The cal inverter
-# is split into equal halves, one under each rail.
+# the chain (cal low) or lc (cal high), and two inverters drive the rail node. The two select
+# inverters (cal to calb, calb to cals) are split into equal halves, one under each rail.
 proc calmux {x0} {
-    # Device sizes
-    set gate_w 2
+    # Device sizes, widths per finger
+    set gate_nw 2
+    set gate_pw 2
+    set gate_nf 4
     set first_nw 2
     set first_nf 2
-    set first_pw 1
+    set first_pw 3
+    set first_pf 2
     set drive_nw 0.5
     set drive_nf 2
     set drive_pw 3
     set drive_pf 3
-    set cal_nw 0.25
-    set cal_pw 0.5
+    set select_nw 1
+    set select_pw 2
 
     # Tracks (rail A side) and the lines that cross the axis
-    set heights {xa 3.0 ra 3.0 ma 4.2 da 4.8 lc 5.4 cal 6.0 calb 6.6}
+    set heights {xa 3.0 ra 3.0 cals 3.6 ma 4.2 da 4.8 lc 5.4 cal 6.0 calb 6.6}
     set x_lc [expr {$x0 + 1.0}]
     set x_cal [expr {$x0 + 1.6}]
     set x_calb [expr {$x0 + 2.2}]
-    set start [expr {$x0 + 2.8}]
+    set x_cals [expr {$x0 + 2.8}]
+    set start [expr {$x0 + 3.4}]
 
     foreach s {1 -1} r {a b} {
+        # Gate columns alternate between the input and the mux node, which takes the inner ones
+        set chain {}
+        set calibration {}
+        for {set k 0} {$k <= $gate_nf} {incr k} {
+            lappend chain [expr {$k % 2 ? "m$r" : "x$r"}]
+            lappend calibration [expr {$k % 2 ? "m$r" : "lc"}]
+        }
         set nrow [list {dummy 2} \
-            [list mxn $gate_w 1 [list x$r m$r] calb] \
-            [list mln $gate_w 1 [list m$r lc] cal] \
+            [list mxn $gate_nw $gate_nf $chain calb] \
+            [list mln $gate_nw $gate_nf $calibration cals] \
             [list md1n $first_nw $first_nf [list vssa d$r vssa] m$r] \
             [list md2n $drive_nw $drive_nf [list vssa r$r vssa] d$r] \
-            [list mcn $cal_nw 1 [list vssa calb] cal] \
+            [list mcn $select_nw 1 [list vssa calb] cal] \
+            [list msn $select_nw 1 [list vssa cals] calb] \
             {dummy 0.5}]
         set prow [list {dummy 2} \
-            [list mxp $gate_w 1 [list x$r m$r] cal] \
-            [list mlp $gate_w 1 [list m$r lc] calb] \
-            [list md1p $first_pw 1 [list vdda d$r] m$r] \
+            [list mxp $gate_pw $gate_nf $chain cals] \
+            [list mlp $gate_pw $gate_nf $calibration calb] \
+            [list md1p $first_pw $first_pf [list vdda d$r vdda] m$r] \
             [list md2p $drive_pw $drive_pf [list vdda r$r vdda r$r] d$r] \
-            [list mcp $cal_pw 1 [list vdda calb] cal] \
+            [list mcp $select_pw 1 [list vdda calb] cal] \
+            [list msp $select_pw 1 [list vdda cals] calb] \
             {dummy 0.5}]
-        set map [dict create xa x$r ra r$r ma m$r da d$r lc lc cal cal calb calb]
+        set map [dict create xa x$r ra r$r ma m$r da d$r lc lc cal cal calb calb cals cals]
         set own [dict create]
         dict for {net y} $heights { dict set own [dict get $map $net] $y }
-        set end [row::half $s $start $nrow $prow $own [list x$r $x0 r$r end lc $x_lc cal $x_cal calb $x_calb]]
+        set end [row::half $s $start $nrow $prow $own \
+            [list x$r $x0 r$r end lc $x_lc cal $x_cal calb $x_calb cals $x_cals]]
         foreach net [list m$r d$r] device {mxn md1n} {
             set x [lindex [dict get $::row::placed $device] 1 1 0]
             lay::tag xcalmux/$net metal3 $x [expr {$s * [dict get $own $net]}]
@@ -699,11 +713,13 @@ proc calmux {x0} {
         lay::tag x$r metal3 [expr {$x0 + 0.2}] [expr {$s * 3.0}]
     }
     lay::tag xcalmux/calb metal3 $x_calb 6.6
+    lay::tag xcalmux/cals metal3 $x_cals 3.6
 
     # Lines across the axis; lc and cal reach both edges for their ports
     set right $end
     row::rails $x0 $right
     row::cross $x_calb 6.6 -6.6
+    row::cross $x_cals 3.6 -3.6
     foreach net {lc cal} x [list $x_lc $x_cal] {
         set y [dict get $heights $net]
         row::cross $x $y -$y
