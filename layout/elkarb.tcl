@@ -722,7 +722,8 @@ proc trim {x0} {
     # Device sizes
     set logic_w 0.3
     set inverter_pw 0.6
-    set switch_w {0.6 1.2 2.4}
+    # Switch finger width of bits 0 to 2, one finger per unit
+    set switch_w {0.55 0.4 0.34}
     set units {1 2 4}
     set unit_side 1.15
     set select_nw 0.15
@@ -745,11 +746,16 @@ proc trim {x0} {
         set extra [list ra$r $x0 ra$r end]
         foreach {net x} $lines { lappend extra $net [expr {$x0 + $x}] }
         foreach k {0 1 2} {
-            set w [lindex $switch_w $k]
+            # One switch finger per cap unit. The fingers narrow from bit 0 to bit 2, because
+            # the wiring of a larger group loads each of its units less, and the widths keep the
+            # extracted steps binary.
+            set fingers [lindex $units $k]
+            set nets [expr {$fingers == 1 ? [list p$r$k vssa] : [list vssa]}]
+            for {set f 0} {$f < $fingers / 2} {incr f} { lappend nets p$r$k vssa }
             lappend nrow [list mnn1$k $logic_w 1 [list n$r$k m$r$k] t$k] \
                 [list mnn2$k $logic_w 1 [list m$r$k vssa] $select] \
                 [list mgn$k $logic_w 1 [list vssa g$r$k] n$r$k] \
-                [list ms$k $w 1 [list p$r$k vssa] g$r$k]
+                [list ms$k [lindex $switch_w $k] $fingers $nets g$r$k]
             lappend prow [list mnp1$k $logic_w 1 [list vdda n$r$k] t$k] \
                 [list mnp2$k $logic_w 1 [list vdda n$r$k] $select] \
                 [list mgp$k $inverter_pw 1 [list vdda g$r$k] n$r$k] {space 2.1}
@@ -761,10 +767,10 @@ proc trim {x0} {
 
         set end [row::half $s $start $nrow $prow $own $extra]
 
-        # Caps: bit k's units end over its switch, bottom plates down to the p track
+        # Caps: bit k's units end over its switch's first drain, bottom plates down to the p track
         set caps {}
         foreach k {0 1 2} count $units {
-            set x_switch [lindex [dict get $::row::placed ms$k] 1 0 0]
+            set x_switch [lindex [dict get $::row::placed ms$k] 1 [expr {$count > 1}] 0]
             set xs {}
             for {set u 0} {$u < $count} {incr u} {
                 # Move a unit to the right, off any PMOS riser below it
