@@ -311,7 +311,7 @@ C {devices/lab_wire.sym} 320 -280 0 0 {name=l5 sig_type=std_logic lab=ma0}
 C {devices/lab_wire.sym} 540 -400 0 0 {name=l6 sig_type=std_logic lab=na0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -220 0 0 {name=MGNA0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -340 0 0 {name=MGPA0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-T {gate driver per group, so a rail's load never follows the other rail's code} 660 -370 0 0 0.2 0.2 {}
+T {gate driver: static, so near minimum, and one per group so that a rail's load never follows the other rail's code} 660 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -190 0 1 {name=l7 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l8 sig_type=std_logic lab=vdda}
 C {devices/lab_wire.sym} 700 -280 0 0 {name=l9 sig_type=std_logic lab=ga0}
