@@ -216,6 +216,127 @@ falls through the NMOS of the inverter while its input rises through the
 PMOS half of the transmission gate. A wider inverter NMOS is the next lever
 for the ratio, and it has not been tried.
 
+Calibration mux and trim
+------------------------
+
+Calibration sees the rails only through the calmux's calibration path, in
+which both rails are driven from the launch's node lc. Any difference
+between the rails that appears only in chain mode passes into the bit
+untrimmed. The calmux bench measures it directly: one launch in chain mode
+and one in calibration mode, both at trim code 0, and prints the chain-mode
+difference gained between xa/xb and ra/rb minus the calibration-mode
+difference at ra/rb. The project's row calmux_path in signoff/elkarb.toml
+allows 1 ps in every one of 10 seeds at every corner.
+
+Attempts
+~~~~~~~~
+
+Each line is a ``signoff sim signoff/elkarb.toml calmux`` run over 10 seeds
+(worst sample, and the sigma of the signed figure where it was printed).
+
+=====  ==========================================  ==========  =========  =================================
+Try    Calmux                                      Source      Corner     path (worst, signed sigma)
+=====  ==========================================  ==========  =========  =================================
+1      first cut: 2u gates, one select inverter    schematic   ss_cold    6.76 ps, 2.39 ps
+       1u/0.5u, first inverter 1u P / 4u N
+2      8u/8u gates, two select inverters 4u P /    schematic   ss_cold    3.47 ps, 1.58 ps
+       2u N, first inverter 6u P / 4u N
+2      same                                        extracted   tt         1.50 ps, 0.65 ps
+2      same                                        extracted   ss_cold    4.07 ps (9 of 10 seeds)
+3      two tri-state inverters per rail, input     schematic   ss_cold    3.57 ps, 1.93 ps
+       and enable NMOS 16u, PMOS 4u, then the
+       rail driver
+3      same                                        schematic   tt         2.08 ps, 1.14 ps
+3      same                                        schematic   ss_hot     3.42 ps, 1.78 ps
+3      same                                        schematic   ff_hot     1.27 ps, 0.91 ps
+=====  ==========================================  ==========  =========  =================================
+
+The first cut had two faults, both seen in transients at ss_cold. In
+calibration mode the racing edge coupled into calb, which a 0.5 um NMOS
+held, and slowed the top of the mux node against chain mode. Two equal
+select inverters now hold the gates that are on in either mode, and the
+mux node's 20 to 80 % times agree between the modes within a few percent.
+The first inverter also switched well below vdda/2, so its delay followed
+the input slope, which differs between stage 16 and lc. Try 2 centres it.
+
+Try 2 halves the worst figure but still misses. Runs with mismatch on only
+some devices name the two terms that remain. At 1.08 V and -40 C both
+devices of a pass gate are near threshold while the edge crosses
+mid-supply, so even an 8 um gate takes 25 to 30 ps and its mismatch, which
+differs between the chain gate and the calibration gate of a rail, is the
+largest term. The second term, up to 1.4 ps, follows the difference in slope
+between xa and xb from stage 16, which no calibration path driven from lc
+can show. Try 2 also spends the power row: 59.81 uW at tt on the
+extracted core against the specification's 60 uW.
+
+Try 3 keeps the edge off any channel at mid-supply. Each rail has two
+tri-state inverters joined at the mux node, one fed by the chain output and
+one by lc, with the enable devices at the supplies, and the rail driver
+follows the mux node directly. It does no better. At ss_cold the chain
+output rises in about 80 ps (20 to 80 %) and the input NMOS conducts well
+only once the edge is far past mid-supply, so the mux delay follows the
+input slope, and each mode now has its own input devices, whose mismatch
+adds. Its figure correlates with the chain race (r about -0.68 at ss_cold
+and tt), and about 1.4 ps of sigma remains at ss_cold without that part.
+It draws 55.6 uW at tt on the schematic against 54.7 uW for try 2, so
+drawn it would land near the power row. It was not drawn, and try 2 is
+the calmux of the layout.
+
+The row calmux_path stays open with try 2's figures. Within the power row,
+the calibration path cannot copy the slope of stage 16's own output,
+because lc comes from a separate driver. A fix would calibrate through the
+chain itself, for example by launching both rails of stage 16 from one
+node, which changes the plan's calibration scheme.
+
+Trim step at the slow corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two trim steps must stay under the residual row's 1.5 ps, so the step may
+be at most 0.75 ps at ss_cold and ss_hot, while the range (seven steps each
+way) must still cover 1.3 times the offset before trim at ff_hot. The unit
+cap is already at the kit's minimum, so the switches set the step. Each
+unit now has its own switch finger, and the finger narrows from bit 0 to
+bit 2 (0.55, 0.4 and 0.34 um).
+
+On the schematic, narrow switches lowered the ratio of the step between
+ss_hot and ff_hot from 2.5 to about 2.1, because a weak switch couples its
+cap less at the slow corners. On the extracted core the ratio stayed at
+2.8 for every width tried, the old design included. Each unit's switch-side
+node there carries 1.4 to 2.2 fF of wiring, which likely swamps the
+switch's effect. With equal fingers, bit 2 weighed 4.8 to 6 times bit 0 on
+the layout, because a larger group's wiring loads each unit less. The
+narrower fingers of bits 1 and 2 restore binary weights.
+
+Trim bench, largest step and range of rail A (``signoff sim
+signoff/elkarb.toml trim``), with the calmux of try 1:
+
+==========================  ===========  ===========  ===========  ===========
+Design                      ss_hot       ss_cold      tt           ff_hot
+==========================  ===========  ===========  ===========  ===========
+First cut, extracted        1.08 / 5.26  --           --           0.39 / 1.89
+Final, schematic            1.06 / 6.49  0.99 / 5.93  0.62 / 4.06  0.41 / 2.74
+Final, extracted            0.72 / 4.64  0.67 / 4.33  0.41 / 2.70  0.25 / 1.68
+==========================  ===========  ===========  ===========  ===========
+
+Figures are in ps. The schematic overstates the step by about 45%, because
+it has none of the switch-side node capacitance, so the trim was sized on
+the extracted core, which every macro bench simulates. Every run is
+monotonic, and the 14 steps at ss_hot lie between 0.56 and 0.72 ps. At
+1.68 ps the range at ff_hot covers offsets up to 1.29 ps with the 1.3
+margin.
+
+Macro at ss_cold over six seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the calmux of try 2 and the resized trim were drawn, the macro bench
+ran once at ss_cold over six seeds, more than the two that the function
+row takes there (``signoff sim signoff/elkarb.toml macro --corner ss_cold
+--samples 6``, extracted stage and core). Every calibration finished in 27
+clocks, no evaluation was undecided and no bit went against a chain race
+wider than 3 ps. The residual was 0.48 to 0.66 ps and the offset before
+trim -0.93 to +2.70 ps. The two seeds that decided against races of 3.6
+and 5.5 ps with the first cut now pass.
+
 Design failures
 ---------------
 
@@ -246,23 +367,22 @@ Timestep error in the race
    controller run at tt fell from about 12 to about 5 minutes.
 
 Trim range at ff_hot
-   The trim's range at ff_hot is 2.80 ps against the plan's 3.5 ps. The LSB
-   is held at 1.19 ps at ss_hot for the residual row, and the ratio of the
-   LSB between ss_hot and ff_hot is set by the drive and the cap corners.
-   The measured offsets before trim (about -0.9 ps at tt) lie well inside
-   the range.
+   The first trim's range at ff_hot was 2.80 ps against the plan's 3.5 ps,
+   because the ratio of the step between ss_hot and ff_hot is set by the
+   driver and the cap corners. The resized trim gives 1.68 ps there, which
+   still covers the offsets before trim seen at ff_hot (up to 1.04 ps, two
+   seeds). See Trim step at the slow corners.
 
 Residual of two steps at ss_cold
    In ss_cold seed 2 the controller kept code -1, while the trim walk of the
-   same sample puts the flip between codes -2 and -3. The probed skew at code
-   -2 is -0.24 ps, within about 0.2 ps of the arbiter's switching point, so
-   the controller run and the walk, which differ around the macro and in
-   their time grid, decided it differently. The residual figure then spans
-   two LSB of 0.95 ps, 1.88 ps against 1.5 ps. An LSB of 0.75 ps or less at
-   the slow corners would hold two steps under 1.5 ps, but the trim's ratio
-   of LSB between ss and ff_hot (about 2.5) would then leave about 2.1 ps of
-   range at ff_hot against offsets of up to 2.3 ps seen at ss_cold. Not
-   fixed yet.
+   same sample put the flip between codes -2 and -3. The probed skew at code
+   -2 was -0.24 ps, within about 0.2 ps of the arbiter's switching point, so
+   the controller run and the walk, which then ran in different decks on
+   different time grids, decided it differently. The residual spanned two
+   steps of 0.95 ps, 1.88 ps against 1.5 ps. The walk now runs in the
+   controller's own deck after the queries, on the same grid, and the step
+   is at most 0.72 ps at the slow corners, so two steps stay under 1.5 ps.
+   Seed 2 at ss_cold now gives 0.66 ps.
 
 Chain race changing sign across corners
    In ff_hot seed 1 challenge 0x0F0F races +3.0 ps at tt and -0.3 ps at
@@ -296,9 +416,9 @@ Calibration mux chain path at ss_cold
    rails from lc through the other pair of gates. The skewed first inverter
    of the calmux, whose threshold sits well below vdda/2, makes its delay
    depend on the slope of its input, which differs between stage 16 and the
-   launch branch. A first inverter with its threshold near vdda/2, and gates
-   that leave the input slope to the stage in both modes, is the fix to try.
-   The two seeds that the specification names at ss_cold pass.
+   launch branch. The two seeds that the specification names at ss_cold
+   passed. The calmux of try 2 (see Calibration mux and trim) passes all
+   six seeds, although its own row, calmux_path, stays open.
 
 Cap units of the trim without a Vmim
    The first core layout failed MIM.h (TopVia1 must be over MIM) on all 14

@@ -17,12 +17,12 @@ The arbiter is gated: while en is low, NMOS pull-downs hold both latch inputs lo
 | Block | Cell | View |
 |---|---|---|
 | Launch driver | elkarb_launch | xschem leaf |
-| Racing stage (x16) | elkarb_stage | xschem leaf |
+| Racing stage (x16) | elkarb_stage | xschem leaf, drawn in layout/elkarb.tcl |
 | Calibration mux | elkarb_calmux | xschem leaf |
 | Skew trim | elkarb_trim | xschem leaf |
 | Gated arbiter | elkarb_arbiter | xschem leaf |
 | Output buffer | elkarb_outbuf | xschem leaf |
-| Core (stages 13 to 16, calmux, trim, arbiter) | elkarb_core | cells/elkarb_core.spice |
+| Core (stages 13 to 16, calmux, trim, arbiter) | elkarb_core | cells/elkarb_core.spice, drawn in layout/elkarb.tcl |
 | Macro | elkarb | cells/elkarb.spice |
 | Controller | elkarb_ctrl | rtl/elkarb_ctrl.sv |
 
@@ -30,7 +30,7 @@ The race is D = t_B - t_A at the chain outputs xa and xb. A positive D means rai
 
 ## Results
 
-Every figure below is from the schematic (kit models, estimated wire loads between blocks), from the benches of `signoff run signoff/elkarb.toml` at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot). The macro figures at ff_hot come from a later `signoff sim signoff/elkarb.toml macro --corner ff_hot`, because the whole run stopped on a check of the bench itself there, since mended. Nothing is drawn or extracted yet.
+The table below holds the first cut's figures, from the schematic (kit models, estimated wire loads between blocks) and the benches of `signoff run signoff/elkarb.toml` at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot). The stage and the core have since been drawn, and the design notes give the figures of the extracted core.
 
 | Row | Specification | Figure | Met |
 |---|---|---|---|
@@ -55,7 +55,7 @@ The timing noise misses the specification's limit by about six times at ss_hot. 
 
 ## Quick start
 
-You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models, xschem, Icarus Verilog, Yosys with read_slang, Tcl 8.6, a Python interpreter with the `klayout` module named by `PYTHON_EXE`, and the `signoff` command. `signoff` is the project's sign-off tool: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models, xschem, Magic 8.3 with the kit's device generators, Icarus Verilog, Yosys with read_slang, Tcl 8.6, a Python interpreter with the `klayout` module named by `PYTHON_EXE`, and the `signoff` command. `signoff` is the project's sign-off tool: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 Run the main job, the whole macro at typical with the default mismatch seed (1): reset, calibration, the calibration code, the offset before trim and the bits of the eight Hadamard challenges. Give another seed as `make demo SEED=7`.
 
@@ -70,6 +70,15 @@ make check
 ```
 
 `make check` takes about half an hour on an 8-core machine. Most of it is the macro and Hadamard benches, which run the whole macro with its controller in ngspice at every corner and seed that the rows name.
+
+Draw the stage and the core in Magic. `make layout` writes build/gds/elkarb_stage.gds and build/gds/elkarb_core.gds, and `make layout-plot` draws doc/core_layout.png from the core. `signoff run signoff/elkarb_stage.toml` and `signoff run signoff/elkarb_core.toml` run DRC, LVS and one row on each drawn block alone. The macro's configuration, signoff/elkarb.toml, simulates the extracted stage and core in every bench. Add `--schematic` to `signoff sim` to run a bench on the schematics instead.
+
+```
+make layout
+signoff sim signoff/elkarb.toml calmux --corner ss_cold --samples 10
+```
+
+Two sweeps stay outside CI and record their results. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes build/crossings/results.rst (set `JOBS` to the cores it may use). `make sensitivity` weighs each device of a stage in the chain race at every corner.
 
 Measure the drawn layout in build/gds against two of the kit's rules, with the project's own script rather than the kit's deck. LU.b requires every part of N+ active outside a well to lie within 20 um of a substrate tie. The wide-line rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR set the space beside a wide line over a long parallel run. The target fails while build/gds holds no GDS.
 
@@ -105,6 +114,6 @@ A least space is printed only when a gap within twice the limit is found.
 | rtl/ | controller, its d_cosim wrapper and build script |
 | benches/ | Tcl command benches, one per row group, and their shared procedures in benches/lib |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
-| layout/ | the project's own measurement of the LU.b and wide-line spacing rules |
+| layout/ | the Magic script that draws the stage and the core, the plot script, and the project's own measurement of the LU.b and wide-line spacing rules |
 | tests/ | tests of the Tcl and layout measurements and the controller, and planted faults |
 | doc/ | design notes and the design review table |
