@@ -233,6 +233,8 @@ Attempts
 
 Each line is a ``signoff sim signoff/elkarb.toml calmux`` run over 10 seeds
 (worst sample, and the sigma of the signed figure where it was printed).
+The extracted lines of try 2 come from the CI run of ``signoff run
+signoff/elkarb.toml`` on the final layout.
 
 =====  ==========================================  ==========  =========  =================================
 Try    Calmux                                      Source      Corner     path (worst, signed sigma)
@@ -241,8 +243,10 @@ Try    Calmux                                      Source      Corner     path (
        1u/0.5u, first inverter 1u P / 4u N
 2      8u/8u gates, two select inverters 4u P /    schematic   ss_cold    3.47 ps, 1.58 ps
        2u N, first inverter 6u P / 4u N
-2      same                                        extracted   tt         1.50 ps, 0.65 ps
-2      same                                        extracted   ss_cold    4.07 ps (9 of 10 seeds)
+2      same, with the resized trim                 extracted   tt         1.72 ps
+2      same                                        extracted   ss_cold    5.14 ps
+2      same                                        extracted   ss_hot     3.90 ps
+2      same                                        extracted   ff_hot     0.52 ps
 3      two tri-state inverters per rail, input     schematic   ss_cold    3.57 ps, 1.93 ps
        and enable NMOS 16u, PMOS 4u, then the
        rail driver
@@ -259,7 +263,8 @@ mux node's 20 to 80 % times agree between the modes within a few percent.
 The first inverter also switched well below vdda/2, so its delay followed
 the input slope, which differs between stage 16 and lc. Try 2 centres it.
 
-Try 2 halves the worst figure but still misses. Runs with mismatch on only
+Try 2 halves the worst figure on the schematic but still misses, and the
+extracted core does worse at the slow corners. Runs with mismatch on only
 some devices name the two terms that remain. At 1.08 V and -40 C both
 devices of a pass gate are near threshold while the edge crosses
 mid-supply, so even an 8 um gate takes 25 to 30 ps and its mismatch, which
@@ -336,6 +341,39 @@ clocks, no evaluation was undecided and no bit went against a chain race
 wider than 3 ps. The residual was 0.48 to 0.66 ps and the offset before
 trim -0.93 to +2.70 ps. The two seeds that decided against races of 3.6
 and 5.5 ps with the first cut now pass.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block once at four
+crossings of the specification's ranges, on the extracted stage and core,
+and writes build/crossings/results.rst. The chain and the calmux benches
+take two mismatch seeds, the others none. The table below is from one run
+of ``JOBS=3 make crossings`` on the final calmux (try 2) and trim.
+
+=========================  ==========================  ==========================  ==========================  ==========================
+Bench, figure              ss, 1.08 V, -40 C           ff, 1.08 V, 85 C            ss, -40 C, bcs passives     ff, 1.32 V, 85 C, wcs
+                                                                                                               passives
+=========================  ==========================  ==========================  ==========================  ==========================
+stage, rail delay          262.5 ps                    135.3 ps                    262.1 ps                    89.2 ps
+spread, race of seeds 1-2  -64.8, -61.1 ps             -48.5, -39.2 ps             -65.0, -61.1 ps             -31.8, -24.4 ps
+calmux, path of seeds 1-2  0.12, 5.15 ps (missed)      0.68, 1.51 ps (missed)      0.11, 5.15 ps (missed)      0.43, 0.52 ps
+trim, largest step, range  0.61 ps, 3.99 ps            0.38 ps, 2.51 ps            0.56 ps, 3.61 ps            0.32 ps, 2.05 ps
+arbiter, wrong, settling   0, 0.59 ns                  0, 0.19 ns                  0, 0.59 ns                  0, 0.12 ns
+=========================  ==========================  ==========================  ==========================  ==========================
+
+Every block works at every crossing. The calmux misses its row at three
+crossings, as it does at the corners of the specification (see
+Calibration mux and trim), and stays on the pending list. The crossing
+script also marks the spread bench failed at the two slow crossings,
+because signoff judges the chain_spread row on the sigma of the two seeds
+it was given (2.62 and 2.74 ps against 3 ps). Two seeds give no spread
+figure, and the row is the specification's at tt over 40 seeds. Both seeds
+happen to race in the same direction, as they do at tt, where
+``signoff sim signoff/elkarb.toml macro --corner tt --samples 2`` gave
+-35.0 and -24.2 ps for the same challenge (0xAAAA) before the calmux was
+resized. The chain works at every crossing. The trim steps stay below 0.75 ps and the trim is
+monotonic everywhere.
 
 Design failures
 ---------------
@@ -499,7 +537,7 @@ The stage is 16 um wide. From the left it holds the challenge inverter, the
 four transmission gates of each rail, the restoring inverter and the load
 capacitor. The inputs enter and the outputs leave on metal3, 3 um from the
 axis, so stages abut. The core places stages 13 to 16 from x = 0 to 64 um,
-then the calmux, the trim and the arbiter, and is 145.7 um long.
+then the calmux, the trim and the arbiter, and is 154.1 um long.
 
 .. image:: core_layout.png
    :alt: elkarb_core, stages 13 to 16 on the left, then calmux, trim and arbiter
@@ -508,9 +546,11 @@ then the calmux, the trim and the arbiter, and is 145.7 um long.
 Cell                      Contents along the axis
 ========================  ==============================================
 elkarb_stage (x4)         challenge inverter, gates, inverter, load
-elkarb_calmux             gates from xa or lc, first and second inverter
+elkarb_calmux             two select inverters, gates from xa or lc,
+                          first and second inverter
 elkarb_trim               t3 inverter, three groups of NAND, inverter and
-                          switch, 1, 2 and 4 cap units over them
+                          one switch finger for each of the 1, 2 and 4
+                          cap units over them
 elkarb_arbiter            gate, hold NMOS, latch, en inverter
 ========================  ==============================================
 
@@ -554,7 +594,8 @@ Results
 
 These figures come from the extracted layouts, in the runs
 ``signoff run signoff/elkarb_stage.toml`` and
-``signoff run signoff/elkarb_core.toml``. Wiring is the total coupling and
+``signoff run signoff/elkarb_core.toml`` of the final CI run, with the
+calmux of try 2 and the resized trim. Wiring is the total coupling and
 ground capacitance that Magic extracts (parasitics = "c").
 
 ==============================  =============  ==============
@@ -562,8 +603,8 @@ Figure                          elkarb_stage   elkarb_core
 ==============================  =============  ==============
 DRC (kit's KLayout deck)        0 errors       0 errors
 LVS                             matched        matched
-Area                            418.9 um2      3701.1 um2
-Wiring capacitance              41.2 fF        421.7 fF
+Area                            418.9 um2      3913.3 um2
+Wiring capacitance              41.2 fF        485.2 fF
 ==============================  =============  ==============
 
 ==================================  =======  =======  =======  ========
@@ -572,8 +613,8 @@ Figure                              tt       ss_cold  ff_hot   Limit
 stage_delay, rail delay (ps)        139.4    262.9    89.0     300
 Rail B minus rail A, stage (ps)     0.024    0.005    0.020
 core_decides, wrong decisions       0        0        0        0
-Arbiter switching point (ps)        +0.26    +0.66    +0.07
-Arbiter settling (ns)               0.20     0.60     0.12
+Arbiter switching point (ps)        +0.25    +0.64    +0.07
+Arbiter settling (ns)               0.20     0.59     0.12
 ==================================  =======  =======  =======  ========
 
 The stage row allows 300 ps because sixteen stages must fit the 5 ns race

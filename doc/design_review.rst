@@ -123,14 +123,19 @@ core was drawn.
      - serious
      - The inverter behind the small gate was widened to NMOS 12 um and
        PMOS 15 um, which raises the ratio to 12.0 at 53.6 uW on the
-       schematic (design notes, Attempt 4).
+       schematic (design notes, Attempt 4). With the extracted stage and
+       core the ratio is 10.2 (20.0 ps over 1.96 ps) at 59.8 uW.
      - spread, noise and power benches; the goal spread_to_noise
    * - R2
      - The calibration mux's chain path differs between the rails by up
        to 9 ps from its calibration path at ss_cold, so 2 of 6 seeds
        decide against races of 3.6 and 5.5 ps.
      - serious
-     - See the design notes, section Calibration mux and trim.
+     - Partly mended. Two equal select inverters, 8 um mode gates and a
+       centred first inverter halve the worst difference, and the macro at
+       ss_cold passes all six seeds with the extracted core. The row
+       calmux_path stays open at 5.14 ps (extracted, ss_cold) after three
+       recorded attempts (design notes, Calibration mux and trim).
      - calmux bench and its row calmux_path (10 seeds, every corner);
        macro bench at ss_cold over 6 seeds, recorded in the design notes
    * - R3
@@ -139,8 +144,10 @@ core was drawn.
        the switching point.
      - serious
      - The trim walk now runs in the controller's own deck, after the
-       queries, on the same time grid. The LSB and range are in the
-       design notes, section Calibration mux and trim.
+       queries, on the same time grid. Each cap unit has its own switch
+       finger, narrowing from bit 0 to bit 2, which gives an extracted
+       step of 0.72 ps at ss_hot and 0.67 ps at ss_cold, and a range of
+       1.68 ps at ff_hot (design notes, Trim step at the slow corners).
      - trim and macro benches
    * - R4
      - Challenge 0x0F0F of seed 1 races +3.0 ps at tt and -0.3 ps at

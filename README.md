@@ -30,28 +30,31 @@ The race is D = t_B - t_A at the chain outputs xa and xb. A positive D means rai
 
 ## Results
 
-The table below holds the first cut's figures, from the schematic (kit models, estimated wire loads between blocks) and the benches of `signoff run signoff/elkarb.toml` at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot). The stage and the core have since been drawn, and the design notes give the figures of the extracted core.
+Every figure below comes from the CI run of `signoff run signoff/elkarb.toml` (the `make check` of .ci/run on a clean clone), at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot). The stage and the core (stages 13 to 16, calmux, trim and arbiter) are simulated from their extracted layouts, with capacitance only. The launch driver, the output buffer and the wires between the other stages come from the schematic. Seeds are the fixed mismatch samples 1, 2 and so on.
 
 | Row | Specification | Figure | Met |
 |---|---|---|---|
-| chain_spread | at least 3 ps at tt | 16.4 ps (sigma of 40 seeds) | yes |
-| timing_noise | at most 0.3 ps | 0.90 (tt), 1.54 (ss_cold), 1.78 (ss_hot), 0.58 ps (ff_hot) | no |
-| spread over noise | at least 10 | 9.19 (16.4 ps over 1.78 ps) | no |
+| chain_spread | at least 3 ps at tt | 20.0 ps (sigma of 40 seeds) | yes |
+| timing_noise | at most 0.3 ps | 1.00 (tt), 1.65 (ss_cold), 1.96 (ss_hot), 0.64 ps (ff_hot) | no, out of reach |
+| spread over noise | at least 10 | 10.2 (20.0 ps over 1.96 ps) | yes |
 | arbiter_decides | 0 wrong | 0 at every corner | yes |
-| arbiter_settle | at most 2 ns | 0.17 (tt), 0.52 (ss_cold), 0.35 (ss_hot), 0.10 ns (ff_hot) | yes |
-| trim_lsb | at most 2 ps | 0.69 (tt), 1.12 (ss_cold), 1.19 (ss_hot), 0.45 ps (ff_hot) | yes |
+| arbiter_settle | at most 2 ns | 0.20 (tt), 0.59 (ss_cold), 0.40 (ss_hot), 0.12 ns (ff_hot) | yes |
+| trim_lsb | at most 2 ps | 0.41 (tt), 0.68 (ss_cold), 0.72 (ss_hot), 0.25 ps (ff_hot) | yes |
 | cal_clocks | at most 64 | 27 in every run | yes |
-| cal_residual | at most 1.5 ps | 0.57 to 0.62 (tt, 6 seeds), 0.86 and 1.88 (ss_cold), 0.94 and 1.03 (ss_hot), 0.36 and 0.37 ps (ff_hot) | no, ss_cold seed 2 |
-| cal_offset_before | reported | -2.32 to +1.46 ps over all runs | |
+| cal_residual | at most 1.5 ps | 0.30 to 0.39 (tt, 6 seeds), 0.65 and 0.66 (ss_cold), 0.65 and 0.69 (ss_hot), 0.23 and 0.24 ps (ff_hot) | yes |
+| cal_offset_before | reported | -1.65 to +2.89 ps over all runs | |
 | function | 0 failures | 0 at every corner, 2 seeds each | yes |
 | function_typical | 0 failures at tt | 0 over 6 seeds | yes |
-| hadamard_bits | 0 flips | 0, except 1 at ff_hot seed 1 | no |
-| power | at most 60 uW at tt | 38.5 uW | yes |
-| idle_current (stretch) | at most 100 nA at ff_hot | 1.32 uA | no |
+| hadamard_bits | 0 flips | 1 at ss_cold seed 2 and 1 at ff_hot seed 1 | no |
+| power | at most 60 uW at tt | 59.8 uW | yes |
+| idle_current (stretch) | at most 100 nA at ff_hot | 1.79 uA | no |
+| calmux_path (the project's own) | at most 1 ps, 10 seeds, every corner | 1.72 (tt), 5.14 (ss_cold), 3.90 (ss_hot), 0.52 ps (ff_hot) | no |
 | model_agreement, model_uniformity | | not built | |
 | logic_bench, logic_reset, flow | | not built | |
 
-The timing noise misses the specification's limit by about six times at ss_hot. The chain's operating point and the three attempts that led to it are in the design notes, section Chain operating point, with the causes of the other misses. Every open item, with its reason, is in signoff/pending, which CI prints.
+The drawn blocks pass their own configurations: `signoff run signoff/elkarb_stage.toml` (DRC, LVS and the stage's rail delay, 262.9 ps at ss_cold against 300 ps) and `signoff run signoff/elkarb_core.toml` (DRC, LVS and the arbiter's decisions, 0 wrong at tt, ss_cold and ff_hot) both end SIGNOFF PASS.
+
+The timing noise misses the specification's limit by about six times at ss_hot, so the stage is sized for the ratio of spread to noise instead. The calmux row, which measures the part of the chain's path that calibration does not see, is open after three attempts. The design notes give the attempts and the causes of every miss, and signoff/pending, which CI prints, lists every open item with its reason.
 
 ## Quick start
 
@@ -69,7 +72,7 @@ Run the tests: the project's own tests of its Tcl measurements and controller, t
 make check
 ```
 
-`make check` takes about half an hour on an 8-core machine. Most of it is the macro and Hadamard benches, which run the whole macro with its controller in ngspice at every corner and seed that the rows name.
+`make check` takes about 45 minutes on an 8-core machine. Most of it is the macro and Hadamard benches, which run the whole macro with its controller in ngspice at every corner and seed that the rows name.
 
 Draw the stage and the core in Magic. `make layout` writes build/gds/elkarb_stage.gds and build/gds/elkarb_core.gds, and `make layout-plot` draws doc/core_layout.png from the core. `signoff run signoff/elkarb_stage.toml` and `signoff run signoff/elkarb_core.toml` run DRC, LVS and one row on each drawn block alone. The macro's configuration, signoff/elkarb.toml, simulates the extracted stage and core in every bench. Add `--schematic` to `signoff sim` to run a bench on the schematics instead.
 
