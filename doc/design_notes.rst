@@ -626,3 +626,11 @@ core switches at -0.005 ps at tt.
 The layout fault tests/faults/crosser_via_sign.patch gives the far-end via
 of each stage crosser the sign of the near end. LVS of the core catches it,
 because the crossed gates of the other rail lose their input.
+
+The circuit fault tests/faults/arbiter_gate_swapped.patch swaps en and enb
+on rail A's gate in the arbiter schematic. It used to be caught by the
+arbiter_decides row of the macro's configuration, but the macro now
+simulates the arbiter from the drawn core, where the schematic slip does
+not reach, so the row stayed met under the patch (a run of ``signoff run
+signoff/elkarb.toml --only faults``). The fault now belongs to the core's
+configuration, whose LVS catches it.
