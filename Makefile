@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff rules layout layout-plot demo crossings sensitivity clean
+.PHONY: all netlist rtl check tests signoff rules layout layout-plot datasheet demo crossings sensitivity clean
 
 all: netlist rtl
 
@@ -33,6 +33,10 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/elkarb_core.gds elkarb_core doc/core_layout.png 1600
 
 check: tests rules signoff
+
+# Datasheet from the last sign-off run, the model records and the schematics
+datasheet: netlist layout-plot
+	$(TCLSH) doc/datasheet.tcl
 
 demo: all
 	$(TCLSH) benches/demo.tcl $(SEED)
