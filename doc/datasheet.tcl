@@ -264,7 +264,7 @@ set ::env(HOME) [expr {[info exists ::env(HOME)] && [file writable $::env(HOME)]
 file mkdir [file join $::env(HOME) .xschem]
 set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
 foreach cell {stage arbiter} {
-    run_tool xschem -x -q -n --rcfile $rc --tcl {set dark_colorscheme 0} \
+    run_tool xschem -x -q --rcfile $rc --tcl {set dark_colorscheme 0} \
         --svg --plotfile [file normalize $work/$cell.svg] xschem/elkarb_$cell.sch
     if {![file exists $work/$cell.svg]} { fail "xschem wrote no $work/$cell.svg" }
     run_tool rsvg-convert -b white -w 900 $work/$cell.svg -o doc/${cell}_schematic.png
