@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff rules layout layout-plot demo crossings sensitivity clean
+.PHONY: all netlist rtl check tests signoff rules layout layout-plot demo crossings sensitivity flow clean
 
 all: netlist rtl
 
@@ -42,6 +42,9 @@ crossings: all layout
 
 sensitivity: netlist
 	$(TCLSH) benches/sensitivity.tcl
+
+flow: rtl/elkarb_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+	$(TCLSH) flow/run.tcl
 
 clean:
 	rm -rf build

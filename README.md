@@ -50,7 +50,11 @@ Every figure below comes from the CI run of `signoff run signoff/elkarb.toml` (t
 | idle_current (stretch) | at most 100 nA at ff_hot | 1.79 uA | no |
 | calmux_path (the project's own) | at most 1 ps, 10 seeds, every corner | 1.72 (tt), 5.14 (ss_cold), 3.90 (ss_hot), 0.52 ps (ff_hot) | no |
 | model_agreement, model_uniformity | | not built | |
-| logic_bench, logic_reset, flow | | not built | |
+| flow_routed | 0 violations after detailed route | 0 | yes |
+| flow_setup, flow_hold | no negative slack at the slow and fast corners, 5% derate | 1.19 ns setup, 0.13 ns hold | yes |
+| logic_bench, logic_reset | | not built | |
+
+The three flow rows come from `signoff sim signoff/elkarb.toml flow --corner tt`, which runs the whole flow, and not yet from a CI run.
 
 The drawn blocks pass their own configurations: `signoff run signoff/elkarb_stage.toml` (DRC, LVS and the stage's rail delay, 262.9 ps at ss_cold against 300 ps) and `signoff run signoff/elkarb_core.toml` (DRC, LVS and the arbiter's decisions, 0 wrong at tt, ss_cold and ff_hot) both end SIGNOFF PASS.
 
@@ -79,6 +83,12 @@ Draw the stage and the core in Magic. `make layout` writes build/gds/elkarb_stag
 ```
 make layout
 signoff sim signoff/elkarb.toml calmux --corner ss_cold --samples 10
+```
+
+Run the controller through the stock OpenROAD flow on sg13g2_stdcell. `make flow` synthesises rtl/elkarb_ctrl.sv with the slang front end, places and routes it in a fixed 120 um by 120 um die and times the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, one corner at a time, with the flow's extracted parasitics and a 5% derate. It prints `route_violations`, `setup_slack_ns` and `hold_slack_ns` last, and exits with 1 when a stage fails or a figure cannot be read. The outputs go to build/flow (or `SIGNOFF_DIR` when signoff runs it as the `flow` bench), and the flow uses as many cores as `JOBS` gives (default 1). A run takes about one minute on one core. The constraints are in flow/constraint.sdc and the flow's settings in flow/config.mk.
+
+```
+make flow
 ```
 
 Two sweeps stay outside CI and record their results. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes build/crossings/results.rst (set `JOBS` to the cores it may use). `make sensitivity` weighs each device of a stage in the chain race at every corner.
