@@ -104,7 +104,7 @@ if {$metric_violations != $route_violations} {
 puts "flow: detailed route left $route_violations violation(s)"
 
 # Time one corner alone
-# Both corners in one session would share one clock latency, so each corner gets its own run.
+# A session with both corners mixes their clock latencies, so each corner gets its own run.
 foreach path [list $results/6_final.odb $results/6_final.spef] {
     if {![file exists $path]} {
         fail "$path is missing"
@@ -137,6 +137,16 @@ foreach corner {slow fast} {
         fail "timing at the $corner corner (log in $log)"
     }
     set text [slurp $log]
+
+    # Refuse a run that warned
+    # OpenSTA only warns about an SDC line that names an unknown object, so any warning fails the corner.
+    set warnings [regexp -all -inline -line {^\[(?:WARNING|ERROR) .*$} $text]
+    if {[llength $warnings]} {
+        puts stderr [join $warnings \n]
+        fail "timing at the $corner corner warned (log in $log)"
+    }
+
+    # Read the worst slacks
     if {![regexp -line {^worst slack max (\S+)$} $text -> setup]
         || ![string is double -strict $setup] || abs($setup) > 1e6} {
         fail "no setup slack in $log"
