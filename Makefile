@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff rules layout layout-plot datasheet demo crossings sensitivity clean
+.PHONY: all netlist rtl check tests signoff rules layout layout-plot datasheet demo crossings sensitivity flow clean
 
 all: netlist rtl
 
@@ -46,6 +46,9 @@ crossings: all layout
 
 sensitivity: netlist
 	$(TCLSH) benches/sensitivity.tcl
+
+flow: rtl/elkarb_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+	$(TCLSH) flow/run.tcl
 
 clean:
 	rm -rf build
