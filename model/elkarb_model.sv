@@ -107,26 +107,25 @@ module elkarb_model (
                 $display("model: FAILED unreadable line in %s", path);
                 $fatal(1);
             end
+            // Compare names with ==, because Icarus 13 fails a case statement on a string
             if ($sscanf(name, "delta0_%d", index) == 1)
                 delta0[index] = value;
             else if ($sscanf(name, "delta1_%d", index) == 1)
                 delta1[index] = value;
-            else case (name)
-                "d0":        d0 = value;
-                "d_cal":     d_cal = value;
-                "offset":    offset = value;
-                "lsb_a":     lsb_a = value;
-                "lsb_b":     lsb_b = value;
-                "noise":     noise = value;
-                "window":    window = value;
-                "chain_ns":  chain_ns = value;
-                "cal_ns":    cal_ns = value;
-                "settle_ns": settle_ns = value;
-                default: begin
-                    $display("model: FAILED unknown parameter %s in %s", name, path);
-                    $fatal(1);
-                end
-            endcase
+            else if (name == "d0")        d0 = value;
+            else if (name == "d_cal")     d_cal = value;
+            else if (name == "offset")    offset = value;
+            else if (name == "lsb_a")     lsb_a = value;
+            else if (name == "lsb_b")     lsb_b = value;
+            else if (name == "noise")     noise = value;
+            else if (name == "window")    window = value;
+            else if (name == "chain_ns")  chain_ns = value;
+            else if (name == "cal_ns")    cal_ns = value;
+            else if (name == "settle_ns") settle_ns = value;
+            else begin
+                $display("model: FAILED unknown parameter %s in %s", name, path);
+                $fatal(1);
+            end
         end
         $fclose(handle);
     endtask

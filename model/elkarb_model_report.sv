@@ -1,0 +1,254 @@
+// elkarb model report
+
+`timescale 1ns/1ps
+
+module elkarb_model_report;
+
+    elkarb_model model (.launch(1'b0), .en(1'b0), .cal(1'b0), .c(16'h0000), .t(4'h0),
+                        .resp(), .resp_n());
+
+    // Fixed seeds, one per kind of draw
+    integer instance_seed = 1;
+    integer query_seed    = 2;
+    integer drift_seed    = 3;
+    integer noise_seed    = 4;
+    integer residual_seed = 5;
+
+    integer instances;
+    integer queries;
+    real    ratio;
+    real    drift;
+    string  params;
+    string  fixed;
+    string  sweep;
+
+    // Sample figures, kept while instances are drawn
+    real d0_sample;
+    real d_cal_sample;
+    real lsb;
+    real mean0, sigma0, mean1, sigma1;
+
+    logic [15:0] query [];
+    real         margin [];
+    integer      ones_of_query [];
+    real         race_sum [];
+    real         race_square [];
+
+    // Draw standard normal numbers for the instances and their drift
+    function automatic real instance_normal();
+        return $dist_normal(instance_seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    function automatic real drift_normal();
+        return $dist_normal(drift_seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    // Draw a residual arbiter offset uniform within half a trim step either side
+    function automatic real residual();
+        return 0.5 * lsb * $dist_uniform(residual_seed, -1000000, 1000000) / 1.0e6;
+    endfunction
+
+    // Mean and standard deviation of the 16 stage differences for one challenge bit
+    task automatic stage_spread(input logic bit_high, output real mean, output real sigma);
+        real sum;
+        real square;
+        real value;
+        sum = 0.0;
+        square = 0.0;
+        for (int k = 0; k < 16; k++) begin
+            value = bit_high ? model.delta1[k] : model.delta0[k];
+            sum += value;
+        end
+        mean = sum / 16.0;
+        for (int k = 0; k < 16; k++) begin
+            value = (bit_high ? model.delta1[k] : model.delta0[k]) - mean;
+            square += value * value;
+        end
+        sigma = $sqrt(square / 15.0);
+    endtask
+
+    // Bit margin of one noiseless evaluation at trim code 0, from its chain race: the model's
+    // skew() less its offset, without racing the chain a second time
+    function automatic real margin_of(input real race);
+        return race + model.d_cal + model.trim(4'h0) - model.offset;
+    endfunction
+
+    // Bits that differ between the stored margins and the same margins with timing noise
+    function automatic integer noisy_flips(input real noise);
+        integer flips;
+        flips = 0;
+        model.noise = noise;
+        model.seed = noise_seed;
+        for (int n = 0; n < instances * queries; n++)
+            if ((margin[n] > 0.0) != (margin[n] + model.jitter() > 0.0))
+                flips++;
+        return flips;
+    endfunction
+
+    initial begin : report
+        integer handle;
+        integer count;
+        logic [15:0] word;
+        integer ones;
+        integer drift_flips;
+        real    old_margin;
+        real    uniformity;
+        real    uniformity_sum;
+        real    uniformity_square;
+        real    aliasing;
+        real    aliasing_sum;
+        real    aliasing_worst;
+        real    spread_square;
+        real    mean;
+        real    spread;
+        real    value;
+        integer index;
+
+        // Read the options
+        if (!$value$plusargs("params=%s", params)) begin
+            $display("model: FAILED no +params");
+            $fatal(1);
+        end
+        if (!$value$plusargs("instances=%d", instances)) instances = 1000;
+        if (!$value$plusargs("queries=%d", queries)) queries = 1000;
+        if (!$value$plusargs("ratio=%f", ratio)) ratio = 0.1;
+        if (!$value$plusargs("drift=%f", drift)) drift = 0.05;
+        if (instances < 2 || queries < 1) begin
+            $display("model: FAILED needs at least 2 instances and 1 query");
+            $fatal(1);
+        end
+
+        // Load the sample
+        model.load(params);
+        d0_sample = model.d0;
+        d_cal_sample = model.d_cal;
+        lsb = (model.lsb_a + model.lsb_b) / 2.0;
+        if (!(model.lsb_a > 0.0 && model.lsb_b > 0.0)) begin
+            $display("model: FAILED trim steps %f and %f are not both positive", model.lsb_a, model.lsb_b);
+            $fatal(1);
+        end
+        stage_spread(1'b0, mean0, sigma0);
+        stage_spread(1'b1, mean1, sigma1);
+
+        // Print the sample's own races for the fixed challenges
+        if ($value$plusargs("challenges=%s", fixed)) begin
+            handle = $fopen(fixed, "r");
+            if (handle == 0) begin
+                $display("model: FAILED cannot open %s", fixed);
+                $fatal(1);
+            end
+            index = 0;
+            while ($fscanf(handle, "%h\n", word) == 1) begin
+                $display("model%0d_ps = %.4f", index, model.race(word));
+                index++;
+            end
+            $fclose(handle);
+        end
+
+        // Draw the queries
+        query = new[queries];
+        for (int j = 0; j < queries; j++)
+            query[j] = $random(query_seed);
+
+        // Evaluate every instance noiseless, then with its stage differences drifted
+        margin = new[instances * queries];
+        ones_of_query = new[queries];
+        race_sum = new[queries];
+        race_square = new[queries];
+        for (int j = 0; j < queries; j++) begin
+            ones_of_query[j] = 0;
+            race_sum[j] = 0.0;
+            race_square[j] = 0.0;
+        end
+        uniformity_sum = 0.0;
+        uniformity_square = 0.0;
+        drift_flips = 0;
+        for (int i = 0; i < instances; i++) begin
+            for (int k = 0; k < 16; k++) begin
+                model.delta0[k] = mean0 + sigma0 * instance_normal();
+                model.delta1[k] = mean1 + sigma1 * instance_normal();
+            end
+            model.d0 = d0_sample;
+            model.d_cal = d_cal_sample;
+            model.offset = residual();
+            ones = 0;
+            for (int j = 0; j < queries; j++) begin
+                value = model.race(query[j]);
+                race_sum[j] += value;
+                race_square[j] += value * value;
+                margin[i * queries + j] = margin_of(value);
+                if (margin[i * queries + j] > 0.0) begin
+                    ones++;
+                    ones_of_query[j]++;
+                end
+            end
+            if ((margin[i * queries] > 0.0) != model.bit_of(query[0], 4'h0)) begin
+                $display("model: FAILED margin and bit_of disagree on instance %0d", i);
+                $fatal(1);
+            end
+            uniformity = 100.0 * ones / queries;
+            uniformity_sum += uniformity;
+            uniformity_square += uniformity * uniformity;
+
+            // Drift each stage difference by its own Gaussian ratio
+            for (int k = 0; k < 16; k++) begin
+                model.delta0[k] = model.delta0[k] * (1.0 + drift * drift_normal());
+                model.delta1[k] = model.delta1[k] * (1.0 + drift * drift_normal());
+            end
+            for (int j = 0; j < queries; j++) begin
+                old_margin = margin[i * queries + j];
+                if ((old_margin > 0.0) != (margin_of(model.race(query[j])) > 0.0))
+                    drift_flips++;
+            end
+        end
+
+        // Uniformity over instances, aliasing over queries
+        uniformity = uniformity_sum / instances;
+        aliasing_sum = 0.0;
+        aliasing_worst = 0.0;
+        spread_square = 0.0;
+        for (int j = 0; j < queries; j++) begin
+            aliasing = 100.0 * ones_of_query[j] / instances;
+            aliasing_sum += aliasing;
+            if ((aliasing - 50.0 > aliasing_worst) || (50.0 - aliasing > aliasing_worst))
+                aliasing_worst = aliasing > 50.0 ? aliasing - 50.0 : 50.0 - aliasing;
+            mean = race_sum[j] / instances;
+            spread_square += (race_square[j] - instances * mean * mean) / (instances - 1);
+        end
+        spread = $sqrt(spread_square / queries);
+
+        // Report
+        $display("instances = %0d", instances);
+        $display("queries = %0d", queries);
+        $display("delta0_mean_ps = %.4f", mean0);
+        $display("delta0_sigma_ps = %.4f", sigma0);
+        $display("delta1_mean_ps = %.4f", mean1);
+        $display("delta1_sigma_ps = %.4f", sigma1);
+        $display("lsb_ps = %.4f", lsb);
+        $display("spread_ps = %.4f", spread);
+        $display("uniformity_pct = %.4f", uniformity);
+        $display("uniformity_sigma_pct = %.4f",
+                 $sqrt((uniformity_square - instances * uniformity * uniformity) / (instances - 1)));
+        $display("aliasing_mean_pct = %.4f", aliasing_sum / queries);
+        $display("aliasing_worst_pct = %.4f", aliasing_worst);
+        $display("noise_ratio = %.4f", ratio);
+        $display("noise_ps = %.4f", ratio * spread);
+        $display("ber_pct = %.4f", 100.0 * noisy_flips(ratio * spread) / (instances * queries));
+        $display("drift_ratio = %.4f", drift);
+        $display("drift_flips_pct = %.4f", 100.0 * drift_flips / (instances * queries));
+
+        // Sweep the ratio of noise to spread
+        if ($value$plusargs("sweep=%s", sweep)) begin
+            handle = $fopen(sweep, "r");
+            if (handle == 0) begin
+                $display("model: FAILED cannot open %s", sweep);
+                $fatal(1);
+            end
+            while ($fscanf(handle, "%f\n", value) == 1)
+                $display("sweep %.4f %.4f", value, 100.0 * noisy_flips(value * spread) / (instances * queries));
+            $fclose(handle);
+        end
+        $finish;
+    end
+
+endmodule
