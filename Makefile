@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff rules layout layout-plot demo crossings sensitivity clean
+.PHONY: all netlist rtl check tests signoff rules layout layout-plot demo crossings sensitivity model-records clean
 
 all: netlist rtl
 
@@ -42,6 +42,11 @@ crossings: all layout
 
 sensitivity: netlist
 	$(TCLSH) benches/sensitivity.tcl
+
+# The macro's timing noise and chain spread come from the last sign-off, for example
+# make model-records NOISE_PS=1.96 SPREAD_PS=20.0
+model-records: all layout
+	$(TCLSH) benches/model_records.tcl $(NOISE_PS) $(SPREAD_PS)
 
 clean:
 	rm -rf build

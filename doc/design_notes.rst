@@ -375,6 +375,90 @@ happen to race in the same direction, as they do at tt, where
 resized. The chain works at every crossing. The trim steps stay below 0.75 ps and the trim is
 monotonic everywhere.
 
+Real-number model
+-----------------
+
+model/elkarb_model.sv is the macro's real-number model. It gives the chain
+race at xa and xb as
+
+.. code-block:: text
+
+   D = s_0 d0 + sum over k of s_k delta_k(c_k)
+
+where delta_k(c) is stage k's difference for its challenge bit (stage 1
+takes c0), d0 is the launch difference t(lb) - t(la), and s_k is -1 to the
+power of the crossing stages after stage k. The same race follows from the
+recursion D_k = (c_k ? -D_(k-1) : D_(k-1)) + delta_k(c_k) with D_0 = d0, so
+delta_k(0) = D_k - D_(k-1) and delta_k(1) = D_k + D_(k-1), where D_k is
+t_B - t_A at stage k's outputs. The bit is high when
+D + d_cal + trim(t) exceeds the offset, in which d_cal is the calmux's
+chain-mode minus calibration-mode difference at code 0.
+
+The model bench (``signoff sim signoff/elkarb.toml model``) takes every
+parameter from the extracted macro at the corner and sample that signoff
+gives it. It runs one short transient per launch, each deck placing the
+macro first, so that all of them draw the same mismatch:
+
+* every challenge bit low, probing la/lb and the rails after every stage
+  (d0 and delta_k(0)), and ra/rb for the chain-mode half of d_cal
+* every bit high, probing the same nets (delta_k(1))
+* the other 14 challenges of the macro bench, probing xa/xb
+* calibration mode at codes 0, +7 and -7, probing ra/rb (the other half of
+  d_cal, and the trim step of each rail as a seventh of its range)
+
+Stage outputs alternate polarity, so odd stages are measured on their
+falling edge and even stages on their rising edge. The bench then runs the
+model in Icarus on these parameters. The agreement figure err_ratio is the
+worst over the 16 challenges of the model's race against the transistors',
+over the larger of 0.5 ps and 15% of the transistor race. The other figures
+come from 1,000 generated instances over 1,000 random challenges, with
+fixed seeds. Each instance draws every stage's delta_k(c) from a Gaussian
+of this sample's mean and sigma over its 16 stages for that c, and keeps
+this sample's d0 and d_cal. Its arbiter is taken as calibrated, with the
+offset left after trim drawn uniform within half a measured trim step
+either side. Note that the mean over 16 stages of one sample carries about
+a quarter of a stage sigma of mismatch, which the instances then share, so
+it sets a floor under the bit-aliasing figure. The bit error rate adds
+Gaussian noise of 0.1 times the model's chain spread to every evaluation,
+and the drift figure multiplies every delta_k by (1 + 0.05 g) with g
+standard normal. ``make model-records NOISE_PS=... SPREAD_PS=...`` runs the
+bench at every corner and sweeps the noise on the model, and writes
+doc/model_records.rst.
+
+Figures of ``signoff sim signoff/elkarb.toml model --corner tt`` and
+``--corner ss_cold`` (two samples each, extracted stage and core, model
+figures from the model on those parameters):
+
+===========================  =========  =========  =========  =========
+Figure                       tt, 1      tt, 2      ss_cold,1  ss_cold,2
+===========================  =========  =========  =========  =========
+err_ratio (extracted/model)  6.89       4.22       10.34      6.76
+worst challenge              0x7BDE     0xEDCB     0x7BDE     0x3333
+d_cal (extracted)            +0.65 ps   -1.65 ps   +0.14 ps   -5.08 ps
+uniformity (model)           50.98 %    43.80 %    49.79 %    41.55 %
+bit-aliasing, worst (model)  6.3 %      26.8 %     10.3 %     23.4 %
+bit errors at 0.1 (model)    3.19 %     3.10 %     3.14 %     3.06 %
+drift flips at 5% (model)    1.52 %     1.51 %     1.53 %     1.51 %
+===========================  =========  =========  =========  =========
+
+Each run takes about 3 minutes at tt and under 4 minutes at ss_cold on one
+core, of which the model takes about 45 s. The run of ``make model-records
+NOISE_PS=1.96 SPREAD_PS=20.0`` repeated these figures exactly and added
+err_ratio 6.71 and 3.39 at ss_hot and 4.08 and 4.13 at ff_hot (extracted
+against model), and doc/model_records.rst gives every figure of that run. The model misses the agreement
+row at both corners, because the stage differences of this design are not
+additive (see Stage differences that depend on the race). The uniformity
+misses its stretch row in the second sample at both corners, where the
+negative calmux difference, which calibration does not see, pulls every
+instance towards 0.
+
+The planted fault tests/faults/stage_cross_gate_wide.patch draws rail A's
+crossed gate 1.8 um wide instead of 0.9 um in the schematic and the layout
+alike, so LVS matches. In the same tt run on a patched copy it gives
+err_ratio 3.99 and 36.6 and a uniformity of 68.5 and 66.5 %, because
+delta_k(1) gains a common +44 ps. The agreement row cannot show the fault
+while the clean design misses it, so the fault stays on the pending list.
+
 Design failures
 ---------------
 
@@ -513,6 +597,54 @@ Rail nodes loaded unequally by the trim
    inverter under rail B. Each rail's own select line now takes that track,
    which gives 25.18 and 25.13 fF and a switching point of +0.26 ps at tt,
    +0.66 ps at ss_cold and +0.07 ps at ff_hot.
+
+Stage differences that depend on the race
+   The model bench gave err_ratio 6.89 at tt sample 1 (extracted): 0xAAAA
+   races -38.2 ps on the transistors and -29.2 ps in the model. Taking
+   each stage's difference from runs with mixed challenges shows the
+   cause. Where the race that a stage receives is within a few ps, its
+   difference matches the runs with every bit low or high to about 0.7 ps.
+   Where it receives 13 to 40 ps, its difference moves by 2 to 4 ps, with
+   odd stages (rising input) widening the race and even stages narrowing
+   it, and the runs with every bit low or high never reach such races. The
+   likely path is the stage's own c and cb lines, which both rails' gates
+   share: a racing edge kicks them, and the other rail's gate sees the kick
+   only when the two edges pass close together. Variants of the same
+   extracted netlist, edited in a scratch copy and not committed, at tt
+   sample 1 (errors of 0x8421 and 0xAAAA, model minus transistors):
+   unchanged +4.96 and +9.04 ps, with 2 ps integration steps +4.58 ps for
+   0x8421, without the 1.3 fF between the input rails +5.66 and +7.89 ps,
+   c driven without the 1 kOhm source resistance +0.91 and +28.33 ps, a
+   challenge inverter ten times wider -0.42 and +0.12 ps, the same with
+   ideal c -9.42 and +19.50 ps, and with 30 fF on every c line -2.50 and
+   +7.36 ps. The wide challenge inverter agrees only with the bench's
+   1 kOhm drive, and the variants with stiffer c lines do worse, so the
+   path is not settled and no variant was taken as a fix. Not fixed. A
+   stage whose
+   gate lines are held stiffly enough that neither rail's edge moves them,
+   for example by a local driver and a cap on c and cb, is the lever, and
+   it changes the drawn stage.
+
+Operating point with every challenge bit high at ss_cold
+   The first model bench stopped at ss_cold with "Transient op failed,
+   timestep too small" in the run with every bit high, although the same
+   deck with every bit low solved. Every model deck now finds its
+   operating point with all lines low and sets c, cal and t 0.2 ns in.
+
+One transient for every launch of the model bench
+   The first model bench ran its 19 launches in one transient, changing c
+   while the rails rested and integrating each race on a 5 ps grid. It had
+   not ended after more than 9 minutes at tt and was stopped. One short
+   transient per launch, with a 10 ps largest step, takes about 2.3
+   minutes at tt and 3 minutes at ss_cold, and the 0xAAAA race of seed 1 at tt
+   (-38.218 ps) equals the spread bench's, so the decks share the
+   mismatch draw.
+
+Model parameters left unset in Icarus
+   The model's parameter loader matched names with a case statement on a
+   string. Icarus 13 reports an operand width error there and sets none of
+   the scalar parameters (d0, d_cal, lsb_a and the others), while the
+   delta arrays load. The loader now compares names with ==.
 
 Layout
 ------

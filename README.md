@@ -49,12 +49,13 @@ Every figure below comes from the CI run of `signoff run signoff/elkarb.toml` (t
 | power | at most 60 uW at tt | 59.8 uW | yes |
 | idle_current (stretch) | at most 100 nA at ff_hot | 1.79 uA | no |
 | calmux_path (the project's own) | at most 1 ps, 10 seeds, every corner | 1.72 (tt), 5.14 (ss_cold), 3.90 (ss_hot), 0.52 ps (ff_hot) | no |
-| model_agreement, model_uniformity | | not built | |
+| model_agreement | err_ratio at most 1, 2 seeds, every corner | 6.89 and 4.22 (tt), 10.34 and 6.76 (ss_cold), 6.71 and 3.39 (ss_hot), 4.08 and 4.13 (ff_hot), from `make model-records`, not the CI run | no |
+| model_uniformity (stretch) | 45 to 55 %, 2 seeds, every corner | 41.5 to 51.0 % (model on the extracted parameters, same run), below 45 % in seed 2 at tt, ss_cold and ss_hot | no |
 | logic_bench, logic_reset, flow | | not built | |
 
 The drawn blocks pass their own configurations: `signoff run signoff/elkarb_stage.toml` (DRC, LVS and the stage's rail delay, 262.9 ps at ss_cold against 300 ps) and `signoff run signoff/elkarb_core.toml` (DRC, LVS and the arbiter's decisions, 0 wrong at tt, ss_cold and ff_hot) both end SIGNOFF PASS.
 
-The timing noise misses the specification's limit by about six times at ss_hot, so the stage is sized for the ratio of spread to noise instead. The calmux row, which measures the part of the chain's path that calibration does not see, is open after three attempts. The design notes give the attempts and the causes of every miss, and signoff/pending, which CI prints, lists every open item with its reason.
+The real-number model misses its agreement row at every corner, because the stage differences of this design are not additive once the race between the rails exceeds about 10 ps, and doc/model_records.rst holds the model's figures at every corner. The timing noise misses the specification's limit by about six times at ss_hot, so the stage is sized for the ratio of spread to noise instead. The calmux row, which measures the part of the chain's path that calibration does not see, is open after three attempts. The design notes give the attempts and the causes of every miss, and signoff/pending, which CI prints, lists every open item with its reason.
 
 ## Quick start
 
@@ -81,7 +82,9 @@ make layout
 signoff sim signoff/elkarb.toml calmux --corner ss_cold --samples 10
 ```
 
-Two sweeps stay outside CI and record their results. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes build/crossings/results.rst (set `JOBS` to the cores it may use). `make sensitivity` weighs each device of a stage in the chain race at every corner.
+Three sweeps stay outside CI and record their results. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes build/crossings/results.rst (set `JOBS` to the cores it may use). `make sensitivity` weighs each device of a stage in the chain race at every corner.
+
+`make model-records NOISE_PS=1.96 SPREAD_PS=20.0` runs the model bench at every corner (two seeds), then sweeps the real-number model's bit error rate against the ratio of timing noise to chain spread, marking the macro's own point from the noise and spread that you give, and writes doc/model_records.rst and build/model_records/ber_sweep.csv.
 
 Measure the drawn layout in build/gds against two of the kit's rules, with the project's own script rather than the kit's deck. LU.b requires every part of N+ active outside a well to lie within 20 um of a substrate tie. The wide-line rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR set the space beside a wide line over a long parallel run. The target fails while build/gds holds no GDS.
 
