@@ -456,8 +456,13 @@ The planted fault tests/faults/stage_cross_gate_wide.patch draws rail A's
 crossed gate 1.8 um wide instead of 0.9 um in the schematic and the layout
 alike, so LVS matches. In the same tt run on a patched copy it gives
 err_ratio 3.99 and 36.6 and a uniformity of 68.5 and 66.5 %, because
-delta_k(1) gains a common +44 ps. The agreement row cannot show the fault
-while the clean design misses it, so the fault stays on the pending list.
+delta_k(1) gains a common +44 ps. In the patched copy of a run of ``signoff run
+signoff/elkarb.toml --only faults`` it gives err_ratio 3.99 to 49.4 over
+the eight runs (41.5 and 49.4 at ss_cold) and a uniformity of 64.7 to
+71.5 %. That run was stopped while it simulated every row of the clean
+design, so its verdict was not read. The agreement row cannot show the
+fault while the clean design misses it, so the fault stays on the pending
+list.
 
 Design failures
 ---------------
