@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff rules layout layout-plot datasheet demo crossings sensitivity flow clean
+.PHONY: all netlist rtl check tests signoff rules layout layout-plot datasheet demo crossings sensitivity flow model-records clean
 
 all: netlist rtl
 
@@ -49,6 +49,11 @@ sensitivity: netlist
 
 flow: rtl/elkarb_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
 	$(TCLSH) flow/run.tcl
+
+# The macro's timing noise and chain spread come from the last sign-off, for example
+# make model-records NOISE_PS=1.96 SPREAD_PS=20.0
+model-records: all layout
+	$(TCLSH) benches/model_records.tcl $(NOISE_PS) $(SPREAD_PS)
 
 clean:
 	rm -rf build
