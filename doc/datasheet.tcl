@@ -223,10 +223,14 @@ set noise_total [dict get $noise total_ps]
 # Read the bit error rate sweep from the model's records
 puts "datasheet: model records"
 set ber {}
-set macro_point {}
 foreach line [split [slurp doc/model_records.rst] \n] {
-    if {[regexp {^\s*([0-9.]+)\s+([0-9.eE+-]+)\s*$} $line -> ratio rate]} { lappend ber "$ratio $rate" }
-    regexp {macro's point[^0-9]*([0-9.]+)[^0-9]+([0-9.]+)} $line -> point_ratio point_rate
+    if {![regexp {^([0-9.]+)( \(macro\))?\s+([0-9.]+)\s+[0-9.]+} $line -> ratio macro rate]} { continue }
+    if {$macro ne ""} {
+        set point_ratio $ratio
+        set point_rate $rate
+    } else {
+        lappend ber "$ratio $rate"
+    }
 }
 if {[llength $ber] < 3} { fail "no bit error rate table in doc/model_records.rst" }
 if {![info exists point_ratio]} { fail "no macro's point in doc/model_records.rst" }
@@ -252,7 +256,7 @@ spit $work/plots.gp [join [concat $gnuplot [list \
     "plot '$work/noise.dat' using 3:xtic(2) title 'rail A', '' using 4 title 'rail B'" \
     "unset xtics" "set xtics" "set style data lines" \
     "set output 'doc/model_ber.png'" "set logscale xy" \
-    "set title 'Bit error rate against timing noise over spread (model)'" \
+    "set title 'Bit error rate against timing noise over spread (model, tt seed 1)'" \
     "set xlabel 'noise / spread'" "set ylabel 'bit error rate (%)'" "set key top left" \
     "plot '$work/ber.dat' using 1:2 with linespoints title 'model', '-' using 1:2 with points pt 7 ps 2 title 'this macro'" \
     "$point_ratio $point_rate" "e" \
