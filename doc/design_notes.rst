@@ -628,7 +628,11 @@ Stage differences that depend on the race
    stage whose
    gate lines are held stiffly enough that neither rail's edge moves them,
    for example by a local driver and a cap on c and cb, is the lever, and
-   it changes the drawn stage.
+   it changes the drawn stage. Reading stages 1 to 15 at their inverter
+   inputs (ya, yb) rather than at their outputs, so that the next stage's
+   gate choice stays out of each difference, did worse: err_ratio 8.81 and
+   16.09 at tt over samples 1 and 2 (``signoff sim signoff/elkarb.toml
+   model --corner tt``, extracted), so the bench reads the outputs.
 
 Operating point with every challenge bit high at ss_cold
    The first model bench stopped at ss_cold with "Transient op failed,
