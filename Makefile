@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff rules layout layout-plot demo crossings sensitivity clean
+.PHONY: all netlist rtl check tests signoff rules layout layout-plot demo crossings sensitivity logic cal-records clean
 
 all: netlist rtl
 
@@ -42,6 +42,13 @@ crossings: all layout
 
 sensitivity: netlist
 	$(TCLSH) benches/sensitivity.tcl
+
+logic:
+	$(TCLSH) benches/logic.tcl
+	$(TCLSH) benches/logic_reset.tcl
+
+cal-records:
+	$(TCLSH) benches/cal_records.tcl
 
 clean:
 	rm -rf build

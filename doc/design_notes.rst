@@ -375,6 +375,35 @@ happen to race in the same direction, as they do at tt, where
 resized. The chain works at every crossing. The trim steps stay below 0.75 ps and the trim is
 monotonic everywhere.
 
+Controller against the model
+----------------------------
+
+The controller is checked in Icarus against the real-number model by the
+self-checking testbench (``make logic`` or the logic bench of
+signoff/elkarb.toml). In the ``signoff sim`` run of the logic bench at tt, the
+testbench ran 8003 checks over 24 cases without a failure, and the model
+counted no protocol violation. Every calibration took 27 clocks from reset
+release. The reset test found no unknown output on the RTL or on the netlist
+that Yosys maps onto sg13g2_stdcell (2596 um2 of cells at the typical
+Liberty). The same testbench also passes on that netlist with the kit's cell
+models, in a run made by hand that no bench repeats.
+
+Two behaviours of the model matter when you write a case:
+
+- An offset exactly on a code leaves that evaluation undecided, and the
+  search reads the low resp as a win for rail B. On the rail A side the
+  search then stops one code short, with a residual of exactly one step,
+  and cal_undecided is raised.
+- An asynchronous reset asserted while a launch edge is still in the chain
+  drops launch and moves cal, t and c in the same instant, which the model
+  counts as a violation. The testbench asserts reset at least 10 ns after a
+  falling clock edge, when no edge is racing. A reset during a race discards
+  that evaluation, so this is not treated as a fault of the controller.
+
+``make cal-records`` repeats the calibration over 1,000 offsets at each
+corner's trim step and writes the calibration records (model, no timing
+noise).
+
 Design failures
 ---------------
 

@@ -1,0 +1,177 @@
+# Calibration records over many offsets, controller with the model
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib logic.tcl]
+cd $root
+
+# Trim step of each corner from the extracted trim bench, and the seed of its offsets
+set corners {tt 0.41 1 ss_cold 0.68 2 ss_hot 0.72 3 ff_hot 0.25 4}
+set runs 1000
+set reach 10
+set output doc/calibration_records.rst
+
+# Stop on a run that cannot be judged
+proc abort {message} {
+    puts "cal_records: FAILED $message"
+    exit 1
+}
+
+# Skew that a code adds, equal steps on both rails
+proc trim {code lsb} {
+    set magnitude [expr {$code & 7}]
+    return [expr {$code & 8 ? -$lsb * $magnitude : $lsb * $magnitude}]
+}
+
+# Code next to the flip
+# The model leaves an evaluation exactly on the flip undecided with resp low, which the
+# search reads as a win for rail B.
+proc expected_code {offset lsb} {
+    set rail_a [expr {-$offset > 0}]
+    set magnitude 0
+    for {set k 1} {$k <= 7} {incr k} {
+        if {$rail_a && -$lsb * $k - $offset > 0} { set magnitude $k }
+        if {!$rail_a && $lsb * $k - $offset <= 0} { set magnitude $k }
+    }
+    return [expr {$rail_a * 8 + $magnitude}]
+}
+
+# Draw the offsets, uniform over reach steps on either side
+set dir [logic::workdir cal_records]
+set list [file join $dir offsets.txt]
+set handle [open $list w]
+foreach {corner lsb seed} $corners {
+    expr {srand($seed)}
+    for {set i 0} {$i < $runs} {incr i} {
+        puts $handle [format "%s %.6f %.6f" $corner $lsb [expr {(2 * rand() - 1) * $reach * $lsb}]]
+    }
+}
+close $handle
+puts "cal_records: [expr {$runs * [llength $corners] / 3}] offsets in $list"
+
+# Calibrate once for every offset
+if {[catch {
+    set files [lmap path {tb/elkarb_cal_records_tb.sv model/elkarb_model.sv rtl/elkarb_ctrl.sv} {logic::source_file $path}]
+    set image [file join $dir elkarb_cal_records_tb.vvp]
+    file delete $image
+    logic::compile cal_records $dir $image $files
+    set log [file join $dir records.log]
+    set text [logic::run cal_records "simulating [file tail $image]" $log vvp -n $image +offsets=$list]
+} message]} {
+    abort $message
+}
+if {[regexp -line {^records: FAIL.*$} $text line]} { abort $line }
+
+# Judge every record
+set bins 10
+set failed {}
+foreach {corner lsb seed} $corners {
+    dict set stats $corner [dict create inside 0 beyond 0 clocks_min 1000 clocks_max 0 worst_inside 0.0 \
+        worst_beyond 0.0 undecided 0 violations 0 failures 0 histogram [lrepeat [expr {$bins + 1}] 0]]
+}
+set records 0
+foreach line [split $text \n] {
+    if {![string match {record *} $line]} { continue }
+    if {[llength $line] != 9} { abort "unparsed line: $line" }
+    lassign $line - corner lsb offset bits clocks undecided evaluations violations
+    if {![dict exists $stats $corner] || ![regexp {^[01]{4}$} $bits]} { abort "unparsed line: $line" }
+    incr records
+    set code [expr "0b$bits"]
+    set expected [expected_code $offset $lsb]
+    set residual [expr {[trim $code $lsb] - $offset}]
+    set steps [expr {abs($residual) / $lsb}]
+    set inside [expr {abs($offset) <= 7 * $lsb}]
+    set problems {}
+    if {$code != $expected} { lappend problems [format "code %s, expected %04b" $bits $expected] }
+    if {$clocks > 64} { lappend problems "$clocks clocks" }
+    if {$evaluations != 12} { lappend problems "$evaluations evaluations" }
+    if {$violations} { lappend problems "$violations protocol violations" }
+    if {$inside && $steps > 1 + 1e-9} { lappend problems [format "residual %.3f ps" $residual] }
+
+    set entry [dict get $stats $corner]
+    dict set entry clocks_min [expr {min([dict get $entry clocks_min], $clocks)}]
+    dict set entry clocks_max [expr {max([dict get $entry clocks_max], $clocks)}]
+    dict incr entry undecided $undecided
+    dict incr entry violations $violations
+    if {$inside} {
+        dict incr entry inside
+        dict set entry worst_inside [expr {max([dict get $entry worst_inside], abs($residual))}]
+        set bin [expr {$steps > 1 + 1e-9 ? $bins : min(int($steps * $bins), $bins - 1)}]
+        dict set entry histogram [lreplace [dict get $entry histogram] $bin $bin \
+            [expr {[lindex [dict get $entry histogram] $bin] + 1}]]
+    } else {
+        dict incr entry beyond
+        dict set entry worst_beyond [expr {max([dict get $entry worst_beyond], abs($residual))}]
+    }
+    if {[llength $problems]} {
+        dict incr entry failures
+        lappend failed [format "%s, offset %.6f ps: %s" $corner $offset [join $problems {, }]]
+    }
+    dict set stats $corner $entry
+}
+if {$records != $runs * [llength $corners] / 3} { abort "$records records for [expr {$runs * [llength $corners] / 3}] offsets" }
+puts "cal_records: $records calibrations judged, [llength $failed] failed"
+foreach line $failed { puts "cal_records: FAIL $line" }
+
+# Write the record
+if {![regexp {version (\S+)} [exec iverilog -V 2>@1] -> version]} { abort "cannot read the Icarus version" }
+set handle [open $output w]
+puts $handle ".. Generated by benches/cal_records.tcl (make cal-records), do not edit."
+puts $handle ""
+puts $handle "Calibration records"
+puts $handle "==================="
+puts $handle ""
+puts $handle "These records come from the model: the controller RTL (rtl/elkarb_ctrl.sv) calibrates"
+puts $handle "the real-number model of the macro (model/elkarb_model.sv) in Icarus Verilog $version,"
+puts $handle "in the run of ``make cal-records`` that wrote this file. Each corner has $runs offsets,"
+puts $handle "drawn uniformly over $reach trim steps on either side of code 0 with Tcl's own generator"
+puts $handle "(seeds 1 to 4, one per corner), so about 30% of them lie beyond the trim range."
+puts $handle "The step is the largest trim step of the extracted trim bench at that corner, used"
+puts $handle "for both rails. The model runs without timing noise and with no undecided window."
+puts $handle "Run ``make cal-records`` to write the file again."
+puts $handle ""
+puts $handle "A calibration fails when its code is not the code next to the flip, it takes more"
+puts $handle "than 64 clocks or other than 12 evaluations, the model counts a protocol violation,"
+puts $handle "or an offset within the trim range is left with more than one step of residual."
+puts $handle "The residual is the skew of the chosen code minus the offset."
+puts $handle ""
+puts $handle "=========  ======  ======  ======  ===========  ===========  ======  =========  ========"
+puts $handle "Corner     Step    Inside  Beyond  Worst        Worst        Clocks  Undecided  Failures"
+puts $handle "           (ps)                    inside (ps)  beyond (ps)"
+puts $handle "=========  ======  ======  ======  ===========  ===========  ======  =========  ========"
+foreach {corner lsb seed} $corners {
+    set entry [dict get $stats $corner]
+    set clocks [dict get $entry clocks_min]
+    if {[dict get $entry clocks_max] != $clocks} { append clocks " to [dict get $entry clocks_max]" }
+    puts $handle [format "%-9s  %-6.2f  %-6d  %-6d  %-11.3f  %-11.3f  %-6s  %-9d  %d" $corner $lsb \
+        [dict get $entry inside] [dict get $entry beyond] [dict get $entry worst_inside] \
+        [dict get $entry worst_beyond] $clocks [dict get $entry undecided] [dict get $entry failures]]
+}
+puts $handle "=========  ======  ======  ======  ===========  ===========  ======  =========  ========"
+puts $handle ""
+puts $handle "Undecided counts the calibrations that raised cal_undecided, which happens only when"
+puts $handle "an offset falls exactly on a code. Beyond the range the code saturates, and the"
+puts $handle "residual grows with the distance past the last code."
+puts $handle ""
+puts $handle "The residual of the offsets within the range, in tenths of a step:"
+puts $handle ""
+set header [list "Residual (steps)"]
+foreach {corner lsb seed} $corners { lappend header $corner }
+puts $handle "================  =======  =======  =======  ======="
+puts $handle [format "%-16s  %-7s  %-7s  %-7s  %s" {*}$header]
+puts $handle "================  =======  =======  =======  ======="
+for {set bin 0} {$bin <= $bins} {incr bin} {
+    set label [expr {$bin < $bins ? [format "%.1f to %.1f" [expr {$bin / double($bins)}] [expr {($bin + 1) / double($bins)}]] : "over 1.0"}]
+    set row [list $label]
+    foreach {corner lsb seed} $corners { lappend row [lindex [dict get $stats $corner histogram] $bin] }
+    puts $handle [format "%-16s  %-7s  %-7s  %-7s  %s" {*}$row]
+}
+puts $handle "================  =======  =======  =======  ======="
+if {[llength $failed]} {
+    puts $handle ""
+    puts $handle "Failed calibrations:"
+    puts $handle ""
+    foreach line $failed { puts $handle "- $line" }
+}
+close $handle
+puts "cal_records: wrote $output"
+exit [expr {[llength $failed] > 0}]

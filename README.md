@@ -50,7 +50,11 @@ Every figure below comes from the CI run of `signoff run signoff/elkarb.toml` (t
 | idle_current (stretch) | at most 100 nA at ff_hot | 1.79 uA | no |
 | calmux_path (the project's own) | at most 1 ps, 10 seeds, every corner | 1.72 (tt), 5.14 (ss_cold), 3.90 (ss_hot), 0.52 ps (ff_hot) | no |
 | model_agreement, model_uniformity | | not built | |
-| logic_bench, logic_reset, flow | | not built | |
+| logic_bench | 0 failures | 0 failed of 8003 checks (model) | yes |
+| logic_reset | 0 unknown outputs | 0 (RTL and sg13g2_stdcell netlist) | yes |
+| flow | | not built | |
+
+The logic_bench and logic_reset figures come from `signoff sim signoff/elkarb.toml logic --corner tt` and `signoff sim signoff/elkarb.toml logic_reset --corner tt`, not yet from a CI run. The controller runs against the real-number model, so these two rows say nothing of the transistors.
 
 The drawn blocks pass their own configurations: `signoff run signoff/elkarb_stage.toml` (DRC, LVS and the stage's rail delay, 262.9 ps at ss_cold against 300 ps) and `signoff run signoff/elkarb_core.toml` (DRC, LVS and the arbiter's decisions, 0 wrong at tt, ss_cold and ff_hot) both end SIGNOFF PASS.
 
@@ -81,7 +85,13 @@ make layout
 signoff sim signoff/elkarb.toml calmux --corner ss_cold --samples 10
 ```
 
-Two sweeps stay outside CI and record their results. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes build/crossings/results.rst (set `JOBS` to the cores it may use). `make sensitivity` weighs each device of a stage in the chain race at every corner.
+Three sweeps stay outside CI and record their results. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes build/crossings/results.rst (set `JOBS` to the cores it may use). `make sensitivity` weighs each device of a stage in the chain race at every corner. `make cal-records` calibrates the model with the controller over 1,000 offsets at each corner's trim step and writes doc/calibration_records.rst.
+
+Run the controller's two testbenches in Icarus by hand. `make logic` runs the self-checking testbench around the model (build/logic) and the reset test on the RTL and on a netlist that Yosys maps onto sg13g2_stdcell (build/logic_reset).
+
+```
+make logic
+```
 
 Measure the drawn layout in build/gds against two of the kit's rules, with the project's own script rather than the kit's deck. LU.b requires every part of N+ active outside a well to lie within 20 um of a substrate tie. The wide-line rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR set the space beside a wide line over a long parallel run. The target fails while build/gds holds no GDS.
 
@@ -115,6 +125,7 @@ A least space is printed only when a gap within twice the limit is found.
 | xschem/ | leaf schematics and the netlisting script |
 | cells/ | SPICE upper levels |
 | rtl/ | controller, its d_cosim wrapper and build script |
+| tb/ | SystemVerilog testbenches of the controller: the self-checking testbench, the reset test and the calibration records |
 | benches/ | Tcl command benches, one per row group, and their shared procedures in benches/lib |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
 | layout/ | the Magic script that draws the stage and the core, the plot script, and the project's own measurement of the LU.b and wide-line spacing rules |
