@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff rules layout layout-plot datasheet demo crossings sensitivity flow model-records clean
+.PHONY: all netlist rtl check tests signoff rules layout layout-plot datasheet demo crossings sensitivity flow model-records logic cal-records clean
 
 all: netlist rtl
 
@@ -54,6 +54,13 @@ flow: rtl/elkarb_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
 # make model-records NOISE_PS=1.96 SPREAD_PS=20.0
 model-records: all layout
 	$(TCLSH) benches/model_records.tcl $(NOISE_PS) $(SPREAD_PS)
+
+logic:
+	$(TCLSH) benches/logic.tcl
+	$(TCLSH) benches/logic_reset.tcl
+
+cal-records:
+	$(TCLSH) benches/cal_records.tcl
 
 clean:
 	rm -rf build

@@ -53,9 +53,12 @@ Every figure below comes from the CI run of `signoff run signoff/elkarb.toml` (t
 | model_uniformity (stretch) | 45 to 55 %, 2 seeds, every corner | 41.5 to 51.0 % (model on the extracted parameters, same run), below 45 % in seed 2 at tt, ss_cold and ss_hot | no |
 | flow_routed | 0 violations after detailed route | 0 | yes |
 | flow_setup, flow_hold | no negative slack at the slow and fast corners, 5% derate | 1.19 ns setup, 0.13 ns hold | yes |
-| logic_bench, logic_reset | | not built | |
+| logic_bench | 0 failures | 0 failed of 8003 checks (model) | yes |
+| logic_reset | 0 unknown outputs | 0 (RTL and sg13g2_stdcell netlist) | yes |
 
 The three flow rows come from `signoff sim signoff/elkarb.toml flow --corner tt`, which runs the whole flow, and not yet from a CI run.
+
+The logic_bench and logic_reset figures come from `signoff sim signoff/elkarb.toml logic --corner tt` and `signoff sim signoff/elkarb.toml logic_reset --corner tt`, not yet from a CI run. The controller runs against the real-number model, so these two rows say nothing of the transistors.
 
 The drawn blocks pass their own configurations: `signoff run signoff/elkarb_stage.toml` (DRC, LVS and the stage's rail delay, 262.9 ps at ss_cold against 300 ps) and `signoff run signoff/elkarb_core.toml` (DRC, LVS and the arbiter's decisions, 0 wrong at tt, ss_cold and ff_hot) both end SIGNOFF PASS.
 
@@ -96,6 +99,12 @@ Three sweeps stay outside CI and record their results. `make crossings` runs the
 
 `make model-records NOISE_PS=1.96 SPREAD_PS=20.0` runs the model bench at every corner (two seeds), then sweeps the real-number model's bit error rate against the ratio of timing noise to chain spread, marking the macro's own point from the noise and spread that you give, and writes doc/model_records.rst and build/model_records/ber_sweep.csv.
 
+Run the controller's two testbenches in Icarus by hand. `make logic` runs the self-checking testbench around the model (build/logic) and the reset test on the RTL and on a netlist that Yosys maps onto sg13g2_stdcell (build/logic_reset).
+
+```
+make logic
+```
+
 Measure the drawn layout in build/gds against two of the kit's rules, with the project's own script rather than the kit's deck. LU.b requires every part of N+ active outside a well to lie within 20 um of a substrate tie. The wide-line rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR set the space beside a wide line over a long parallel run. The target fails while build/gds holds no GDS.
 
 ```
@@ -128,6 +137,7 @@ A least space is printed only when a gap within twice the limit is found.
 | xschem/ | leaf schematics and the netlisting script |
 | cells/ | SPICE upper levels |
 | rtl/ | controller, its d_cosim wrapper and build script |
+| tb/ | SystemVerilog testbenches of the controller: the self-checking testbench, the reset test and the calibration records |
 | benches/ | Tcl command benches, one per row group, and their shared procedures in benches/lib |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
 | layout/ | the Magic script that draws the stage and the core, the plot script, and the project's own measurement of the LU.b and wide-line spacing rules |
