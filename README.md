@@ -95,9 +95,17 @@ Run the controller through the stock OpenROAD flow on sg13g2_stdcell. `make flow
 make flow
 ```
 
-Three sweeps stay outside CI and record their results. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes build/crossings/results.rst (set `JOBS` to the cores it may use). `make sensitivity` weighs each device of a stage in the chain race at every corner.
+Four sweeps stay outside CI and record their results. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes build/crossings/results.rst (set `JOBS` to the cores it may use). `make sensitivity` weighs each device of a stage in the chain race at every corner.
 
 `make model-records NOISE_PS=1.96 SPREAD_PS=20.0` runs the model bench at every corner (two seeds), then sweeps the real-number model's bit error rate against the ratio of timing noise to chain spread, marking the macro's own point from the noise and spread that you give, and writes doc/model_records.rst and build/model_records/ber_sweep.csv.
+
+`make cal-records` runs the controller against the model over 1,000 arbiter offsets at each corner's trim step and writes the residual offsets, the clocks and any failure to doc/calibration_records.rst.
+
+Build the datasheet, doc/datasheet.rst, after `make check`. `make datasheet` reads the last sign-off run in build/signoff/elkarb, the model records and the schematics, and redraws its plots in doc/ with gnuplot (with the pngcairo terminal), xschem and rsvg-convert, which .ci/run installs.
+
+```
+make datasheet
+```
 
 Run the controller's two testbenches in Icarus by hand. `make logic` runs the self-checking testbench around the model (build/logic) and the reset test on the RTL and on a netlist that Yosys maps onto sg13g2_stdcell (build/logic_reset).
 
@@ -137,9 +145,11 @@ A least space is printed only when a gap within twice the limit is found.
 | xschem/ | leaf schematics and the netlisting script |
 | cells/ | SPICE upper levels |
 | rtl/ | controller, its d_cosim wrapper and build script |
+| model/ | real-number SystemVerilog model of the macro and its report over generated instances |
+| flow/ | the OpenROAD flow script, configuration and constraints of the controller |
 | tb/ | SystemVerilog testbenches of the controller: the self-checking testbench, the reset test and the calibration records |
 | benches/ | Tcl command benches, one per row group, and their shared procedures in benches/lib |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
 | layout/ | the Magic script that draws the stage and the core, the plot script, and the project's own measurement of the LU.b and wide-line spacing rules |
 | tests/ | tests of the Tcl and layout measurements and the controller, and planted faults |
-| doc/ | design notes and the design review table |
+| doc/ | datasheet and its script, design notes, the design review table, the model and calibration records, and plots |
