@@ -49,7 +49,9 @@ covers it. No limit was eased.
      - A second run of the same sample walks the trim codes and prints the
        skew from the chosen code to the far side of its nearest decision
        flip. No flip in range prints no value.
-     - macro bench (cal_residual); residual procedure tests
+     - macro bench (cal_residual); residual procedure tests; controller
+       testbench around the model (calibration at both signs, both
+       saturated ends and between codes) and its planted search fault
    * - 5
      - Bits judged against the race after the trim follow a controller that
        loads the wrong rail.
@@ -164,4 +166,4 @@ core was drawn.
      - The controller parks c at 0x0000 once each query has been sampled,
        and holds it there through calibration.
      - controller cosimulation test (parked word during calibration,
-       between and after queries)
+       between and after queries); controller testbench around the model
