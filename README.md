@@ -78,7 +78,7 @@ Run the tests: the project's own tests of its Tcl measurements and controller, t
 make check
 ```
 
-`make check` takes about 45 minutes on an 8-core machine. Most of it is the macro and Hadamard benches, which run the whole macro with its controller in ngspice at every corner and seed that the rows name.
+`make check` takes about an hour on an 8-core machine (the last .ci/run took 3643 s with `make datasheet`). Most of it is the macro, Hadamard and model benches, which run the whole macro in ngspice at every corner and seed that the rows name, and the planted faults, whose rows are run again on a patched copy (560 s).
 
 Draw the stage and the core in Magic. `make layout` writes build/gds/elkarb_stage.gds and build/gds/elkarb_core.gds, and `make layout-plot` draws doc/core_layout.png from the core. `signoff run signoff/elkarb_stage.toml` and `signoff run signoff/elkarb_core.toml` run DRC, LVS and one row on each drawn block alone. The macro's configuration, signoff/elkarb.toml, simulates the extracted stage and core in every bench. Add `--schematic` to `signoff sim` to run a bench on the schematics instead.
 
