@@ -463,7 +463,7 @@ the eight runs (41.5 and 49.4 at ss_cold) and a uniformity of 64.7 to
 design, so its verdict was not read. The agreement row cannot show the
 fault while the clean design misses it, so the fault stays on the pending
 list.
-=======
+
 Controller against the model
 ----------------------------
 
