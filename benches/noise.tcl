@@ -95,7 +95,7 @@ set vn_last [noise::own $log {x1.*}]
 proc launch_deck {header netlist} {
     set lines [block_head "noise bench, launch driver" $header $netlist]
     lappend lines "rdrv src launch 1k noisy=0"
-    lappend lines "xlaunch launch la lb lc vdda 0 elkarb_launch"
+    lappend lines "xlaunch launch la lb lc vdda 0 0 elkarb_launch"
     lappend lines "x1 la lb 0 s1a s1b vdda 0 elkarb_stage"
     lappend lines "xcalmux 0 0 lc 0 ra rb vdda 0 elkarb_calmux"
     lappend lines "cwla la 0 2f" "cwlb lb 0 2f" "cwlc lc 0 30f"

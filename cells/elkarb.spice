@@ -6,7 +6,7 @@
 + t0 t1 t2 t3 resp resp_n vdda vssa
 
 * launch driver
-xlaunch launch la lb lc vdda vssa elkarb_launch
+xlaunch launch la lb lc vdda vssa cal elkarb_launch
 
 * chain head
 xs1 la lb c0 n1a n1b vdda vssa elkarb_stage

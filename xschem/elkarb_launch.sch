@@ -102,10 +102,26 @@ N 1140 940 1140 910 {lab=vdda}
 N 1140 910 1120 910 {lab=vdda}
 N 1120 910 1120 880 {lab=vdda}
 N 1120 1060 1140 1060 {lab=vssa}
-N 1140 1060 1140 1090 {lab=vssa}
-N 1140 1090 1120 1090 {lab=vssa}
-N 1120 1090 1120 1120 {lab=vssa}
-N 1120 1000 1300 1000 {lab=bc}
+N 1140 1060 1140 1180 {lab=vssa}
+N 1140 1180 1140 1240 {lab=vssa}
+N 1120 1090 1120 1150 {lab=nc}
+N 1120 1180 1140 1180 {lab=vssa}
+N 1120 1210 1120 1240 {lab=vssa}
+N 1120 1240 1140 1240 {lab=vssa}
+N 1120 1000 1200 1000 {lab=bc}
+N 1200 1000 1280 1000 {lab=bc}
+N 1280 1000 1300 1000 {lab=bc}
+N 1280 970 1280 1000 {lab=bc}
+N 1280 910 1280 880 {lab=vdda}
+N 1280 940 1300 940 {lab=vdda}
+N 1300 940 1300 910 {lab=vdda}
+N 1300 910 1280 910 {lab=vdda}
+N -400 1300 1040 1300 {lab=cal}
+N 1040 1300 1040 1180 {lab=cal}
+N 1040 1180 1080 1180 {lab=cal}
+N 1040 1300 1220 1300 {lab=cal}
+N 1220 1300 1220 940 {lab=cal}
+N 1220 940 1240 940 {lab=cal}
 N 1300 1000 1480 1000 {lab=bc}
 N 1480 940 1480 1000 {lab=bc}
 N 1480 1000 1480 1060 {lab=bc}
@@ -154,12 +170,19 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1500 380 2 1 {name=MB2N l=0.13u w=6u ng=2 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 940 0 0 {name=MC1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1060 0 0 {name=MC1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1060 0 0 {name=MC1N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 940 0 0 {name=MC2P l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.18p ad=2.28p ps=20.12u pd=13.52u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1060 0 0 {name=MC2N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1180 0 0 {name=MC3N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 940 0 0 {name=MC3P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/ipin.sym} -400 1300 0 0 {name=pcal lab=cal}
+C {devices/vdd.sym} 1280 880 0 0 {name=l24 lab=vdda global=false}
+C {devices/lab_wire.sym} 1120 1120 0 0 {name=l25 lab=nc}
 C {devices/vdd.sym} 20 -120 0 0 {name=l1 lab=vdda global=false}
 C {devices/gnd.sym} 20 120 0 0 {name=l2 lab=vssa global=false}
 C {devices/lab_wire.sym} 260 0 0 0 {name=l3 lab=tn}
@@ -177,7 +200,7 @@ C {devices/lab_wire.sym} 1300 440 0 0 {name=l14 lab=bb}
 C {devices/vdd.sym} 1520 560 2 0 {name=l15 lab=vdda global=false}
 C {devices/gnd.sym} 1520 320 2 0 {name=l16 lab=vssa global=false}
 C {devices/vdd.sym} 1120 880 0 0 {name=l17 lab=vdda global=false}
-C {devices/gnd.sym} 1120 1120 0 0 {name=l18 lab=vssa global=false}
+C {devices/gnd.sym} 1120 1240 0 0 {name=l18 lab=vssa global=false}
 C {devices/lab_wire.sym} 1300 1000 0 0 {name=l19 lab=bc}
 C {devices/vdd.sym} 1520 880 0 0 {name=l20 lab=vdda global=false}
 C {devices/gnd.sym} 1520 1120 0 0 {name=l21 lab=vssa global=false}
@@ -198,8 +221,11 @@ T {same in every branch} 1210 490 0 0 0.2 0.2 {}
 T {same in every branch} 1210 370 0 0 0.2 0.2 {}
 T {mirror of branch A} 1610 490 0 0 0.2 0.2 {}
 T {mirror of branch A} 1610 370 0 0 0.2 0.2 {}
-T {same in every branch} 1210 930 0 0 0.2 0.2 {}
-T {same in every branch} 1210 1050 0 0 0.2 0.2 {}
+T {same in every branch} 920 900 0 0 0.2 0.2 {}
+T {NAND with cal: stacked NMOS
+twice as wide, so bc falls as in A and B} 860 1100 0 0 0.2 0.2 {}
+T {holds bc high, lc low and quiet
+in chain mode; static, so small} 1320 860 0 0 0.2 0.2 {}
 T {same as A and B, so the
 calibration edge matches} 1610 920 0 0 0.2 0.2 {}
 T {same as A and B} 1610 1050 0 0 0.2 0.2 {}
