@@ -120,10 +120,13 @@ module elkarb_ctrl (
         else if (decide)
             t <= next_trim;
 
-    // Challenge, parked between queries
-    // c returns to one fixed word once an evaluation has been sampled, so the
-    // gate bias that the chain holds at rest never depends on past challenges.
-    // The rails are at rest then, with both inputs of every mux at one level.
+    // Challenge, parked between bursts
+    // A query that is pending at the sampling edge loads its challenge there, so
+    // a burst toggles only the bits that differ, each costing the stage's select
+    // buffers their charge. With no query pending, c returns to one fixed word,
+    // so the gate bias that the chain holds at rest never depends on past
+    // challenges. The rails are at rest at that edge, with both inputs of every
+    // mux at one level.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             c <= PARKED;

@@ -159,6 +159,24 @@ module elkarb_ctrl_tb;
 
     always @(posedge valid) valid_pulses++;
 
+    // Count challenge bits that toggle, for the burst case
+    // Bits are counted in a loop, because Icarus 13 miscounts $countones of an expression.
+    function automatic int differing(input logic [15:0] a, input logic [15:0] b);
+        int count;
+        count = 0;
+        for (int j = 0; j < 16; j++)
+            count += (a[j] != b[j]);
+        return count;
+    endfunction
+
+    int          c_toggles = 0;
+    logic [15:0] c_last = PARKED;
+    always @(c) begin
+        if (!$isunknown(c) && !$isunknown(c_last))
+            c_toggles += differing(c, c_last);
+        c_last = c;
+    end
+
     // Follow every calibration vote at its sampling edge
     always @(posedge clk) if (rst_n && en && cal) begin : vote
         logic majority;
@@ -407,6 +425,8 @@ module elkarb_ctrl_tb;
     endtask
 
     int gap;
+    int burst_toggles;
+    int toggles_before;
 
     initial begin
         $display("tb: elkarb_ctrl with elkarb_model, %0.0f ns clock", PERIOD);
@@ -572,6 +592,28 @@ module elkarb_ctrl_tb;
         release_reset();
         finish_calibration(expected_code(), 1'b0, 1'b1);
         run_queries(8, 8, 1'b0);
+        end_case();
+
+        // A burst toggles only the bits that differ between its challenges, and parks at its end
+        begin_case("query_burst_toggles");
+        set_macro(0.3, 0.41, 0.41, 0.0, 0.0, 1);
+        reset_when_idle();
+        release_reset();
+        finish_calibration(expected_code(), 1'b0, 1'b1);
+        random_words(12);
+        burst_toggles = differing(words[0], PARKED) + differing(words[11], PARKED);
+        for (int i = 1; i < 12; i++)
+            burst_toggles += differing(words[i], words[i - 1]);
+        toggles_before = c_toggles;
+        run_queries(0, 12, 1'b0);
+        check(c_toggles - toggles_before == burst_toggles,
+              $sformatf("%0d challenge bits toggled in a burst of 12, expected %0d", c_toggles - toggles_before, burst_toggles));
+        toggles_before = c_toggles;
+        run_queries(0, 1, 1'b0);
+        run_queries(1, 1, 1'b0);
+        burst_toggles = 2 * differing(words[0], PARKED) + 2 * differing(words[1], PARKED);
+        check(c_toggles - toggles_before == burst_toggles,
+              $sformatf("%0d challenge bits toggled in two single queries, expected %0d", c_toggles - toggles_before, burst_toggles));
         end_case();
 
         repeat (4) @(negedge clk);
