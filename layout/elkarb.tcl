@@ -253,11 +253,14 @@ proc lay::finish {cell} {
 
 # One racing stage. Rail A lies above the axis (y = 0) and rail B below it, each half
 # drawn by the same code with y mirrored. vssa runs on the axis, vdda on both outer edges.
+# Each half holds its rail's select buffer, which drives the four gates on that rail's
+# input, so the select lines of the two halves cross the axis to reach the other rail's
+# crossed gates.
 proc stage {} {
     # Device sizes
     set gate_w 0.9
-    set challenge_nw 0.15
-    set challenge_pw 0.3
+    set buffer_nw 1.5
+    set buffer_pw 3
     set inverter_nw 3
     set inverter_nf 4
     set inverter_pw 3
@@ -275,23 +278,30 @@ proc stage {} {
     set ya_y 4.8
     set bar_y 5.5
     set other_y 5.8
+    set c_y 5.0
+    set bar_line_y 4.0
+    set true_line_y 6.6
 
     # Columns
-    set width 16.0
+    set width 18.9
     set x_strap 0.35
-    set x_link 0.9
-    set x_ci 1.6
-    set x_cb 2.3
-    set x_straight 3.2
-    set x_ya 3.8
-    set x_cross 4.4
-    set x_other 5.4
-    set x_c 6.2
-    set x_inv 9.6
-    set x_cap 14.0
+    set x_c 0.9
+    set x_first 1.8
+    set x_tap 2.6
+    set x_second 3.2
+    set x_bar_far 4.05
+    set x_bar_near 4.65
+    set x_straight 5.5
+    set x_ya 6.1
+    set x_cross 6.7
+    set x_other 7.7
+    set x_true_near 8.5
+    set x_true_far 9.1
+    set x_inv 12.5
+    set x_cap 16.9
     set cap_y 6.0
-    set x_tab 12.9
-    set crossers {ia 3.3 ib 4.3}
+    set x_tab 15.8
+    set crossers {ia 5.6 ib 6.6}
 
     lay::begin elkarb_stage
 
@@ -306,47 +316,66 @@ proc stage {} {
     }
     lay::vwire metal2 $x_strap -$vdd_y $vdd_y
 
-    # Challenge lines cross the axis
+    # Challenge input crosses the axis to both buffers
     lay::vwire metal2 $x_c -$top $top
-    lay::hwire metal3 0 $x_link $x_c
-    lay::via 2 $x_link 0
-    lay::via 2 $x_c 0
 
-    foreach s {1 -1} own {ia ib} other {ib ia} y_net {ya yb} out {oa ob} {
+    foreach s {1 -1} own {ia ib} y_net {ya yb} out {oa ob} \
+        x_bar_own [list $x_bar_near $x_bar_far] x_bar_other [list $x_bar_far $x_bar_near] \
+        x_true_own [list $x_true_near $x_true_far] x_true_other [list $x_true_far $x_true_near] {
         set vss_edge [expr {$s * $rail_half}]
         set vdd_edge [expr {$s * ($vdd_y - 0.6)}]
 
-        # Transmission gates: straight from the own rail, crossed from the other
+        # Select buffer of this rail: c to the inverted line, then to the true line
+        set drains {}
+        foreach x [list $x_first $x_second] name {first second} {
+            set ends {}
+            set bn [lay::mos bn$name$s sg13_lv_nmos $buffer_nw 1 $x $n_edge $s]
+            set bp [lay::mos bp$name$s sg13_lv_pmos $buffer_pw 1 $x $p_edge $s]
+            set n_gate [lay::gatepad $bn 0 $x $x]
+            set p_gate [lay::gatepad $bp 0 $x $x]
+            lay::rect metal1 [expr {$x - 0.15}] $n_gate [expr {$x + 0.15}] $p_gate
+            foreach device [list $bn $bp] rail [list $vss_edge $vdd_edge] {
+                lay::torail $device 0 $rail
+                lassign [lay::column $device 1] x_drain - - mid
+                lay::via 1 $x_drain $mid
+                lappend ends $mid
+            }
+            lay::vwire metal2 $x_drain {*}$ends
+            lappend drains $x_drain
+        }
+        lassign $drains x_bar x_true
+        lay::via 1 $x_c [expr {$s * $c_y}]
+        lay::hwire metal1 [expr {$s * $c_y}] $x_c $x_first
+
+        # Inverted line to the second inverter's gate and across to its column
+        lay::hwire metal3 [expr {$s * $bar_line_y}] $x_bar $x_bar_own
+        lay::via 2 $x_bar [expr {$s * $bar_line_y}]
+        lay::via 2 $x_bar_own [expr {$s * $bar_line_y}]
+        lappend lines($x_bar_own) [expr {$s * $bar_line_y}]
+        lay::stack $x_tap [expr {$s * $bar_line_y}] 1 3
+        lay::hwire metal1 [expr {$s * $bar_line_y}] $x_tap $x_second
+
+        # True line to its column
+        lay::hwire metal3 [expr {$s * $true_line_y}] $x_true $x_true_own
+        lay::via 2 $x_true [expr {$s * $true_line_y}]
+        lay::via 2 $x_true_own [expr {$s * $true_line_y}]
+        lappend lines($x_true_own) [expr {$s * $true_line_y}]
+
+        # Transmission gates: straight from the own rail, crossed from the other. The straight
+        # gate takes this rail's lines and the crossed gate the other rail's.
         set ns [lay::mos ns$s sg13_lv_nmos $gate_w 1 $x_straight $n_edge $s]
         set nx [lay::mos nx$s sg13_lv_nmos $gate_w 1 $x_cross $n_edge $s]
         set px [lay::mos px$s sg13_lv_pmos $gate_w 1 $x_straight $p_edge $s]
         set ps [lay::mos ps$s sg13_lv_pmos $gate_w 1 $x_cross $p_edge $s]
-        foreach device [list $ns $px] {
-            set gy [lay::gatepad $device 0 [expr {$x_cb - 0.15}] $x_straight]
-            lay::via 1 $x_cb $gy
-            lappend cb_ends $gy
+        foreach device [list $ns $px] x [list $x_bar_own $x_bar_other] {
+            set gy [lay::gatepad $device 0 [expr {$x - 0.15}] $x_straight]
+            lay::via 1 $x $gy
+            lappend lines($x) $gy
         }
-        set px_gate $gy
-        foreach device [list $nx $ps] {
-            lay::via 1 $x_c [lay::gatepad $device 0 $x_cross [expr {$x_c + 0.15}]]
-        }
-
-        # Challenge inverter half; its PMOS output joins the crossed PMOS gate pad in metal1
-        set cn [lay::mos cn$s sg13_lv_nmos $challenge_nw 1 $x_ci $n_edge $s]
-        set cp [lay::mos cp$s sg13_lv_pmos $challenge_pw 1 $x_ci $p_edge $s]
-        foreach device [list $cn $cp] rail [list $vss_edge $vdd_edge] joined [list "" $px_gate] {
-            lay::torail $device 0 $rail
-            set gy [lay::gatepad $device 0 [expr {$x_link - 0.15}] $x_ci]
-            lay::via 1 $x_link $gy
-            lappend link_ends $gy
-            lassign [lay::column $device 1] x low high mid
-            lay::hwire metal1 $mid $x $x_cb 0.2
-            if {$joined eq ""} {
-                lay::via 1 $x_cb $mid
-                lappend cb_ends $mid
-            } else {
-                lay::vwire metal1 $x_cb $mid $joined 0.3
-            }
+        foreach device [list $ps $nx] x [list $x_true_own $x_true_other] {
+            set gy [lay::gatepad $device 0 $x_cross [expr {$x + 0.15}]]
+            lay::via 1 $x $gy
+            lappend lines($x) $gy
         }
 
         # Gate outputs join on the ya riser
@@ -355,9 +384,9 @@ proc stage {} {
             lassign [lay::column [lindex $pair 1] 0] x_right
             lay::hwire metal1 $mid $x_left $x_right 0.3
             lay::via 1 $x_ya $mid
-            lappend ends $mid
+            lappend rows $mid
         }
-        lay::vwire metal2 $x_ya {*}[lrange $ends end-1 end]
+        lay::vwire metal2 $x_ya {*}[lrange $rows end-1 end]
 
         # Own input on its track, other input from the crosser's track
         lassign [lay::column $ns 0] x_ns - - mid_n
@@ -433,8 +462,11 @@ proc stage {} {
         lappend ports($out) [list metal3 [expr {$width - 0.15}] [expr {$s * $in_y}]]
     }
     lay::stack $x_tab 0 1 5
-    lay::vwire metal2 $x_cb [tcl::mathfunc::min {*}$cb_ends] [tcl::mathfunc::max {*}$cb_ends]
-    lay::vwire metal2 $x_link [tcl::mathfunc::min {*}$link_ends] [tcl::mathfunc::max {*}$link_ends]
+
+    # Select lines across the axis
+    foreach x [array names lines] {
+        lay::vwire metal2 $x [tcl::mathfunc::min {*}$lines($x)] [tcl::mathfunc::max {*}$lines($x)]
+    }
 
     # Rail crossers
     foreach {net x} $crossers {
@@ -454,6 +486,8 @@ proc stage {} {
     lay::port vssa metal1 [expr {$width / 2.0}] 0
 
     lay::finish elkarb_stage
+    set ::stage_width $width
+    set ::stage_c_x $x_c
 }
 
 # ---------------------------------------------------------------- blocks of the core
@@ -896,7 +930,7 @@ proc arbiter {x0} {
 
 # Stages 13 to 16 in a row along the axis, then the calmux, trim and arbiter
 proc core {} {
-    set stage_width 16.0
+    set stage_width $::stage_width
 
     lay::begin elkarb_core
     for {set k 0} {$k < 4} {incr k} {
@@ -917,7 +951,7 @@ proc core {} {
     lay::port xa13 metal3 0.15 3.0
     lay::port xb13 metal3 0.15 -3.0
     for {set k 0} {$k < 4} {incr k} {
-        lay::port c[expr {12 + $k}] metal2 [expr {$k * $stage_width + 6.2}] [expr {$::row::top - 0.3}]
+        lay::port c[expr {12 + $k}] metal2 [expr {$k * $stage_width + $::stage_c_x}] [expr {$::row::top - 0.3}]
     }
     lay::port lc metal4 [expr {$x_calmux + 1.0}] [expr {$::row::top - 0.3}]
     lay::port cal metal4 [expr {$x_calmux + 1.6}] [expr {$::row::top - 0.3}]
