@@ -256,8 +256,8 @@ T {mirror of rail A} 1150 428 0 0 0.2 0.2 {}
 T {mirror of rail A} 1120 193 0 0 0.2 0.2 {}
 T {matched load, 2.7 um2} 1380 188 0 0 0.2 0.2 {}
 T {select buffer of the gates on ia, both
-inverters N1.5/P3: the smallest that keeps
-a passing edge's kick off the race} 150 -760 0 0 0.2 0.2 {}
+inverters N1.5/P3: keeps a passing edge's
+kick off the race with margin at ss_cold} 150 -760 0 0 0.2 0.2 {}
 T {mirror of rail A} 150 720 0 0 0.2 0.2 {}
 T {rail A} -380 -460 0 0 0.3 0.3 {}
 T {rail B} -380 420 0 0 0.3 0.3 {}

@@ -136,7 +136,7 @@ proc sweep::deck {header netlist c vdd period} {
     }
 
     lappend lines ".option method=gear reltol=1e-4" ".save v(ia) v(ib) v(oa) v(ob)"
-    lappend lines ".tran 1p [format %.6e [expr {[lindex $starts end] + $period}]] 0 2p" ".end"
+    lappend lines ".tran 1p [format %.6e [expr {[lindex $starts end] + $period}]] 0 2p"
     return [join $lines \n]
 }
 
