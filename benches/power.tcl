@@ -46,6 +46,10 @@ lappend deck ".meas tran supply avg i(vdda) from=$from to=$to"
 lappend deck ".meas tran p_uw param='-supply*vdd*1e6'"
 lappend deck ".meas tran energy_pj param='-supply*vdd*[expr {$period * 1e12}]'"
 lappend deck ".save i(vdda)"
+
+# Tighten the tolerance for this average alone: at reltol 1e-3 the trapezoidal supply current
+# read 2.4 uW high at tt, against runs at 1e-4 that agree within 0.12 uW with gear
+lappend deck ".option reltol=1e-4"
 lappend deck ".tran 1n [format %.4g [expr {$to + 1e-9}]] 0 0.5n"
 
 puts "power: simulating $queries queries at $::env(SIGNOFF_CORNER), challenges [lmap word $words {format %04X $word}]"

@@ -148,26 +148,26 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MT1P l=0.13u w=2u ng=1 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MT1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=MT2P l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=MT2N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=MT2P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -500 0 0 {name=MA1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -380 0 0 {name=MA1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=MT2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -500 0 0 {name=MA2P l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.18p ad=2.28p ps=20.12u pd=13.52u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -380 0 0 {name=MA2N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 500 2 1 {name=MB1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 380 2 1 {name=MB1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -500 0 0 {name=MA1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 2 1 {name=MB2P l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.18p ad=2.28p ps=20.12u pd=13.52u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 380 2 1 {name=MB2N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -380 0 0 {name=MA1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -500 0 0 {name=MA2P l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -380 0 0 {name=MA2N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 500 2 1 {name=MB1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 380 2 1 {name=MB1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 2 1 {name=MB2P l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 380 2 1 {name=MB2N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 940 0 0 {name=MC1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1060 0 0 {name=MC1N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -209,26 +209,26 @@ C {devices/gnd.sym} -360 1160 0 0 {name=l23 lab=vssa global=false}
 T {light load on the logic driver} 110 -70 0 0 0.2 0.2 {}
 T {light load on the logic driver} 110 50 0 0 0.2 0.2 {}
 T {drives three branch inputs,
-fanout about 2} 610 -80 0 0 0.2 0.2 {}
+fanout about 3} 610 -80 0 0 0.2 0.2 {}
 T {drives three branch inputs,
-fanout about 2} 610 40 0 0 0.2 0.2 {}
-T {same in every branch} 1210 -510 0 0 0.2 0.2 {}
-T {same in every branch} 1210 -390 0 0 0.2 0.2 {}
-T {as strong as a chain stage, so la
-looks like a stage output} 1610 -520 0 0 0.2 0.2 {}
-T {as strong as a chain stage} 1610 -390 0 0 0.2 0.2 {}
-T {same in every branch} 1210 490 0 0 0.2 0.2 {}
-T {same in every branch} 1210 370 0 0 0.2 0.2 {}
+fanout about 3} 610 40 0 0 0.2 0.2 {}
+T {same in branches A and B} 1210 -510 0 0 0.2 0.2 {}
+T {same in branches A and B} 1210 -390 0 0 0.2 0.2 {}
+T {half a chain stage: la only drives
+stage 1's gates, and power is tight} 1610 -520 0 0 0.2 0.2 {}
+T {half a chain stage} 1610 -390 0 0 0.2 0.2 {}
+T {same in branches A and B} 1210 490 0 0 0.2 0.2 {}
+T {same in branches A and B} 1210 370 0 0 0.2 0.2 {}
 T {mirror of branch A} 1610 490 0 0 0.2 0.2 {}
 T {mirror of branch A} 1610 370 0 0 0.2 0.2 {}
-T {same in every branch} 920 900 0 0 0.2 0.2 {}
+T {full strength for the lc driver} 880 900 0 0 0.2 0.2 {}
 T {NAND with cal: stacked NMOS
 twice as wide, so bc falls as in A and B} 860 1100 0 0 0.2 0.2 {}
 T {holds bc high, lc low and quiet
 in chain mode; static, so small} 1320 860 0 0 0.2 0.2 {}
-T {same as A and B, so the
-calibration edge matches} 1610 920 0 0 0.2 0.2 {}
-T {same as A and B} 1610 1050 0 0 0.2 0.2 {}
+T {chain-stage strength: lc feeds both
+calmux rails over the length of the chain} 1610 920 0 0 0.2 0.2 {}
+T {chain-stage strength} 1610 1050 0 0 0.2 0.2 {}
 T {branch A} 940 -620 0 0 0.3 0.3 {}
 T {branch B} 940 590 0 0 0.3 0.3 {}
 T {branch C, to the calibration mux} 940 820 0 0 0.3 0.3 {}
