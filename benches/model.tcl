@@ -9,42 +9,49 @@ source [file join $root benches lib model.tcl]
 
 set corner [macro::corner]
 set dir [dict get $corner dir]
+set netlist [dict get $corner netlist]
 spice::init $dir
 
-# The macro bench's sixteen challenges, the two extraction runs among them
+# The macro bench's sixteen challenges, which the model is compared on
 set challenges {0xAAAA 0x5555 0xCCCC 0x3333 0xF0F0 0x0F0F 0xFF00 0x00FF
                 0x0000 0xFFFF 0x1234 0xEDCB 0x8421 0x7BDE 0x9669 0x6996}
+
+# Training challenges, none of them compared. The first four put every pair of neighbouring
+# bits in all four states and keep each term's regressors orthogonal, and the pseudo-random words
+# after them add races of other sizes for the gains.
+set neighbours {0x1111 0xEEEE 0x4444 0xBBBB}
+set words {0x6289 0x0F66 0xD43C 0xB9D3 0x3B76 0x961B}
+set training [list {*}$neighbours {*}$words]
+foreach word $training {
+    if {$word in $challenges} { puts stderr "model: training challenge $word is also compared"; exit 1 }
+}
 set codes {0 7 -7}
 
-# Probes of every stage, and of the chain and arbiter inputs
-set stages [model::stage_probes]
-set chain {chain xm.xcore.xa xm.xcore.xb rise}
+# Probes of both cuts, the chain outputs and the arbiter inputs
+set cuts {outputs inputs}
+set probes {}
+foreach cut $cuts { lappend probes {*}[model::points $cut $netlist] }
+set probes [lsort -unique -index 0 $probes]
+set chain {o16 xm.xcore.xa xm.xcore.xb rise}
 set arbiter {rails xm.xcore.ra xm.xcore.rb rise}
 
-# Simulate the extraction runs, the other chain runs and calibration mode at three codes
+# Simulate the training runs, the compared challenges and calibration mode at three codes
 set started [clock milliseconds]
 if {[catch {
-    puts "model: every bit low at $::env(SIGNOFF_CORNER)"
-    set low [model::launch $corner low 0x0000 chain 0 [list {*}$stages $arbiter]]
-    set through [expr {[lindex $low end] - [lindex $low end-1]}]
-    set low [lrange $low 0 end-1]
-    puts "model: every bit high"
-    set high [model::launch $corner high 0xFFFF chain 0 $stages]
+    set trained {}
+    foreach word $training {
+        puts "model: training challenge $word at $::env(SIGNOFF_CORNER)"
+        lappend trained $word [model::launch $corner train_$word $word chain 0 [list {*}$probes $arbiter]]
+    }
     set races {}
     foreach challenge $challenges {
-        if {$challenge eq "0x0000"} {
-            lappend races [lindex $low end]
-        } elseif {$challenge eq "0xFFFF"} {
-            lappend races [lindex $high end]
-        } else {
-            puts "model: challenge $challenge"
-            lappend races [lindex [model::launch $corner chain_$challenge $challenge chain 0 [list $chain]] 0]
-        }
+        puts "model: challenge $challenge"
+        lappend races [dict get [model::launch $corner chain_$challenge $challenge chain 0 [list $chain]] o16]
     }
     set skews {}
     foreach code $codes {
         puts "model: calibration mode at code $code"
-        lappend skews [lindex [model::launch $corner cal_$code 0x0000 cal $code [list $arbiter]] 0]
+        lappend skews [dict get [model::launch $corner cal_$code 0x0000 cal $code [list $arbiter]] rails]
     }
 } message]} {
     puts stderr "model: $message"
@@ -52,34 +59,71 @@ if {[catch {
 }
 puts [format "model: simulated in %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 
-# Extract the parameters
+# Split each training run into terms at both cuts, measure the neighbour-bit errors and fit
 if {[catch {
-    set params [model::deltas $low $high]
-    dict set params d_cal [expr {$through - [lindex $skews 0]}]
+    set fits [dict create]
+    set gains [dict create]
+    set errors [dict create]
+    foreach cut $cuts {
+        set tags [lmap probe [model::points $cut $netlist] {lindex $probe 0}]
+        set runs {}
+        set pieces {}
+        dict for {word measured} $trained {
+            set bits [macro::bits $word]
+            set values [lmap tag $tags {dict get $measured $tag}]
+            lappend runs [list $bits $values]
+            lappend pieces [list $bits [model::pieces $cut $bits $values]]
+        }
+        dict set errors $cut [model::neighbour $cut $pieces]
+        lassign [model::fit $cut $runs] fit gain
+        dict set fits $cut $fit
+        dict set gains $cut $gain
+    }
+    set cut [model::choose [dict get $errors outputs] [dict get $errors inputs]]
+    set through [model::mean [lmap {word measured} $trained {
+        expr {[dict get $measured rails] - [dict get $measured o16]}
+    }]]
     lassign [model::steps [lindex $skews 2] [lindex $skews 0] [lindex $skews 1]] lsb_a lsb_b
-    dict set params lsb_a $lsb_a
-    dict set params lsb_b $lsb_b
-    model::write [file join $dir model.params] $params
+    foreach name $cuts {
+        dict set fits $name d_cal [expr {$through - [lindex $skews 0]}]
+        dict set fits $name lsb_a $lsb_a
+        dict set fits $name lsb_b $lsb_b
+        model::write [file join $dir model_$name.params] [dict get $fits $name]
+    }
+    file copy -force [file join $dir model_$cut.params] [file join $dir model.params]
+    set params [dict get $fits $cut]
 } message]} {
     puts stderr "model: $message"
     exit 1
 }
+puts "model: trained on [join $training {, }]"
+puts "model: neighbour-bit error [format %.3f [model::neighbour_total [dict get $errors outputs]]] ps at the stage outputs,\
+    [format %.3f [model::neighbour_total [dict get $errors inputs]]] ps at the inverter inputs (root sum of squares)"
+puts "model: the model cuts the chain at the [dict get {outputs {stage outputs} inputs {inverter inputs}} $cut]"
 
 # Run the model: its own races of the challenges, then 1,000 generated instances over 1,000
-# random challenges. An instance keeps this sample's launch and calmux differences and draws
-# each stage's difference for c low and high from a Gaussian of this sample's mean and sigma
-# over its 16 stages. Its arbiter is taken as calibrated: the offset left after trim is drawn
-# uniform within half a measured trim step either side.
-puts "model: running the model on the extracted parameters"
+# random challenges. An instance keeps this sample's launch, last-inverter and calmux differences
+# and draws each stage's difference for c low and high from a Gaussian of this sample's mean and
+# sigma over its 16 stages. Its arbiter is taken as calibrated: the offset left after trim is
+# drawn uniform within half a measured trim step either side.
+puts "model: running the model on the fitted parameters"
 set started [clock milliseconds]
 if {[catch {
     set handle [open [file join $dir challenges.txt] w]
     foreach challenge $challenges { puts $handle [format %04X $challenge] }
     close $handle
     set image [model::compile $dir]
-    set text [model::report $image [file join $dir model.params] +challenges=[file join $dir challenges.txt]]
+    set fixed +challenges=[file join $dir challenges.txt]
+    set text [model::report $image [file join $dir model.params] $fixed]
     set report [model::parse $text [llength $challenges]]
     lassign [model::agreement $races [dict get $report races]] err_ratio worst
+
+    # Compare the other cut on the challenges alone
+    set ratios [dict create]
+    foreach name $cuts {
+        set brief [model::report $image [file join $dir model_$name.params] $fixed +instances=2 +queries=1]
+        dict set ratios $name [lindex [model::agreement $races [dict get [model::parse $brief [llength $challenges]] races]] 0]
+    }
 } message]} {
     puts stderr "model: $message"
     exit 1
@@ -94,8 +138,19 @@ foreach name {uniformity_pct uniformity_sigma_pct aliasing_mean_pct aliasing_wor
         delta0_mean_ps delta0_sigma_ps delta1_mean_ps delta1_sigma_ps} {
     puts "$name = [dict get $report $name]"
 }
+puts "cut_inputs = [expr {$cut eq "inputs"}]"
+foreach name $cuts {
+    puts [format "err_ratio_%s = %.4f" $name [dict get $ratios $name]]
+    puts [format "neighbour_%s_ps = %.4f" $name [model::neighbour_total [dict get $errors $name]]]
+    set k 1
+    foreach value [dict get [dict get $errors $name] stages] {
+        puts [format "neighbour_%s_%d_ps = %.4f" $name $k $value]
+        incr k
+    }
+}
+puts [format "neighbour_inputs_tail_ps = %.4f" [dict get [dict get $errors inputs] tail]]
+dict for {group gain} [dict get $gains $cut] { puts [format "gain_%s = %.5f" $group $gain] }
 puts [format "d0_ps = %.4f" [dict get $params d0]]
-puts [format "d0_high_ps = %.4f" [lindex $high 0]]
 foreach name {delta0 delta1} {
     set k 0
     foreach value [dict get $params $name] {
@@ -103,6 +158,7 @@ foreach name {delta0 delta1} {
         incr k
     }
 }
+puts [format "d_tail_ps = %.4f" [dict get $params d_tail]]
 puts [format "d_cal_ps = %.4f" [dict get $params d_cal]]
 puts [format "lsb_a_ps = %.4f" $lsb_a]
 puts [format "lsb_b_ps = %.4f" $lsb_b]

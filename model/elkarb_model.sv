@@ -13,9 +13,10 @@ module elkarb_model (
 );
 
     // Instance parameters, times in ps unless the name says ns
-    real d0;              // launch difference t_B - t_A at la and lb
+    real d0;              // launch difference t_B - t_A at the launch driver's rail inverter inputs (ba, bb)
     real delta0 [0:15];   // stage k's difference with its challenge bit low
     real delta1 [0:15];   // and with it high (rails crossed)
+    real d_tail;          // stage 16's inverter, after the last crossing, where the model cuts at the inverter inputs
     real d_cal;           // calmux difference, chain mode minus calibration mode
     real offset;          // skew at the arbiter inputs where the bit flips, seen through the calibration path at code 0
     real lsb_a;           // trim step with rail A loaded (t[3] high)
@@ -37,6 +38,7 @@ module elkarb_model (
             delta0[k] = 0.0;
             delta1[k] = 0.0;
         end
+        d_tail    = 0.0;
         d_cal     = 0.0;
         offset    = 0.0;
         lsb_a     = 0.45;
@@ -51,7 +53,7 @@ module elkarb_model (
         evaluations = 0;
     end
 
-    // Chain race D = s_0 d0 + sum over k of s_k delta_k(c_k)
+    // Chain race at xa and xb, D = s_0 d0 + sum over k of s_k delta_k(c_k) + d_tail
     // s_k is -1 to the power of the crossing stages after stage k, and s_0 the sign over all 16.
     function automatic real race(input logic [15:0] challenge);
         real sum;
@@ -63,7 +65,7 @@ module elkarb_model (
             if (challenge[k])
                 sign = -sign;
         end
-        return sum + sign * d0;
+        return sum + sign * d0 + d_tail;
     endfunction
 
     // Skew that the trim code adds to t_B - t_A: loading rail A delays A
@@ -113,6 +115,7 @@ module elkarb_model (
             else if ($sscanf(name, "delta1_%d", index) == 1)
                 delta1[index] = value;
             else if (name == "d0")        d0 = value;
+            else if (name == "d_tail")    d_tail = value;
             else if (name == "d_cal")     d_cal = value;
             else if (name == "offset")    offset = value;
             else if (name == "lsb_a")     lsb_a = value;

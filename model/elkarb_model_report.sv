@@ -29,6 +29,8 @@ module elkarb_model_report;
     real mean0, sigma0, mean1, sigma1;
 
     logic [15:0] query [];
+    integer      pattern [];
+    real         partial [0:159];
     real         margin [];
     integer      ones_of_query [];
     real         race_sum [];
@@ -46,6 +48,50 @@ module elkarb_model_report;
     // Draw a residual arbiter offset uniform within half a trim step either side
     function automatic real residual();
         return 0.5 * lsb * $dist_uniform(residual_seed, -1000000, 1000000) / 1.0e6;
+    endfunction
+
+    // Sign pattern of a challenge in three groups of the products s_0 to s_16, six, six and five
+    // of them, as offsets into the partial sums: bit t of a group is set where its product is -1
+    function automatic integer pattern_of(input logic [15:0] challenge, input integer group);
+        integer index;
+        logic   negative;
+        index = 0;
+        negative = 1'b0;
+        for (int m = 16; m >= 0; m--) begin
+            if (negative && m >= 6 * group && m < 6 * group + 6)
+                index += 1 << (m - 6 * group);
+            if (m > 0 && challenge[m - 1])
+                negative = !negative;
+        end
+        return 64 * group + index;
+    endfunction
+
+    // Partial sums of the race for every sign pattern of each group. The race is linear in the
+    // products s_m, with the weight of s_m the mean of stage m's two differences plus half the
+    // gap of stage m + 1's, so three table reads replace the 16-stage loop of race() for each of
+    // the million evaluations.
+    task automatic tabulate();
+        real weight [0:16];
+        real sum;
+        weight[0] = model.d0;
+        for (int m = 1; m <= 16; m++) begin
+            weight[m] = (model.delta0[m - 1] + model.delta1[m - 1]) / 2.0;
+            weight[m - 1] += (model.delta0[m - 1] - model.delta1[m - 1]) / 2.0;
+        end
+        weight[16] += model.d_tail;
+        for (int group = 0; group < 3; group++)
+            for (int index = 0; index < 64; index++) begin
+                sum = 0.0;
+                for (int t = 0; t < 6; t++)
+                    if (6 * group + t <= 16)
+                        sum += (index & (1 << t)) ? -weight[6 * group + t] : weight[6 * group + t];
+                partial[64 * group + index] = sum;
+            end
+    endtask
+
+    // Race of query j from the partial sums
+    function automatic real fast_race(input integer j);
+        return partial[pattern[3 * j]] + partial[pattern[3 * j + 1]] + partial[pattern[3 * j + 2]];
     endfunction
 
     // Mean and standard deviation of the 16 stage differences for one challenge bit
@@ -147,8 +193,12 @@ module elkarb_model_report;
 
         // Draw the queries
         query = new[queries];
-        for (int j = 0; j < queries; j++)
+        pattern = new[3 * queries];
+        for (int j = 0; j < queries; j++) begin
             query[j] = $random(query_seed);
+            for (int group = 0; group < 3; group++)
+                pattern[3 * j + group] = pattern_of(query[j], group);
+        end
 
         // Evaluate every instance noiseless, then with its stage differences drifted
         margin = new[instances * queries];
@@ -171,9 +221,15 @@ module elkarb_model_report;
             model.d0 = d0_sample;
             model.d_cal = d_cal_sample;
             model.offset = residual();
+            tabulate();
+            if (!(fast_race(0) - model.race(query[0]) < 1.0e-9 && model.race(query[0]) - fast_race(0) < 1.0e-9)) begin
+                $display("model: FAILED tabulated race %f and race() %f disagree on instance %0d",
+                         fast_race(0), model.race(query[0]), i);
+                $fatal(1);
+            end
             ones = 0;
             for (int j = 0; j < queries; j++) begin
-                value = model.race(query[j]);
+                value = fast_race(j);
                 race_sum[j] += value;
                 race_square[j] += value * value;
                 margin[i * queries + j] = margin_of(value);
@@ -195,9 +251,10 @@ module elkarb_model_report;
                 model.delta0[k] = model.delta0[k] * (1.0 + drift * drift_normal());
                 model.delta1[k] = model.delta1[k] * (1.0 + drift * drift_normal());
             end
+            tabulate();
             for (int j = 0; j < queries; j++) begin
                 old_margin = margin[i * queries + j];
-                if ((old_margin > 0.0) != (margin_of(model.race(query[j])) > 0.0))
+                if ((old_margin > 0.0) != (margin_of(fast_race(j)) > 0.0))
                     drift_flips++;
             end
         end

@@ -29,28 +29,63 @@ set races {2 5 -6 -5.5 -5.5 -5.5 -5.5 -5.5 -5.5 -5.5 -5.5 -5.5 -5.5 -5.5 -5.5 -5
 set times_b [lmap time $times_a race $races {expr {$time + $race}}]
 set expected [list 3 -1 0.5 {*}[lrepeat 13 0]]
 
-# Races from the crossing times, rail A first and rail B first
-puts "model: stage differences with a crossing stage"
+# Terms from the crossing times, rail A first and rail B first
+puts "model: stage terms with a crossing stage"
 set forward [lmap a $times_a b $times_b {expr {$b - $a}}]
-set deltas [model::stage_deltas $bits $forward]
-check "stage differences, rail B late" [near $deltas $expected] $deltas
+set pieces [model::pieces outputs $bits $forward]
+check "stage terms, rail B late" [near [dict get $pieces terms] $expected] [dict get $pieces terms]
+check "d0 at the first point" [expr {[dict get $pieces d0] == 2}] [dict get $pieces d0]
 set backward [lmap a $times_b b $times_a {expr {$b - $a}}]
-set deltas [model::stage_deltas $bits $backward]
-check "stage differences, rail A late" [near $deltas [lmap value $expected {expr {-$value}}]] $deltas
+set pieces [model::pieces outputs $bits $backward]
+check "stage terms, rail A late" [near [dict get $pieces terms] [lmap value $expected {expr {-$value}}]] [dict get $pieces terms]
 
-# Every bit high: each stage turns the race, so delta_k(1) = D_k + D_(k-1)
-set high {1 -3 7 -4 4 -4 4 -4 4 -4 4 -4 4 -4 4 -4 6}
-set low [lrepeat 17 1]
-set params [model::deltas $low $high]
-check "launch difference from the run with every bit low" [expr {[dict get $params d0] == 1}] [dict get $params d0]
-check "delta1 of crossing stages" [near [dict get $params delta1] {-2 4 3 0 0 0 0 0 0 0 0 0 0 0 0 2}] [dict get $params delta1]
-check "delta0 of a flat run" [near [dict get $params delta0] [lrepeat 16 0]] [dict get $params delta0]
+# The input cut has one more point, and its last term is the last inverter's
+set pieces [model::pieces inputs $bits [list {*}$forward -3.5]]
+check "last inverter's term" [expr {abs([dict get $pieces tail] - 2.0) < 1e-9}] [dict get $pieces tail]
 
 # Missing or garbled races must fail
-fails "16 races fail" {model::stage_deltas [lrepeat 16 0] [lrepeat 16 1.0]} "*not 17*"
-fails "garbled race fails" {model::stage_deltas [lrepeat 16 0] [list 1.0x {*}[lrepeat 16 0]]} "*not a number*"
-fails "bit 2 fails" {model::stage_deltas [list 2 {*}[lrepeat 15 0]] [lrepeat 17 0]} "*not 0 or 1*"
+fails "16 races fail" {model::pieces outputs [lrepeat 16 0] [lrepeat 16 1.0]} "*not 17*"
+fails "17 races fail at the input cut" {model::pieces inputs [lrepeat 16 0] [lrepeat 17 1.0]} "*not 18*"
+fails "garbled race fails" {model::pieces outputs [lrepeat 16 0] [list 1.0x {*}[lrepeat 16 0]]} "*not a number*"
+fails "bit 2 fails" {model::pieces outputs [list 2 {*}[lrepeat 15 0]] [lrepeat 17 0]} "*not 0 or 1*"
+fails "an unknown cut fails" {model::pieces middle [lrepeat 16 0] [lrepeat 17 0]} "*no cut*"
 
+# Least squares on small systems
+puts "model: least squares"
+set solved [model::solve {{2 1} {1 3}} {5 10}]
+check "2 by 2 system" [near $solved {1 3}] $solved
+lassign [model::regress {{1 1} {1 -1} {1 1} {1 -1}} {5 1 5 1}] coefficients residuals
+check "mean and slope of a line" [near $coefficients {3 2}] $coefficients
+check "no residual on an exact line" [near $residuals {0 0 0 0}] $residuals
+fails "a singular system fails" {model::solve {{1 2} {2 4}} {1 2}} "*unresolved*"
+fails "as many runs as unknowns fails" {model::regress {{1 1} {1 -1}} {1 2}} "*2 training runs for 2*"
+
+# Races of a made-up chain at the output cut, built stage by stage: stage k receives the race
+# before it, turns it where it crosses, scales it by its gain, and adds its own mean and bit
+# terms, a term of the next stage's bit and one of the previous bit times its own
+proc sign {bit} { return [expr {$bit ? -1.0 : 1.0}] }
+proc chain {word coefficients gains {scale 1.0}} {
+    set bits [macro::bits $word]
+    set race [expr {0.7 * $scale}]
+    set races [list $race]
+    for {set k 1} {$k <= 16} {incr k} {
+        lassign [lindex $coefficients $k-1] mean gap next previous
+        set own [sign [lindex $bits $k-1]]
+        set term [expr {$mean + $gap * $own}]
+        if {$k < 16} { set term [expr {$term + $next * [sign [lindex $bits $k]]}] }
+        if {$k > 1} { set term [expr {$term + $previous * $own * [sign [lindex $bits $k-2]]}] }
+        set gain [lindex $gains [expr {$k == 16 ? 2 : $k % 2}]]
+        set race [expr {$gain * $own * $race + $scale * $term}]
+        lappend races $race
+    }
+    return $races
+}
+set coefficients {}
+for {set k 1} {$k <= 16} {incr k} {
+    lappend coefficients [list [expr {0.3 * $k - 2.0}] [expr {($k % 3 - 1) * 1.5}] [expr {0.4 * ($k % 2)}] [expr {-0.25 * ($k % 4 == 1)}]]
+}
+set trained {0x1111 0xEEEE 0x4444 0xBBBB 0x6289 0x0F66 0xD43C 0xB9D3 0x3B76 0x961B}
+set held {0xAAAA 0x0000 0xFFFF 0x1234 0x7BDE 0x6996}
 # Worst agreement ratio, the larger error in both orders, the 0.5 ps floor and the sign
 puts "model: agreement ratio"
 lassign [model::agreement {10 -20} {10.5 -23}] worst index
@@ -105,6 +140,72 @@ set fixed [file join $work fixed.txt]
 set handle [open $fixed w]
 puts $handle "0000\n0001"
 close $handle
+
+# Races of the model's own form for a list of challenges, from the compiled report
+proc modelled {image work name params words} {
+    set list [file join $work $name.txt]
+    set handle [open $list w]
+    foreach word $words { puts $handle [format %04X $word] }
+    close $handle
+    set path [file join $work $name.params]
+    model::write $path [dict merge [dict create d_cal 0 lsb_a 0.4 lsb_b 0.4] $params]
+    set text [model::report $image $path +challenges=$list +instances=2 +queries=1]
+    return [dict get [model::parse $text [llength $words]] races]
+}
+
+# The fit of a chain inside the model's class must give back its races at xa and xb exactly,
+# on challenges it never saw, and scale with them
+puts "model: least-squares fit of a made-up chain"
+set gains {0.996 0.993 1.015}
+set runs [lmap word $trained {list [macro::bits $word] [chain $word $coefficients $gains]}]
+lassign [model::fit outputs $runs] params fitted
+set truth [lmap word $held {lindex [chain $word $coefficients $gains] end}]
+set races [modelled $image $work held $params $held]
+check "fitted model races of unseen challenges" [near $races $truth 2e-3] "$races against $truth"
+check "fitted gains" [near [list [dict get $fitted even] [dict get $fitted odd] [dict get $fitted last]] $gains 1e-6] $fitted
+set runs [lmap word $trained {list [macro::bits $word] [chain $word $coefficients $gains 2.0]}]
+lassign [model::fit outputs $runs] doubled fitted
+set races [modelled $image $work doubled $doubled $held]
+set twice [lmap word $held {lindex [chain $word $coefficients $gains 2.0] end}]
+check "races twice as large fit twice as large" [near $races $twice 4e-3] "$races against $twice"
+
+# Without neighbours or gains each delta is the stage's own term, and a crossing stage turns the sign
+set plain [lmap item $coefficients {list [lindex $item 0] [lindex $item 1] 0 0}]
+set runs [lmap word $trained {list [macro::bits $word] [chain $word $plain {1 1 1}]}]
+lassign [model::fit outputs $runs] params fitted
+set low [lmap item $plain {expr {[lindex $item 0] + [lindex $item 1]}}]
+set high [lmap item $plain {expr {[lindex $item 0] - [lindex $item 1]}}]
+check "delta with the bit low" [near [dict get $params delta0] $low 1e-9] [dict get $params delta0]
+check "delta with the bit high" [near [dict get $params delta1] $high 1e-9] [dict get $params delta1]
+check "d0 and no last term" [expr {abs([dict get $params d0] - 0.7) < 1e-9 && [dict get $params d_tail] == 0}] $params
+
+# Training that leaves a term unresolved or a race garbled must fail
+fails "no run with bit 3 high fails" {model::fit outputs [lmap word {0x0000 0x0001 0x0002 0x0004 0x0010 0x0020 0x0040 0x0080} {
+    list [macro::bits $word] [chain $word $coefficients $gains]
+}]} "*unresolved*"
+fails "one run fails" {model::fit outputs [lrange $runs 0 0]} "*1 training runs*"
+fails "a garbled race fails" {model::fit outputs [lreplace $runs 0 0 [list [lindex $runs 0 0] [lreplace [lindex $runs 0 1] 3 3 x]]]} "*not a number*"
+fails "races of the wrong cut fail" {model::fit inputs $runs} "*not 18*"
+
+# The race ends at xa and xb: a load on xa alone (2 ps on rail A's last inverter, say) is the
+# last term at the input cut, outside every crossing, so the model's race of each unseen
+# challenge moves by exactly that much, and the race at the inverter inputs does not
+puts "model: a load on xa alone"
+proc loaded {word coefficients gains extra} {
+    set races [chain $word $coefficients $gains]
+    return [list {*}$races [expr {[lindex $races end] + 1.2 + $extra}]]
+}
+foreach extra {0 2.0} {
+    set runs [lmap word $trained {list [macro::bits $word] [loaded $word $coefficients $gains $extra]}]
+    lassign [model::fit inputs $runs] params fitted
+    dict set moved $extra [modelled $image $work loaded_$extra $params $held]
+    dict set tails $extra [dict get $params d_tail]
+}
+set shift [lmap a [dict get $moved 0] b [dict get $moved 2.0] {expr {$b - $a}}]
+check "the load on xa moves every model race by +2 ps" [near $shift [lrepeat [llength $held] 2.0] 2e-3] $shift
+check "the last term carries it" [expr {abs([dict get $tails 2.0] - [dict get $tails 0] - 2.0) < 1e-6}] $tails
+set truth [lmap word $held {lindex [loaded $word $coefficients $gains 2.0] end}]
+check "model races are the races at xa and xb" [near [dict get $moved 2.0] $truth 2e-3] "[dict get $moved 2.0] against $truth"
 
 # Known races: delta0_k = k and d0 = 100 give 220 with every bit low, 20 with c0 high
 puts "model: races of the report"

@@ -1,7 +1,7 @@
 # Parameters of the real-number model from the macro
 
 namespace eval model {
-    variable launch 1.5e-9
+    variable launch 1.0e-9
     variable step 10e-12
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable figures {instances queries delta0_mean_ps delta0_sigma_ps delta1_mean_ps delta1_sigma_ps
@@ -17,6 +17,27 @@ proc model::rails {k} {
     if {$k == 12} { return {xm.xa13 xm.xb13} }
     if {$k < 16} { return [list xm.xcore.n${k}a xm.xcore.n${k}b] }
     return {xm.xcore.xa xm.xcore.xb}
+}
+
+# Whether the netlist holds the core flat, as its extraction does, rather than as stage instances
+proc model::flat_core {netlist} {
+    set inside 0
+    foreach line [split [spice::slurp $netlist] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+elkarb_core\s} $line]} { set inside 1; continue }
+        if {!$inside} { continue }
+        if {[regexp -nocase {^\s*\.ends} $line]} { return 1 }
+        if {[regexp -nocase {^\s*x.*\melkarb_stage\s*$} $line]} { return 0 }
+    }
+    return 0
+}
+
+# Inverter inputs of stage k (its gate outputs ya and yb), as the netlist names them. Stages 13 to
+# 16 sit in the core, whose extraction names their nets xs13_ya and so on.
+proc model::inputs {netlist k} {
+    if {![string is integer -strict $k] || $k < 1 || $k > 16} { error "model: no stage $k" }
+    if {$k <= 12} { return [list xm.xs$k.ya xm.xs$k.yb] }
+    if {[model::flat_core $netlist]} { return [list xm.xcore.xs${k}_ya xm.xcore.xs${k}_yb] }
+    return [list xm.xcore.xs$k.ya xm.xcore.xs$k.yb]
 }
 
 # Racing edge at the outputs of stage k: the launch rises and every stage inverts
@@ -35,6 +56,30 @@ proc model::stage_probes {} {
     set probes {}
     for {set k 0} {$k <= 16} {incr k} {
         lappend probes [list s$k {*}[model::rails $k] [model::edge $k]]
+    }
+    return $probes
+}
+
+# Probes of the points where the model's terms meet, for one cut. Both cuts start at the inputs of
+# the launch driver's rail inverters (ba, bb), so that d0 carries no challenge bit, and both end at
+# xa and xb. The output cut takes stage outputs, so each term is a stage's gates and inverter.
+# The input cut takes the inverter inputs, so each term is the previous inverter and the stage's
+# gates, and stage 16's inverter is a last term of its own.
+proc model::points {cut netlist} {
+    set probes [list {b0 xm.xlaunch.ba xm.xlaunch.bb fall}]
+    switch -- $cut {
+        outputs {
+            for {set k 1} {$k <= 16} {incr k} {
+                lappend probes [list o$k {*}[model::rails $k] [model::edge $k]]
+            }
+        }
+        inputs {
+            for {set k 1} {$k <= 16} {incr k} {
+                lappend probes [list y$k {*}[model::inputs $netlist $k] [model::edge [expr {$k - 1}]]]
+            }
+            lappend probes [list o16 {*}[model::rails 16] [model::edge 16]]
+        }
+        default { error "model: no cut '$cut', only outputs or inputs" }
     }
     return $probes
 }
@@ -67,10 +112,15 @@ proc model::deck {corner name challenge mode code probes} {
     return [join $deck \n]
 }
 
-# Simulate one launch in the corner's folder and return its races in ps, one per probe
+# Simulate one launch in the corner's folder and return its races in ps by probe tag
 proc model::launch {corner name challenge mode code probes} {
     set log [macro::simulate [dict get $corner dir] $name [model::deck $corner $name $challenge $mode $code $probes]]
-    return [lmap probe $probes {race::ps $log [lindex $probe 0]}]
+    set races [dict create]
+    foreach probe $probes {
+        set tag [lindex $probe 0]
+        dict set races $tag [race::ps $log $tag]
+    }
+    return $races
 }
 
 # Check a list of numbers of a given length
@@ -83,24 +133,254 @@ proc model::numbers {name values length} {
     }
 }
 
-# Stage differences of one run from its challenge bits (c0 first) and its races D_0 to D_16
-# at the launch driver and every stage output. A crossing stage turns the race it receives.
-proc model::stage_deltas {bits races} {
-    model::numbers bits $bits 16
-    model::numbers races $races 17
-    set deltas {}
-    foreach bit $bits before [lrange $races 0 end-1] after [lrange $races 1 end] {
-        if {$bit ni {0 1}} { error "model: challenge bit '$bit' is not 0 or 1" }
-        lappend deltas [expr {$bit ? $after + $before : $after - $before}]
+# Terms of one run at a cut, from its challenge bits (c0 first) and its races at the cut's
+# points in order. A crossing stage turns the race it receives, so its term is the race after
+# it plus the race before. Returns d0, the 16 stage terms and, at the input cut, the last
+# inverter's term.
+proc model::pieces {cut bits races} {
+    switch -- $cut {
+        outputs { set count 17 }
+        inputs { set count 18 }
+        default { error "model: no cut '$cut', only outputs or inputs" }
     }
-    return $deltas
+    model::numbers bits $bits 16
+    model::numbers races $races $count
+    set terms {}
+    foreach bit $bits before [lrange $races 0 15] after [lrange $races 1 16] {
+        if {$bit ni {0 1}} { error "model: challenge bit '$bit' is not 0 or 1" }
+        lappend terms [expr {$bit ? $after + $before : $after - $before}]
+    }
+    set result [dict create d0 [lindex $races 0] terms $terms]
+    if {$cut eq "inputs"} { dict set result tail [expr {[lindex $races 17] - [lindex $races 16]}] }
+    return $result
 }
 
-# Launch and stage differences from a run with every bit low and one with every bit high
-proc model::deltas {low high} {
-    return [dict create d0 [lindex $low 0] \
-        delta0 [model::stage_deltas [lrepeat 16 0] $low] \
-        delta1 [model::stage_deltas [lrepeat 16 1] $high]]
+# Mean of a list
+proc model::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Solve a small linear system by Gaussian elimination with partial pivoting
+proc model::solve {matrix vector} {
+    set size [llength $vector]
+    set scale 0.0
+    foreach row $matrix { foreach value $row { set scale [expr {max($scale, abs($value))}] } }
+    for {set i 0} {$i < $size} {incr i} {
+        lset matrix $i [lmap value [list {*}[lindex $matrix $i] [lindex $vector $i]] {expr {double($value)}}]
+    }
+    for {set col 0} {$col < $size} {incr col} {
+        set best $col
+        for {set row $col} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $col]) > abs([lindex $matrix $best $col])} { set best $row }
+        }
+        if {abs([lindex $matrix $best $col]) <= 1e-9 * $scale} { error "model: the training runs leave a term unresolved" }
+        set swap [lindex $matrix $col]
+        lset matrix $col [lindex $matrix $best]
+        lset matrix $best $swap
+        set pivot [lindex $matrix $col $col]
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $col} { continue }
+            set factor [expr {[lindex $matrix $row $col] / $pivot}]
+            if {$factor == 0} { continue }
+            set updated {}
+            foreach value [lindex $matrix $row] top [lindex $matrix $col] {
+                lappend updated [expr {$value - $factor * $top}]
+            }
+            lset matrix $row $updated
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend result [expr {[lindex $matrix $i end] / [lindex $matrix $i $i]}]
+    }
+    return $result
+}
+
+# Least-squares coefficients of values on rows of regressors, and the residuals
+proc model::regress {rows values} {
+    set width [llength [lindex $rows 0]]
+    if {[llength $rows] <= $width} { error "model: [llength $rows] training runs for $width unknowns" }
+    set normal {}
+    set right {}
+    for {set i 0} {$i < $width} {incr i} {
+        set line {}
+        for {set j 0} {$j < $width} {incr j} {
+            lappend line [tcl::mathop::+ 0.0 {*}[lmap row $rows {expr {[lindex $row $i] * [lindex $row $j]}}]]
+        }
+        lappend normal $line
+        lappend right [tcl::mathop::+ 0.0 {*}[lmap row $rows value $values {expr {[lindex $row $i] * $value}}]]
+    }
+    set coefficients [model::solve $normal $right]
+    set residuals [lmap row $rows value $values {
+        expr {$value - [tcl::mathop::+ 0.0 {*}[lmap x $row c $coefficients {expr {$x * $c}}]]}
+    }]
+    return [list $coefficients $residuals]
+}
+
+# Regressors of stage k's term (1 to 16) in one run, each {value product}: the term's own mean
+# and bit, the next stage's bit, whose gates load the outputs, and the previous stage's bit
+# times its own, through the slope that the previous gates give. product is the index m of the
+# sign product s_m that the regressor gives the race once the term takes its own sign s_k.
+proc model::regressors {bits k} {
+    set own [expr {[lindex $bits $k-1] ? -1.0 : 1.0}]
+    set result [list [list 1.0 $k] [list $own [expr {$k - 1}]]]
+    if {$k < 16} { lappend result [list [expr {[lindex $bits $k] ? -1.0 : 1.0}] [expr {$k + 1}]] }
+    if {$k > 1} { lappend result [list [expr {$own * ([lindex $bits $k-2] ? -1.0 : 1.0)}] [expr {$k - 2}]] }
+    return $result
+}
+
+# Gain group of a term: the race a stage receives comes out scaled by a gain near 1, alike for
+# stages of one edge, and different for stage 16, which drives the calmux, and the last inverter
+proc model::group {k} {
+    if {$k == 17} { return tail }
+    if {$k == 16} { return last }
+    return [expr {$k % 2 ? "odd" : "even"}]
+}
+
+# Least-squares fit of the model over training runs, each {bits races} with the races at the
+# cut's points in order. Each term is fitted on its regressors and on the race it receives,
+# whose gain is shared within a group. Unrolled, the gains scale each term by those of the
+# stages after it, and the regressors of a neighbour's bit move into that neighbour's own term,
+# so the fit ends in the model's own form: d0, delta_k for each bit and d_tail.
+proc model::fit {cut runs} {
+    switch -- $cut {
+        outputs { set count 17; set last 16 }
+        inputs { set count 18; set last 17 }
+        default { error "model: no cut '$cut', only outputs or inputs" }
+    }
+    if {[llength $runs] < 2} { error "model: [llength $runs] training runs" }
+    foreach run $runs {
+        lassign $run bits races
+        model::numbers bits $bits 16
+        foreach bit $bits { if {$bit ni {0 1}} { error "model: challenge bit '$bit' is not 0 or 1" } }
+        model::numbers races $races $count
+    }
+
+    # Regress each term and the race it receives
+    set sums [dict create]
+    for {set k 1} {$k <= $last} {incr k} {
+        set rows {}
+        set terms {}
+        set received {}
+        foreach run $runs {
+            lassign $run bits races
+            if {$k <= 16} {
+                set regressors [model::regressors $bits $k]
+                set sign [expr {[lindex $bits $k-1] ? -1.0 : 1.0}]
+            } else {
+                set regressors [list [list 1.0 16] [list [expr {[lindex $bits 15] ? -1.0 : 1.0}] 15]]
+                set sign 1.0
+            }
+            lappend rows [lmap item $regressors {lindex $item 0}]
+            lappend terms [expr {[lindex $races $k] - $sign * [lindex $races $k-1]}]
+            lappend received [expr {$sign * [lindex $races $k-1]}]
+        }
+        set products($k) [lmap item $regressors {lindex $item 1}]
+        lassign [model::regress $rows $terms] own($k) left
+        lassign [model::regress $rows $received] through($k) spare
+        set group [model::group $k]
+        if {![dict exists $sums $group]} { dict set sums $group {cross 0.0 square 0.0} }
+        dict set sums $group cross [expr {[dict get $sums $group cross] + [tcl::mathop::+ 0.0 {*}[lmap a $left b $spare {expr {$a * $b}}]]}]
+        dict set sums $group square [expr {[dict get $sums $group square] + [tcl::mathop::+ 0.0 {*}[lmap b $spare {expr {$b * $b}}]]}]
+    }
+
+    # Gain of each group, then each term's coefficients without the received race
+    set gains [dict create]
+    dict for {group sum} $sums {
+        if {[dict get $sum square] <= 1e-12} { error "model: the training runs give no spread of races into the $group stages" }
+        dict set gains $group [expr {1.0 + [dict get $sum cross] / [dict get $sum square]}]
+    }
+    set scale($last) 1.0
+    for {set k $last} {$k >= 1} {incr k -1} {
+        set scale([expr {$k - 1}]) [expr {$scale($k) * [dict get $gains [model::group $k]]}]
+    }
+
+    # Fold every coefficient into d0, delta_k and d_tail
+    set mean [lrepeat 17 0.0]
+    set gap [lrepeat 17 0.0]
+    lset mean 0 [expr {$scale(0) * [model::mean [lmap run $runs {lindex $run 1 0}]]}]
+    set tail 0.0
+    for {set k 1} {$k <= $last} {incr k} {
+        set kappa [expr {[dict get $gains [model::group $k]] - 1.0}]
+        foreach value $own($k) slope $through($k) product $products($k) {
+            set weight [expr {$scale($k) * ($value - $kappa * $slope)}]
+            if {$k == 17} {
+                if {$product == 16} { set tail $weight } else { lset gap 16 [expr {[lindex $gap 16] + $weight}] }
+            } elseif {$product == $k - 1} {
+                lset gap $k [expr {[lindex $gap $k] + $weight}]
+            } else {
+                lset mean $product [expr {[lindex $mean $product] + $weight}]
+            }
+        }
+    }
+    set params [dict create d0 [lindex $mean 0] \
+        delta0 [lmap a [lrange $mean 1 16] b [lrange $gap 1 16] {expr {$a + $b}}] \
+        delta1 [lmap a [lrange $mean 1 16] b [lrange $gap 1 16] {expr {$a - $b}}] d_tail $tail]
+    return [list $params $gains]
+}
+
+# Neighbour-bit error of each term at a cut: how far the term moves when the neighbour's bit
+# flips, the worse of its own bit low and high. At the output cut the neighbour is the next
+# stage, whose gates load the outputs. At the input cut it is the previous stage, whose gates
+# set the slope at the inverter input. Stage 16 (output cut) and stage 1 (input cut) have none.
+# Returns the 16 stage errors and, at the input cut, the last inverter's, and needs runs that
+# show every neighbour pair in all four states.
+proc model::neighbour {cut runs} {
+    if {$cut ni {outputs inputs}} { error "model: no cut '$cut', only outputs or inputs" }
+    set offset [expr {$cut eq "outputs" ? 1 : -1}]
+    array set seen {}
+    foreach run $runs {
+        lassign $run bits piece
+        model::numbers bits $bits 16
+        set k 0
+        foreach term [dict get $piece terms] {
+            set next [expr {$k + $offset}]
+            if {$next >= 0 && $next < 16} {
+                lappend seen($k,[lindex $bits $k],[lindex $bits $next]) $term
+            }
+            incr k
+        }
+        if {$cut eq "inputs"} { lappend seen(tail,[lindex $bits 15]) [dict get $piece tail] }
+    }
+    set errors {}
+    for {set k 0} {$k < 16} {incr k} {
+        set next [expr {$k + $offset}]
+        if {$next < 0 || $next > 15} { lappend errors 0.0; continue }
+        set worst 0.0
+        foreach own {0 1} {
+            foreach state {0 1} {
+                if {![info exists seen($k,$own,$state)]} {
+                    error "model: no run has bits $k and $next at $own and $state"
+                }
+            }
+            set change [expr {abs([model::mean $seen($k,$own,1)] - [model::mean $seen($k,$own,0)])}]
+            set worst [expr {max($worst, $change)}]
+        }
+        lappend errors $worst
+    }
+    set result [dict create stages $errors]
+    if {$cut eq "inputs"} {
+        foreach state {0 1} {
+            if {![info exists seen(tail,$state)]} { error "model: no run has bit 15 at $state" }
+        }
+        dict set result tail [expr {abs([model::mean $seen(tail,1)] - [model::mean $seen(tail,0)])}]
+    }
+    return $result
+}
+
+# Root sum of squares of a cut's neighbour-bit errors, the size of its error on a challenge
+# whose neighbour pairs all differ from the training's
+proc model::neighbour_total {errors} {
+    set values [dict get $errors stages]
+    if {[dict exists $errors tail]} { lappend values [dict get $errors tail] }
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value * $value}] }
+    return [expr {sqrt($sum)}]
+}
+
+# Cut with the smaller neighbour-bit error, the input cut on a tie
+proc model::choose {outputs inputs} {
+    return [expr {[model::neighbour_total $outputs] < [model::neighbour_total $inputs] ? "outputs" : "inputs"}]
 }
 
 # Worst ratio of |model - transistors| to the larger of 0.5 ps and 15% of the transistor race,
