@@ -86,6 +86,38 @@ for {set k 1} {$k <= 16} {incr k} {
 }
 set trained {0x1111 0xEEEE 0x4444 0xBBBB 0x6289 0x0F66 0xD43C 0xB9D3 0x3B76 0x961B}
 set held {0xAAAA 0x0000 0xFFFF 0x1234 0x7BDE 0x6996}
+# Neighbour-bit errors: stage 5's term rises by 0.4 ps where stage 6's bit is high. The output
+# cut sees it at stage 5, and the input cut, which looks at stage 4's bit, sees nothing. Bit i of
+# pattern j is bit (i mod 3) of j, so every stage meets its two neighbours in all eight states.
+puts "model: neighbour-bit errors"
+proc neighboured {words size} {
+    set runs {}
+    foreach word $words {
+        set bits [macro::bits $word]
+        set terms [lrepeat 16 0.0]
+        if {[lindex $bits 5]} { lset terms 4 $size }
+        lappend runs [list $bits [dict create d0 0.0 terms $terms tail 0.0]]
+    }
+    return $runs
+}
+set patterns {}
+for {set j 0} {$j < 8} {incr j} {
+    set word 0
+    for {set i 0} {$i < 16} {incr i} { set word [expr {$word | ((($j >> ($i % 3)) & 1) << $i)}] }
+    lappend patterns $word
+}
+set errors [model::neighbour outputs [neighboured $patterns 0.4]]
+check "output cut, stage 5 only" [near [dict get $errors stages] [list 0 0 0 0 0.4 {*}[lrepeat 11 0]]] [dict get $errors stages]
+set errors [model::neighbour outputs [neighboured $patterns 0.8]]
+check "twice the change, twice the error" [near [dict get $errors stages] [list 0 0 0 0 0.8 {*}[lrepeat 11 0]]] [dict get $errors stages]
+set inputs [model::neighbour inputs [neighboured $patterns 0.4]]
+check "input cut sees none of it" [near [dict get $inputs stages] [lrepeat 16 0]] [dict get $inputs stages]
+check "root sum of squares" [expr {abs([model::neighbour_total $errors] - 0.8) < 1e-9}] [model::neighbour_total $errors]
+check "smaller error chosen, output cut larger" [expr {[model::choose $errors $inputs] eq "inputs"}] [model::choose $errors $inputs]
+check "smaller error chosen, input cut larger" [expr {[model::choose $inputs $errors] eq "outputs"}] [model::choose $inputs $errors]
+fails "runs with every bit alike fail" {model::neighbour outputs [neighboured {0x0000 0xFFFF} 0.4]} "*no run has bits 0 and 1 at 0 and 1*"
+fails "a garbled bit list fails" {model::neighbour outputs [list [list {0 1} [dict create d0 0 terms [lrepeat 16 0]]]]} "*not 16*"
+
 # Worst agreement ratio, the larger error in both orders, the 0.5 ps floor and the sign
 puts "model: agreement ratio"
 lassign [model::agreement {10 -20} {10.5 -23}] worst index

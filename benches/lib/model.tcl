@@ -51,15 +51,6 @@ proc model::meas {tag neta netb threshold edge td} {
     return ".meas tran ${tag}_d trig v($neta) val=$threshold $edge=1 td=$td targ v($netb) val=$threshold $edge=1 td=$td"
 }
 
-# Probes of the launch driver and every stage output
-proc model::stage_probes {} {
-    set probes {}
-    for {set k 0} {$k <= 16} {incr k} {
-        lappend probes [list s$k {*}[model::rails $k] [model::edge $k]]
-    }
-    return $probes
-}
-
 # Probes of the points where the model's terms meet, for one cut. Both cuts start at the inputs of
 # the launch driver's rail inverters (ba, bb), so that d0 carries no challenge bit, and both end at
 # xa and xb. The output cut takes stage outputs, so each term is a stage's gates and inverter.
