@@ -50,6 +50,25 @@ fails "garbled race fails" {model::pieces outputs [lrepeat 16 0] [list 1.0x {*}[
 fails "bit 2 fails" {model::pieces outputs [list 2 {*}[lrepeat 15 0]] [lrepeat 17 0]} "*not 0 or 1*"
 fails "an unknown cut fails" {model::pieces middle [lrepeat 16 0] [lrepeat 17 0]} "*no cut*"
 
+# Probe names inside the stages, for a core of stage instances and for a flat extracted one
+puts "model: probe names"
+set hierarchical [file join $work hierarchical.spice]
+set flat [file join $work flat.spice]
+set handle [open $hierarchical w]
+puts $handle ".subckt elkarb_core xa13 xb13\nxs13 xa13 xb13 c12 n13a n13b vdda vssa elkarb_stage\n.ends elkarb_core"
+close $handle
+set handle [open $flat w]
+puts $handle ".subckt elkarb_core xa13 xb13\nX0 xs13_ya c12 xa13 vssa sg13_lv_nmos w=0.9u l=0.13u\n.ends elkarb_core"
+close $handle
+check "stage 13 in a core of instances" [expr {[model::inputs $hierarchical 13] eq {xm.xcore.xs13.ya xm.xcore.xs13.yb}}] [model::inputs $hierarchical 13]
+check "stage 13 in a flat core" [expr {[model::inputs $flat 13] eq {xm.xcore.xs13_ya xm.xcore.xs13_yb}}] [model::inputs $flat 13]
+check "stage 12 outside the core" [expr {[model::inputs $flat 12] eq {xm.xs12.ya xm.xs12.yb}}] [model::inputs $flat 12]
+set probes [model::points inputs $flat]
+check "input cut from ba and bb to xa and xb" [expr {[llength $probes] == 18 && [lindex $probes 0 1] eq "xm.xlaunch.ba"
+    && [lindex $probes end 1] eq "xm.xcore.xa" && [lindex $probes 1 3] eq "rise" && [lindex $probes 0 3] eq "fall"}] $probes
+fails "a missing netlist fails" {model::inputs [file join $work none.spice] 14} "*missing*"
+fails "stage 17 fails" {model::inputs $flat 17} "*no stage 17*"
+
 # Least squares on small systems
 puts "model: least squares"
 set solved [model::solve {{2 1} {1 3}} {5 10}]
