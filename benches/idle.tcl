@@ -17,6 +17,7 @@ lappend deck [macro::drive launch {0 0 75e-9 1 125e-9 0}]
 # Take the current from the end of the transient, never from an operating point
 lappend deck ".meas tran supply avg i(vdda) from=900n to=1000n"
 lappend deck ".meas tran i_na param='-supply*1e9'"
+lappend deck ".save i(vdda)"
 lappend deck ".tran 1n 1000n 0 5n"
 
 puts "idle: simulating at $::env(SIGNOFF_CORNER)"

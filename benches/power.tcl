@@ -31,6 +31,7 @@ set to [expr {50e-9 + 3 * $period}]
 lappend deck ".meas tran supply avg i(vdda) from=$from to=$to"
 lappend deck ".meas tran p_uw param='-supply*vdd*1e6'"
 lappend deck ".meas tran energy_pj param='-supply*vdd*[expr {$period * 1e12}]'"
+lappend deck ".save i(vdda)"
 lappend deck ".tran 1n [expr {$to + 1e-9}] 0 0.5n"
 
 puts "power: simulating at $::env(SIGNOFF_CORNER)"

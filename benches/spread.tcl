@@ -21,7 +21,10 @@ lappend deck [macro::drive en {0 0 0.5e-9 1}]
 lappend deck [macro::drive launch {0 0 1.5e-9 1}]
 lappend deck [race::meas chain xm.xcore.xa xm.xcore.xb [expr {$vdd / 2}] 1.5e-9]
 lappend deck ".meas tran chain_delay trig v(launch) val=[expr {$vdd / 2}] rise=1 targ v(xm.xcore.xa) val=[expr {$vdd / 2}] rise=1"
-lappend deck ".tran 5p 7n 0 10p"
+lappend deck [macro::saves {launch xm.xcore.xa xm.xcore.xb}]
+
+# Stop once the chain outputs have crossed
+lappend deck ".tran 5p [expr {1.5e-9 + [macro::race_window]}] 0 10p"
 
 # Run and report
 puts "spread: simulating at $::env(SIGNOFF_CORNER)"

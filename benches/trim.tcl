@@ -37,7 +37,7 @@ proc code_deck {code} {
 
     # Macro, the controller's inputs and the probe at the arbiter inputs
     lappend lines "xm launch en cal [join $challenge { }] t0 t1 t2 t3 resp resp_n vdda vssa elkarb" \
-        "cresp resp vssa 5f" "cresp_n resp_n vssa 5f" ".tran 2p 1.3n" \
+        "cresp resp vssa 5f" "cresp_n resp_n vssa 5f" [macro::saves {xm.xcore.ra xm.xcore.rb}] ".tran 2p 1.3n" \
         [race::meas code xm.xcore.ra xm.xcore.rb [expr {$vdd / 2.0}] 0.25n] ".end"
     return [join $lines \n]
 }

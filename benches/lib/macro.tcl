@@ -107,6 +107,26 @@ proc macro::race_window {} {
     return [expr {$::env(SIGNOFF_VDD) < 1.1 ? 5e-9 : 3.5e-9}]
 }
 
+# Calibration-mode race window of a controller run. At tt and ff_hot the rails cross about
+# 0.35 ns after launch and the arbiter settles within 0.2 ns, so the fine grid ends at 1 ns.
+proc macro::cal_window {} {
+    return [expr {$::env(SIGNOFF_VDD) < 1.1 ? 1.5e-9 : 1e-9}]
+}
+
+# Race window of the launch driver, two stages and the core, as the calmux bench feeds it
+proc macro::core_window {} {
+    return [expr {$::env(SIGNOFF_VDD) < 1.1 ? 3e-9 : 2e-9}]
+}
+
+# Save line for the nets that a deck measures; ngspice otherwise keeps every node of the
+# macro at every time point
+proc macro::saves {nets} {
+    if {![llength $nets]} { error "macro: no net to save" }
+    set vectors {}
+    foreach net $nets { lappend vectors "v($net)" }
+    return ".save [join $vectors]"
+}
+
 # Reset, calibrate and query with the controller in d_cosim; returns the clocks, code, bits and races.
 # With walk set, the same deck then walks every trim code in calibration mode and also returns, per
 # code, the decision and the probed skew at the arbiter inputs. Deciding the walk on the controller's
@@ -130,7 +150,7 @@ proc macro::controlled {dir name header netlist challenges {walk 0}} {
     }
     set windows {}
     foreach evaluation [dict get $plan calibration] {
-        lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] 1.5e-9 10e-12
+        lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] [macro::cal_window] 10e-12
     }
     set index 0
     foreach evaluation [dict get $plan evaluations] {
@@ -145,13 +165,16 @@ proc macro::controlled {dir name header netlist challenges {walk 0}} {
         lappend deck [macro::walk_logic $dir [dict get $plan walk] $codes]
         set slot 0
         foreach evaluation [dict get $plan walk] {
-            lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] 1.5e-9 10e-12
+            lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] [macro::cal_window] 10e-12
             lappend deck ".meas tran walk_resp_$slot find v(resp) at=[expr {[dict get $evaluation sample] - 1e-9}]"
             lappend deck [race::meas walk$slot xm.xcore.ra xm.xcore.rb $mid [expr {[dict get $evaluation launch] - 1e-9}]]
             incr slot
         }
     }
     lappend deck [macro::grid $windows]
+    set probes {cal t0 t1 t2 t3 resp resp_n xm.xcore.xa xm.xcore.xb}
+    if {$walk} { lappend probes xm.xcore.ra xm.xcore.rb }
+    lappend deck [macro::saves $probes]
     lappend deck ".tran 1n $stop 0 5n"
     set log [macro::simulate $dir $name [join $deck \n] {cal_off}]
 

@@ -13,3 +13,14 @@ proc race::meas {tag neta netb threshold {td 0}} {
 proc race::ps {text tag} {
     return [expr {[spice::value $text ${tag}_d] * 1e12}]
 }
+
+# Time in s from launch to a crossing measured as NAME; a crossing within guard of the end of
+# its fine-grid window, or past it, is an error, because the race was then integrated coarsely
+proc race::within {text name launch window {guard 0.3e-9}} {
+    set late [expr {[spice::value $text $name] - $launch}]
+    if {$late <= 0 || $late > $window - $guard} {
+        error [format "race: %s came %.3f ns after launch, outside the %.3f ns window less %.3f ns" \
+            $name [expr {$late * 1e9}] [expr {$window * 1e9}] [expr {$guard * 1e9}]]
+    }
+    return $late
+}
