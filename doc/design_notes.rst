@@ -34,80 +34,22 @@ The exploration script lives outside the repository. The noise bench,
 spread bench and power bench of the project replace its figures once the
 whole macro runs.
 
-Attempt 1: transmission-gate size
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Timing-noise attempts
+~~~~~~~~~~~~~~~~~~~~~
 
-Inverter 1u/2u, load one cap_cmim of 1.15 um square, gates of equal NMOS
-and PMOS width.
+Three operating points were tried for the timing-noise row: the gate
+width (attempt 1), node capacitance and drive (attempt 2), and a small
+gate before a strong inverter (attempt 3). Each has its own record in
+doc/attempts (timing_noise_1.rst to timing_noise_3.rst), which the locked
+row names. None met the noise, spread and power rows together. The
+inverter's gain at its switching point (about 17 at ss_hot) multiplies
+the gate's thermal noise, so the estimate falls only as the square root
+of power at a fixed stage geometry, while the ratio of spread to noise is
+set by the geometry. The row is out of reach and stays printed as unmet
+with its best figure.
 
-============  ========  ============  ===========  ==========  =====
-Gate width    Delay     Rail sigma    Chain noise  Chain       Ratio
-              (tt)      (tt)          (ss_hot)     power (tt)
-============  ========  ============  ===========  ==========  =====
-0.3 um        99 ps     2.8 ps        3.5 ps       7.6 uW      4.6
-0.6 um        81 ps     1.8 ps        2.4 ps       8.7 uW      4.2
-1.2 um        79 ps     1.8 ps        2.0 ps       10.8 uW     5.0
-============  ========  ============  ===========  ==========  =====
-
-A wider gate lowers the noise, as the plan expected, but the ratio of
-spread to noise stays near 4 to 5. The noise is far above the plan's
-estimate. At its switching point the inverter has a gain of about 17 at
-ss_hot, and the measured output noise, 4 to 5 mV rms, corresponds to a
-factor gamma A0 (1 + gm R) of 50 to 130 against the plan's 8. That factor
-was an estimate, and it sets both the noise and the ratio.
-
-Attempt 2: node capacitance and drive
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Inverter 3u/6u with 1.2 um gates: 82 ps, rail sigma 1.3 ps, chain noise
-1.5 ps, 19.4 uW, ratio 4.8. Scaling every width of a stage by k keeps the
-ratio and lowers the noise as the square root of k at k times the power.
-Spending the whole chain budget (about 45 uW) on this geometry gives about
-1.0 ps of chain noise, still three times the specification's 0.3 ps, and a
-spread near 5 ps. Reaching 0.3 ps this way would need about 20 times the
-power.
-
-Attempt 3: share of delay set by small devices
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-A small gate in front of a strong inverter makes the gate's resistance set
-most of the delay, so the large relative mismatch of the small gate shows
-in the race while the strong inverter keeps the output edge steep.
-
-============  ==========  =====  ==========  ===========  =======  =====
-Gate          Inverter    Delay  Rail sigma  Chain noise  Power    Ratio
-============  ==========  =====  ==========  ===========  =======  =====
-0.3 um        1.5u/3u     116    4.4 ps      3.5 ps       9.9 uW   7.1
-0.3 um        3u/6u       175    5.9 ps      4.1 ps       18.8 uW  8.1
-0.45 um       3u/6u       135    3.9 ps      2.9 ps       17.8 uW  7.5
-0.6 um        3u/6u       113    2.6 ps      2.3 ps       17.8 uW  6.2
-0.3 um (a)    3u/6u       193    6.7 ps      4.5 ps       23.0 uW  8.4
-0.9 um        6u/12u      132    2.9 ps      2.0 ps       35.3 uW  8.3
-============  ==========  =====  ==========  ===========  =======  =====
-
-(a) with a 3 um square load. Delays are per stage at tt in ps.
-
-This lever nearly doubles the ratio. The last line is the 0.45 um point
-scaled by two, which is the first cut: gates of 0.9 um, inverter 6u/12u
-(NMOS in two fingers, PMOS in four), a load of 1.65 um square. It meets
-the spread (about 16 ps from 32 rails) and the power (35 uW for the
-chain), and its ratio of about 8 is the best found. Its chain noise of
-about 2 ps at ss_hot misses the specification's 0.3 ps by about seven
-times.
-
-Result
-~~~~~~
-
-No point met the noise, spread and power rows together in three attempts.
-The timing noise row stays on the pending list with its best figure. The
-trade found here is that the ratio of spread to noise is set by the
-geometry of the stage and not by its scale, while the noise itself falls
-only as the square root of power. The remaining lever of the plan, a
-current-starved stage, raises the gain at the switching point, which the
-estimate punishes, so it was not tried.
-
-Attempt 4: inverter behind the small gate, sized for the ratio
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Stage sized for the ratio of spread to noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the timing noise out of reach, the stage is sized for the ratio of
 spread to noise instead. The ratio grows about as the square root of the
@@ -187,7 +129,103 @@ falls by 17%, which costs the main figure as the wider gate did before.
 A stage whose mismatch scales alike would need pass devices of one
 polarity, which the crossed transmission gates of the specification do
 not allow. The stage is therefore not changed for this finding, and the
-hadamard row stands with whatever its two seeds give.
+hadamard row stands with whatever its two seeds give. The three attempts
+on this row (a lower switching point, a wider PMOS half, and the split
+select lines with a longer PMOS half) have their records in doc/attempts
+(hadamard_bits_1.rst to hadamard_bits_3.rst), which the locked row names.
+
+Split select lines
+------------------
+
+The first stage shared one c line (from the logic through 1 kOhm) and one
+cb line (from a 0.3/0.6 um inverter) between both rails' gates. A passing
+edge kicked them, so the race at the output of a stage depended on the
+race at its input, and the model could not add stage differences. Each
+rail's gates now take their select pair from a local two-inverter buffer
+fed from c. The four gates that touch ia (rail A's straight gate and
+rail B's crossed gate) use c_a and cb_a, the four that touch ib use c_b
+and cb_b, and each buffer is drawn on its own rail's side of the axis.
+
+The race-sweep bench (``signoff sim signoff/elkarb.toml sweep``) runs
+four stages in series without mismatch, launches rail B from 40 ps before
+to 40 ps after rail A at both levels of c and on both edges, and prints
+the worst change g of the stage's output race against its input race
+(a crossing stage turns the race). The rows stage_additivity (0.2 ps at
+tt) and stage_additivity_cold (0.3 ps at ss_cold) hold it.
+
+==========================  ==========  ==========  ==========  ==========
+Stage                       tt, sch.    ss_cold,    tt, extr.   ss_cold,
+                                        sch.                    extr.
+==========================  ==========  ==========  ==========  ==========
+Shared lines (first cut)    3.5 (a)     5.7 (a)     3.12        not run
+Split, buffers N1/P2        0.163       0.271       4.25        5.10
+Split, buffers N1.5/P3      0.105       0.175       4.12        5.07
+==========================  ==========  ==========  ==========  ==========
+
+Figures are the worst g in ps. (a) from the sweep that found the fault,
+outside the project's bench. The buffers are N1.5/P3, because N1/P2 left
+only 0.03 ps of the budget at ss_cold on the schematic, and extraction
+adds 0.3 to 0.7 fF from each select line to the other rail.
+
+The split meets the budget on the schematic and misses it by about 20
+times once extracted. Hand edits of the extracted stage in a scratch run
+found the cause: capacitance from the rail inputs to the gate outputs
+(0.9 fF ia to ya and ib to yb, 0.73 fF ib to ya and ia to yb, 1.34 fF
+ia to ib, almost the same as in the first layout). With every coupling
+between two signal nets removed, g falls to 0.09 ps at tt. With only the
+couplings inside the generated transmission-gate devices kept (0.112 fF
+between source and drain of each 0.9 um gate, extracted from the device
+cell alone), g is 0.76 ps at tt and 0.89 ps at ss_cold. An off gate
+passes its input onto the y node through that capacitance, which
+compresses the race by about 2 % a stage, so no floorplan meets the
+rows with these gates. A generator option with half the source and drain
+contacts gave 0.33 and 0.36 ps in a netlist edit, still over both limits,
+and was not drawn. The rows stay open with these figures.
+
+The same compression costs spread. Over 40 seeds at tt the chain spread
+is 20.4 ps on the schematic (``signoff sim signoff/elkarb.toml spread
+--samples 40 --schematic``) and 17.8 ps with the extracted stage and core,
+against 22.7 and 20.0 ps for the shared lines, whose kick had widened the
+race on rising inputs. The noise at ss_hot is 1.93 ps (noise bench,
+extracted), so the ratio of spread to noise falls to 9.3, below the
+specification's 10. A floorplan that shields the y nodes from the rail
+wires and a gate with a smaller source-drain coupling are the levers
+left. Neither was drawn.
+
+Power with a challenge stream
+-----------------------------
+
+Each changed challenge bit now charges the select buffers of its stage,
+72.5 fC per c cycle (0, 1, 0) at N1.5/P3 and 60.0 fC at N1/P2 (extracted
+stage, one stage on its own supply in a scratch run). The power bench
+therefore runs a burst of seven queries on the controller's schedule:
+each challenge is loaded on the edge that samples the query before it,
+every word differs from the one before in exactly 8 bits, and c starts
+and ends parked at 0x0000. It averages the supply over the five middle
+evaluations and prints the changed bits beside p_uw. The controller
+parks c only when no query is pending, so a burst toggles only the bits
+that differ (testbench case query_burst_toggles).
+
+Three changes pay for the buffers:
+
+* The launch driver's calibration branch is a NAND with cal. In chain
+  mode lc rests low, so neither the branch, the 30 fF lc wire nor the
+  calmux's lc switches move at a query. With the shared-line stage this
+  read 57.5 uW against 59.8 uW with c held still.
+* The launch driver's rail branches are half the size of a chain stage
+  (6u/3u output, 2u/1u first inverter, 4u/2u trunk). la and lb only drive
+  the gates of stage 1. The calibration branch keeps the full size,
+  because lc feeds both calmux rails over the length of the chain.
+* The bench integrates at reltol 1e-4. At the macro benches' reltol of
+  1e-3 the trapezoidal supply current read 61.2 uW where gear at 1e-4
+  read 58.7 uW and trapezoidal at 1e-4 58.8 uW (scratch copies of the
+  same deck, tt).
+
+With the split stage the burst reads 57.8 uW at tt (``signoff sim
+signoff/elkarb.toml power --corner tt``, extracted stage and core). A
+scratch run with one supply per block gave, at the former launch sizes
+and reltol 1e-3, 4.1 uW for the launch driver, 39.3 uW for stages 1 to 12
+(3.3 uW a stage), 17.7 uW for the core and 0.1 uW for the output buffer.
 
 First-cut figures of the macro
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -399,70 +437,76 @@ parameter from the extracted macro at the corner and sample that signoff
 gives it. It runs one short transient per launch, each deck placing the
 macro first, so that all of them draw the same mismatch:
 
-* every challenge bit low, probing la/lb and the rails after every stage
-  (d0 and delta_k(0)), and ra/rb for the chain-mode half of d_cal
-* every bit high, probing the same nets (delta_k(1))
-* the other 14 challenges of the macro bench, probing xa/xb
-* calibration mode at codes 0, +7 and -7, probing ra/rb (the other half of
-  d_cal, and the trim step of each rail as a seventh of its range)
+* ten training challenges, probing every stage's outputs and its gate
+  outputs (ya, yb), the launch driver's rail inverter inputs and ra/rb:
+  0x1111, 0xEEEE, 0x4444 and 0xBBBB, which put every adjacent pair of bits
+  in all four states, and the pseudo-random words 0x6289, 0x0F66, 0xD43C,
+  0xB9D3, 0x3B76 and 0x961B
+* the 16 challenges of the macro bench, probing xa/xb, none of which is
+  among the training challenges (the bench stops if one were)
+* calibration mode at codes 0, +7 and -7, probing ra/rb (d_cal and the
+  trim step of each rail as a seventh of its range)
 
-Stage outputs alternate polarity, so odd stages are measured on their
-falling edge and even stages on their rising edge. The bench then runs the
-model in Icarus on these parameters. The agreement figure err_ratio is the
-worst over the 16 challenges of the model's race against the transistors',
-over the larger of 0.5 ps and 15% of the transistor race. The other figures
-come from 1,000 generated instances over 1,000 random challenges, with
-fixed seeds. Each instance draws every stage's delta_k(c) from a Gaussian
-of this sample's mean and sigma over its 16 stages for that c, and keeps
-this sample's d0 and d_cal. Its arbiter is taken as calibrated, with the
-offset left after trim drawn uniform within half a measured trim step
-either side. Note that the mean over 16 stages of one sample carries about
-a quarter of a stage sigma of mismatch, which the instances then share, so
-it sets a floor under the bit-aliasing figure. The bit error rate adds
-Gaussian noise of 0.1 times the model's chain spread to every evaluation,
-and the drift figure multiplies every delta_k by (1 + 0.05 g) with g
-standard normal. ``make model-records NOISE_PS=... SPREAD_PS=...`` runs the
-bench at every corner and sweeps the noise on the model, and writes
+Each stage term is fitted by least squares over the training runs on its
+own bit, the next stage's bit (the load of its gates), and the previous
+bit times its own (the slope that the previous gates give), together with
+a gain on the race that the stage receives, shared by the odd stages, the
+even stages and stage 16. The neighbour parts and the gains are folded
+into the deltas, so the model keeps its form and gains one term, d_tail,
+for stage 16's inverter when the inputs are the cut. The bench prints the
+neighbour-bit error of every stage for both cuts, the largest change of
+its term when a neighbour's bit flips, and takes the cut with the smaller
+root sum of squares. On the schematic with the split stage that was the
+stage outputs in every run, at 2.7 to 7.0 ps against 7.7 to 26 ps at the
+gate outputs. d0 is read at the launch driver's rail inverter inputs,
+where the first term starts, the race ends at xa and xb, and d_cal is the
+training runs' mean of the race at ra/rb less the race at xa/xb, less the
+calibration-mode skew at code 0, so it covers the calmux alone. A model
+test loads xa alone and checks that every model race moves by exactly
+that amount.
+
+The bench then runs the model in Icarus. The agreement figure err_ratio
+is the worst over the 16 challenges of the model's race against the
+transistors', over the larger of 0.5 ps and 15% of the transistor race.
+The other figures come from 1,000 generated instances over 1,000 random
+challenges, with fixed seeds. Each instance draws every stage's delta_k(c)
+from a Gaussian of this sample's mean and sigma over its 16 stages for
+that c, and keeps this sample's d0 and d_cal. Its arbiter is taken as
+calibrated, with the offset left after trim drawn uniform within half a
+measured trim step either side. The bit error rate adds Gaussian noise of
+0.1 times the model's chain spread to every evaluation, and the drift
+figure multiplies every delta_k by (1 + 0.05 g) with g standard normal.
+``make model-records NOISE_PS=... SPREAD_PS=...`` runs the bench at every
+corner and sweeps the noise on the model, and writes
 doc/model_records.rst.
 
-Figures of ``signoff sim signoff/elkarb.toml model --corner tt`` and
-``--corner ss_cold`` (two samples each, extracted stage and core, model
-figures from the model on those parameters):
+Three fits were tried on a scratch copy of the split stage (schematic,
+buffers N1/P2, two samples at each corner):
 
-===========================  =========  =========  =========  ==
-Figure                       tt, 1      tt, 2      ss_cold,1  ss_cold,2
-===========================  =========  =========  =========  =========
-err_ratio (extracted/model)  6.89       4.22       10.34      6.76
-worst challenge              0x7BDE     0xEDCB     0x7BDE     0x3333
-d_cal (extracted)            +0.65 ps   -1.65 ps   +0.14 ps   -5.08 ps
-uniformity (model)           50.98 %    43.80 %    49.79 %    41.55 %
-bit-aliasing, worst (model)  6.3 %      26.8 %     10.3 %     23.4 %
-bit errors at 0.1 (model)    3.19 %     3.10 %     3.14 %     3.06 %
-drift flips at 5% (model)    1.52 %     1.51 %     1.53 %     1.51 %
-===========================  =========  =========  =========  =========
+==========================================  ==============================
+Fit                                         err_ratio
+==========================================  ==============================
+Mean of each stage's pieces over training   2.16 and 6.46 (tt)
+Neighbour bits, no race gain                1.08 to 1.30
+Neighbour bits and race gains (kept)        0.12 to 0.50, every corner
+==========================================  ==============================
 
-Each run takes about 3 minutes at tt and under 4 minutes at ss_cold on one
-core, of which the model takes about 45 s. The run of ``make model-records
-NOISE_PS=1.96 SPREAD_PS=20.0`` repeated these figures exactly and added
-err_ratio 6.71 and 3.39 at ss_hot and 4.08 and 4.13 at ff_hot (extracted
-against model), and doc/model_records.rst gives every figure of that run. The model misses the agreement
-row at both corners, because the stage differences of this design are not
-additive (see Stage differences that depend on the race). The uniformity
-misses its stretch row in the second sample at both corners, where the
-negative calmux difference, which calibration does not see, pulls every
-instance towards 0.
+The first bench, with every bit low and every bit high, gave 2.87 and 9.37
+on the same stage at tt. On the extracted macro the fit does less well,
+because the compression of the drawn stage (see Split select lines) bends
+with the race and is not a fixed gain: the model bench at tt gave 0.62 and
+3.15 (``signoff sim signoff/elkarb.toml model --corner tt``, extracted
+split stage and core), and the figures of every corner are in the README
+from the sign-off run. Each sample takes about 6 minutes of one core at tt
+on the extracted macro, against 3 on the schematic.
 
 The planted fault tests/faults/stage_cross_gate_wide.patch draws rail A's
 crossed gate 1.8 um wide instead of 0.9 um in the schematic and the layout
-alike, so LVS matches. In the same tt run on a patched copy it gives
-err_ratio 3.99 and 36.6 and a uniformity of 68.5 and 66.5 %, because
-delta_k(1) gains a common +44 ps. In the patched copy of a run of ``signoff run
-signoff/elkarb.toml --only faults`` it gives err_ratio 3.99 to 49.4 over
-the eight runs (41.5 and 49.4 at ss_cold) and a uniformity of 64.7 to
-71.5 %. That run was stopped while it simulated every row of the clean
-design, so its verdict was not read. The agreement row cannot show the
-fault while the clean design misses it, so the fault stays on the pending
-list.
+alike, so LVS matches. On the scratch schematic it gave err_ratio 1.14 and
+2.21 at tt and 1.04 and 4.54 at ss_cold, and a uniformity of 66 %, so the
+row catches it where the clean design meets the row. On the extracted
+macro the clean design misses the row, so the fault cannot be told apart
+and stays on the pending list.
 
 Controller against the model
 ----------------------------
@@ -662,6 +706,33 @@ Stage differences that depend on the race
    gate choice stays out of each difference, did worse: err_ratio 8.81 and
    16.09 at tt over samples 1 and 2 (``signoff sim signoff/elkarb.toml
    model --corner tt``, extracted), so the bench reads the outputs.
+   The cause is now known and mended in part: a race sweep on the
+   schematic put it on the shared c and cb lines, which are split per rail
+   (see Split select lines). The drawn stage keeps a smaller compression
+   from the source-drain capacitance of its off gates and the wiring
+   between rail inputs and gate outputs.
+
+Power read high with trapezoidal integration
+   The power bench with the challenge stream read 61.2 uW at tt on the
+   split stage at the macro benches' reltol of 1e-3. Gear at 1e-4 read
+   58.7 uW and trapezoidal at 1e-4 58.8 uW on the same deck. The power
+   bench now sets reltol 1e-4 for its own deck, which costs about 25 s.
+
+Bit count of an expression in Icarus
+   The testbench case that counts the challenge bits a burst toggles first
+   failed with too few toggles. Icarus 13 returns 17 for $countones of the
+   expression 16'hCF0C ^ 16'h0000, while $countones of the word itself
+   gives 8. The testbench now counts differing bits in a loop.
+
+Calibration mux bench on the whole macro
+   The calmux bench ran 40 transients of the whole macro (10 seeds at four
+   corners), about 110 minutes of one core. It now runs the extracted core
+   alone, fed at xa13 and xb13 by the launch driver and stages 11 and 12,
+   with lc from the launch driver, and integrates its races on a 5 ps
+   grid, about 17 minutes in all. With no mismatch at tt it agrees with
+   the whole-macro bench within 0.005 ps (-0.0020 against -0.0062 ps). Its
+   mismatch draws differ from the macro's, so the per-seed figures differ
+   from earlier runs.
 
 Operating point with every challenge bit high at ss_cold
    The first model bench stopped at ss_cold with "Transient op failed,

@@ -163,7 +163,88 @@ core was drawn.
      - The challenge bits hold the last challenge through idle, so the
        gate bias of the chain at rest follows the challenges.
      - moderate
-     - The controller parks c at 0x0000 once each query has been sampled,
-       and holds it there through calibration.
+     - The controller parks c at 0x0000 once a query has been sampled and
+       no other is pending, and holds it there through calibration.
      - controller cosimulation test (parked word during calibration,
        between and after queries); controller testbench around the model
+
+Review of the landed specification
+----------------------------------
+
+The landed macro was read as a whole sign-off run on a clean clone, the
+attempt records and the sign-off logs, and a race sweep through stages in
+series on the schematic found why the model disagreed. The plan was
+changed to split select lines and read again. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R6
+     - Shared c and cb lines are kicked by a passing edge, so the output
+       race of a stage differs from its input race by 3.5 ps at a 40 ps
+       race at tt and 5.7 ps at ss_cold.
+     - serious
+     - Split select lines, one two-inverter buffer per rail (N1.5/P3):
+       0.105 and 0.175 ps on the schematic. Extracted, the stage still
+       gives 4.12 and 5.07 ps, from wiring and the off gates' own
+       source-drain capacitance between rail inputs and gate outputs. The
+       rows are open (design notes, Split select lines).
+     - sweep bench, rows stage_additivity and stage_additivity_cold
+   * - R7
+     - The power bench held c still, so it could not see the buffers'
+       charge per changed bit.
+     - serious
+     - A burst of queries with 8 changed bits each, the challenge loaded as
+       the controller does. The launch driver's calibration branch rests
+       in chain mode and its rail branches are half size. The bench reads
+       at reltol 1e-4.
+     - power bench (changed bits beside p_uw); testbench case
+       query_burst_toggles
+   * - R8
+     - Each stage term depends on a neighbour's bit, errors up to 3 ps
+       where adjacent bits differ.
+     - serious
+     - The model bench prints the neighbour-bit error of both cuts, takes
+       the smaller, and fits each term by least squares over ten training
+       challenges that are not compared.
+     - model bench and its tests
+   * - R9
+     - The model's race ended before the stage-16 inverters while the
+       benches probe xa and xb.
+     - moderate
+     - The race ends at xa and xb (d_tail at the input cut), d0 is read
+       where the first term starts and d_cal covers the calmux alone.
+     - model test with xa loaded alone
+   * - R10
+     - Hadamard bits flip across corners.
+     - serious
+     - Third attempt (split lines, a longer PMOS half at equal W/L): no
+       gain in correlation. The row stands unmet with three records.
+     - hadamard bench; ``make sensitivity``; doc/attempts
+   * - R11
+     - The pending row kit_wide_space was said to have no marker where the
+       kit's deck gives one.
+     - moderate
+     - Rerun flat and deep on the project's cases. The deck marks
+       m1_wide_0p21 but not m1_both_wide_0p21 (two 0.31 um lines 0.21 um
+       apart over 1.2 um), so the row stays with that case named.
+     - the project's rule tests; signoff/pending
+   * - R12
+     - CI took 60.7 minutes and about 440 CPU minutes.
+     - moderate
+     - The calmux bench runs on the core alone, benches save only what
+       they measure, and fine grids end where the races are decided. Still
+       over the CPU budget (see the README).
+     - CI time in the closing note
+   * - R13
+     - A merge marker broke the design notes' headings, and the timing
+       noise attempts lived only in prose.
+     - minor
+     - Marker removed; one record file per attempt in doc/attempts.
+     - signoff reads the records of the locked rows
