@@ -182,6 +182,17 @@ rows with these gates. A generator option with half the source and drain
 contacts gave 0.33 and 0.36 ps in a netlist edit, still over both limits,
 and was not drawn. The rows stay open with these figures.
 
+A second floorplan of the stage was drawn on a branch and not merged. It
+runs ya and yb on metal1 between the gate pads under vssa plates on
+metal2 and metal3, takes the own input on metal4 and the other input and
+the crossers on metal5, with a vssa wire between the crossers. It passed
+DRC, LVS and the stage delay row (288.4 ps at ss_cold) and cut the
+couplings to 0.24 fF (ia to ya), 0.25 fF (ib to ya) and 0.48 fF (ia to
+ib), close to the gates' own 0.224 fF. The sweep gave 0.99 ps at tt and
+1.17 ps at ss_cold, still over both rows, and the chain spread over 40
+seeds fell to 14.7 ps (spread bench, that branch's extracted stage with
+the half-size launch driver), so the main figure would have fallen further.
+
 The same compression costs spread. Over 40 seeds at tt the chain spread
 is 20.4 ps on the schematic (``signoff sim signoff/elkarb.toml spread
 --samples 40 --schematic``) and 17.8 ps with the extracted stage and core,

@@ -2,6 +2,8 @@
 
 elkarb is a delay-PUF response macro for a secure microcontroller, on IHP SG13G2 at 1.2 V. A rising edge is launched into two rails that race through 16 crossed transmission-gate stages, whose challenge bits decide where the rails swap. A gated NAND-latch arbiter decides which rail arrived first and returns one response bit per evaluation. At start-up the controller selects a calibration path that feeds both arbiter inputs from one node and searches a 4-bit signed capacitive trim, so that the bit follows device mismatch and not the arbiter's own offset.
 
+Each stage takes its challenge bit through two local buffers, one on each rail's side, so that no select line is shared by both rails' edges and a passing edge cannot move the other rail's gates. The launch driver's calibration branch is gated by cal, so lc rests low in chain mode and costs no power at a query.
+
 The arbiter is gated: while en is low, NMOS pull-downs hold both latch inputs low, so q and qb rest high and the cross-coupled PMOS stay off between queries. No device then holds a stress that depends on the last response.
 
 ```
