@@ -30,7 +30,7 @@ lappend deck \
     "xoutbuf q qb resp resp_n vdda 0 elkarb_outbuf" \
     "xload_resp load_resp resp vddd 0 sg13g2_buf_1" \
     "xload_resp_n load_resp_n resp_n vddd 0 sg13g2_buf_1" \
-    "xlaunch launch la lb lc vdda 0 elkarb_launch" \
+    "xlaunch launch la lb lc vdda 0 cal elkarb_launch" \
     "xs11 la lb c10 n11a n11b vdda 0 elkarb_stage" \
     "xs12 n11a n11b c11 xa13 xb13 vdda 0 elkarb_stage"
 foreach {name net farads} {la la 2f lb lb 2f n11a n11a 2f n11b n11b 2f xa13 xa13 2f xb13 xb13 2f \

@@ -32,37 +32,38 @@ The race is D = t_B - t_A at the chain outputs xa and xb. A positive D means rai
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/elkarb.toml` (the `make check` of .ci/run on a clean clone), at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot). The stage and the core (stages 13 to 16, calmux, trim and arbiter) are simulated from their extracted layouts, with capacitance only. The launch driver, the output buffer and the wires between the other stages come from the schematic. Seeds are the fixed mismatch samples 1, 2 and so on.
+Every figure below comes from a whole run of `signoff run signoff/elkarb.toml` on this tree, at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot), except the calmux row, which was run again with `signoff sim` after its bench was mended (see the design notes). The stage and the core (stages 13 to 16, calmux, trim and arbiter) are simulated from their extracted layouts, with capacitance only. The launch driver, the output buffer and the wires between the other stages come from the schematic. Seeds are the fixed mismatch samples 1, 2 and so on.
 
 | Row | Specification | Figure | Met |
 |---|---|---|---|
-| chain_spread | at least 3 ps at tt | 20.0 ps (sigma of 40 seeds) | yes |
-| timing_noise | at most 0.3 ps | 1.00 (tt), 1.65 (ss_cold), 1.96 (ss_hot), 0.64 ps (ff_hot) | no, out of reach |
-| spread over noise | at least 10 | 10.2 (20.0 ps over 1.96 ps) | yes |
+| chain_spread | at least 3 ps at tt | 18.0 ps (sigma of 40 seeds) | yes |
+| timing_noise | at most 0.3 ps | 0.99 (tt), 1.63 (ss_cold), 1.94 (ss_hot), 0.65 ps (ff_hot) | no, out of reach |
+| spread over noise | at least 10 | 9.26 (18.0 ps over 1.94 ps) | no |
 | arbiter_decides | 0 wrong | 0 at every corner | yes |
-| arbiter_settle | at most 2 ns | 0.20 (tt), 0.59 (ss_cold), 0.40 (ss_hot), 0.12 ns (ff_hot) | yes |
-| trim_lsb | at most 2 ps | 0.41 (tt), 0.68 (ss_cold), 0.72 (ss_hot), 0.25 ps (ff_hot) | yes |
+| arbiter_settle | at most 2 ns | 0.19 (tt), 0.54 (ss_cold), 0.38 (ss_hot), 0.11 ns (ff_hot) | yes |
+| trim_lsb | at most 2 ps | 0.41 (tt), 0.68 (ss_cold), 0.72 (ss_hot), 0.26 ps (ff_hot) | yes |
 | cal_clocks | at most 64 | 27 in every run | yes |
-| cal_residual | at most 1.5 ps | 0.30 to 0.39 (tt, 6 seeds), 0.65 and 0.66 (ss_cold), 0.65 and 0.69 (ss_hot), 0.23 and 0.24 ps (ff_hot) | yes |
-| cal_offset_before | reported | -1.65 to +2.89 ps over all runs | |
+| cal_residual | at most 1.5 ps | 0.40 and 0.38 (tt), 0.47 and 0.61 (ss_cold), 0.51 and 0.66 (ss_hot), 0.27 and 0.24 ps (ff_hot) | yes |
+| cal_offset_before | reported | -0.33 to +0.26 ps over all runs | |
 | function | 0 failures | 0 at every corner, 2 seeds each | yes |
 | function_typical | 0 failures at tt | 0 over 6 seeds | yes |
-| hadamard_bits | 0 flips | 1 at ss_cold seed 2 and 1 at ff_hot seed 1 | no |
-| power | at most 60 uW at tt | 59.8 uW | yes |
-| idle_current (stretch) | at most 100 nA at ff_hot | 1.79 uA | no |
-| calmux_path (the project's own) | at most 1 ps, 10 seeds, every corner | 1.72 (tt), 5.14 (ss_cold), 3.90 (ss_hot), 0.52 ps (ff_hot) | no |
-| model_agreement | err_ratio at most 1, 2 seeds, every corner | 6.89 and 4.22 (tt), 10.34 and 6.76 (ss_cold), 6.71 and 3.39 (ss_hot), 4.08 and 4.13 (ff_hot) | no |
-| model_uniformity (stretch) | 45 to 55 %, 2 seeds, every corner | 41.5 to 51.0 % (model on the extracted parameters), below 45 % in seed 2 at tt, ss_cold and ss_hot | no |
+| hadamard_bits | 0 flips | 1 at ss_cold seed 1, 1 at ss_hot seed 1, 1 at ff_hot seeds 1 and 2 | no, out of reach |
+| power | at most 60 uW at tt | 57.8 uW, 8 changed challenge bits a query | yes |
+| idle_current (stretch) | at most 100 nA at ff_hot | 2.16 uA | no |
+| calmux_path (the project's own) | at most 1 ps, 10 seeds, every corner | 1.85 (tt), 4.84 (ss_cold), 3.56 (ss_hot), 0.85 ps (ff_hot), core alone fed by stages 11 and 12 | no |
+| stage_additivity, stage_additivity_cold (the project's own) | at most 0.2 ps at tt, 0.3 ps at ss_cold | 4.12 and 5.07 ps (extracted stage), 0.105 and 0.175 ps on the schematic | no |
+| model_agreement | err_ratio at most 1, 2 seeds, every corner | 0.62 and 3.15 (tt), 1.61 and 1.47 (ss_cold), 2.07 and 2.53 (ss_hot), 0.65 and 1.78 (ff_hot) | no |
+| model_uniformity (stretch) | 45 to 55 %, 2 seeds, every corner | 49.8 to 50.7 % (model on the extracted parameters) | yes |
 | flow_routed | 0 violations after detailed route | 0 | yes |
 | flow_setup, flow_hold | no negative slack at the slow and fast corners, 5% derate | 1.19 ns setup, 0.13 ns hold | yes |
-| logic_bench | 0 failures | 0 failed of 8003 checks (model) | yes |
+| logic_bench | 0 failures | 0 failed of 8351 checks (model) | yes |
 | logic_reset | 0 unknown outputs | 0 (RTL and sg13g2_stdcell netlist) | yes |
 
 logic_bench and logic_reset run the controller against the real-number model, so they say nothing of the transistors.
 
-The drawn blocks pass their own configurations: `signoff run signoff/elkarb_stage.toml` (DRC, LVS and the stage's rail delay, 262.9 ps at ss_cold against 300 ps) and `signoff run signoff/elkarb_core.toml` (DRC, LVS and the arbiter's decisions, 0 wrong at tt, ss_cold and ff_hot) both end SIGNOFF PASS.
+The drawn blocks pass their own configurations: `signoff run signoff/elkarb_stage.toml` (DRC, LVS and the stage's rail delay, 281.7 ps at ss_cold against 300 ps) and `signoff run signoff/elkarb_core.toml` (DRC, LVS and the arbiter's decisions, 0 wrong at tt, ss_cold and ff_hot) both end SIGNOFF PASS.
 
-The real-number model misses its agreement row at every corner, because the stage differences of this design are not additive once the race between the rails exceeds about 10 ps, and doc/model_records.rst holds the model's figures at every corner. The timing noise misses the specification's limit by about six times at ss_hot, so the stage is sized for the ratio of spread to noise instead. The calmux row, which measures the part of the chain's path that calibration does not see, is open after three attempts. The design notes give the attempts and the causes of every miss, and signoff/pending, which CI prints, lists every open item with its reason.
+The stage now takes its select lines from one buffer per rail, which makes it additive on the schematic (race sweep 0.105 ps at tt) and lets the least-squares model meet its agreement row there at every corner. Once drawn, the stage compresses the race through the source-drain capacitance of its off gates and the wiring between the rail inputs and the gate outputs, so the sweep, the model's agreement and the ratio of spread to noise miss on the extracted macro. The timing noise and the Hadamard row are out of reach after three recorded attempts each (doc/attempts). The design notes give the attempts and the causes of every miss, and signoff/pending, which CI prints, lists every open item with its reason.
 
 ## Quick start
 
