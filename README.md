@@ -81,7 +81,13 @@ Run the tests: the project's own tests of its Tcl measurements and controller, t
 make check
 ```
 
-`make check` takes about an hour on an 8-core machine (the last .ci/run took 3643 s with `make datasheet`). Most of it is the macro, Hadamard and model benches, which run the whole macro in ngspice at every corner and seed that the rows name, and the planted faults, whose rows are run again on a patched copy (560 s).
+`make check` takes about an hour on an 8-core machine and is over its budget of 35 minutes and 200 CPU minutes: the last whole `signoff run signoff/elkarb.toml` here took 72 minutes and 412 CPU minutes (user time), while other simulations shared the machine. Most of it is the macro bench (12 controller runs), the Hadamard bench (8, each with a second controller run at tt except at tt itself), the model bench (29 short transients a sample, 8 samples, and 8 more under the planted wide-gate fault), which run the whole macro in ngspice at every corner and seed that the rows name.
+
+Sweep the race through one stage. `signoff sim signoff/elkarb.toml sweep --corner tt` runs four extracted stages in series without mismatch, launches rail B from 40 ps before to 40 ps after rail A at both levels of c and on both edges, and prints g_worst_ps, the largest change of the stage's output race against its input race.
+
+```
+signoff sim signoff/elkarb.toml sweep --corner tt
+```
 
 Draw the stage and the core in Magic. `make layout` writes build/gds/elkarb_stage.gds and build/gds/elkarb_core.gds, and `make layout-plot` draws doc/core_layout.png from the core. `signoff run signoff/elkarb_stage.toml` and `signoff run signoff/elkarb_core.toml` run DRC, LVS and one row on each drawn block alone. The macro's configuration, signoff/elkarb.toml, simulates the extracted stage and core in every bench. Add `--schematic` to `signoff sim` to run a bench on the schematics instead.
 
