@@ -19,6 +19,19 @@ check names [expr {[trim::name -7] eq "skew_m7_ps" && [trim::name 0] eq "skew_0_
 fails bits_range {trim::bits 8} "*-7 to 7*"
 fails bits_garbled {trim::bits 1.5} "*-7 to 7*"
 
+# Short walks: code 0 and the chosen code with a neighbour on each side, centred where there is room
+check walk_0 [expr {[trim::walk 0 7] eq {-3 -2 -1 0 1 2 3}}] [trim::walk 0 7]
+check walk_p2 [expr {[trim::walk 2 7] eq {-2 -1 0 1 2 3 4}}] [trim::walk 2 7]
+check walk_m2 [expr {[trim::walk -2 7] eq {-4 -3 -2 -1 0 1 2}}] [trim::walk -2 7]
+check walk_p4 [expr {[trim::walk 4 7] eq {-1 0 1 2 3 4 5}}] [trim::walk 4 7]
+check walk_m7 [expr {[trim::walk -7 7] eq {-7 -6 -5 -4 -3 -2 -1}}] [trim::walk -7 7]
+check walk_p7_short [expr {[trim::walk 7 3] eq {5 6 7}}] [trim::walk 7 3]
+check walk_p1_short [expr {[trim::walk 1 3] eq {0 1 2}}] [trim::walk 1 3]
+check walk_whole [expr {[trim::walk 3 15] eq [trim::codes]}] [trim::walk 3 15]
+fails walk_code_range {trim::walk 9 7} "*-7 to 7*"
+fails walk_slots_garbled {trim::walk 0 x} "*slots*"
+fails walk_slots_short {trim::walk 0 2} "*slots*"
+
 # An ideal trim: 1 ps a code, rail A later for positive codes
 set ideal {}
 foreach code $codes { lappend ideal [expr {-1.0 * $code}] }

@@ -9,6 +9,31 @@ proc trim::codes {} {
     return $codes
 }
 
+# Signed codes of a short walk around the code that calibration chose, in walking order. The
+# run of slots codes holds code 0, the chosen code and one code beyond each, so that a search
+# that stopped next to its flip leaves that flip and the one nearest code 0 inside the walk,
+# and it is centred on them where there is room. A chosen code too far from 0 for that keeps
+# the chosen code and its neighbours alone.
+proc trim::walk {code slots} {
+    if {![string is integer -strict $code] || $code < -7 || $code > 7} {
+        error "trim: code must be an integer from -7 to 7, not '$code'"
+    }
+    if {![string is integer -strict $slots] || $slots < 3 || $slots > 15} {
+        error "trim: a walk takes 3 to 15 slots, not '$slots'"
+    }
+    set low [expr {max(-7, min(0, $code) - 1)}]
+    set high [expr {min(7, max(0, $code) + 1)}]
+    if {$high - $low + 1 > $slots} {
+        set low [expr {$code - $slots / 2}]
+    } else {
+        set low [expr {$low - ($slots - ($high - $low + 1)) / 2}]
+    }
+    set low [expr {min(max($low, -7), 8 - $slots)}]
+    set codes {}
+    for {set k 0} {$k < $slots} {incr k} { lappend codes [expr {$low + $k}] }
+    return $codes
+}
+
 # Trim lines of a signed code: t3 selects rail A for positive codes, t2..t0 the magnitude
 proc trim::bits {code} {
     if {![string is integer -strict $code] || $code < -7 || $code > 7} {
