@@ -29,7 +29,7 @@ set code [dict get $run code]
 set late [expr {$clocks eq "" || $clocks > 64}]
 lassign [count::against [dict get $run bits] [dict get $run undecided] [dict get $run races] 3.0] undecided against
 
-# Take the residual and the offset from the walk over every code in calibration mode
+# Take the residual and the offset from the walk around the chosen code in calibration mode
 set chosen [macro::signed $code]
 set codes [dict get $run codes]
 set decisions [dict get $run decisions]
@@ -51,7 +51,10 @@ if {[catch {residual::from $decisions $skews $index} value]} {
 } else {
     puts [format "residual_ps = %.4f" $value]
 }
-if {[catch {residual::offset $decisions $skews [lsearch -exact $codes 0]} value]} {
+set zero [lsearch -exact $codes 0]
+if {$zero < 0} {
+    puts "macro: no offset, code 0 was not walked"
+} elseif {[catch {residual::offset $decisions $skews $zero} value]} {
     puts "macro: no offset, $value"
 } else {
     puts [format "offset_ps = %.4f" $value]

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests lib check.tcl]
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib macro.tcl]
+source [file join $root benches lib trim.tcl]
 
 # Save exactly the probed nets, in order
 set line [macro::saves {xm.xcore.xa xm.xcore.xb resp}]
@@ -18,11 +19,40 @@ foreach vdd {1.08 1.2 1.32} expected {1.5e-9 1e-9 1e-9} {
     check cal_window_$vdd [expr {$window == $expected}] "$window s at $vdd V"
 }
 
+# Chain windows hold the chain outputs' crossing at each supply: 4.6 ns after the launch at
+# ss_cold, 2.7 ns at tt and 1.8 ns at ff_hot, with the window starting 0.2 ns before the launch
+foreach vdd {1.08 1.2 1.32} crossing {4.6e-9 2.7e-9 1.8e-9} {
+    set ::env(SIGNOFF_VDD) $vdd
+    set window [macro::race_window]
+    check race_window_$vdd [expr {$window - 0.2e-9 - 0.1e-9 > $crossing && $window - 0.2e-9 < $crossing + 1.2e-9}] "$window s at $vdd V"
+}
+
 # Core windows must hold the calmux race at ss_cold (2.0 ns after launch) and tt (1.2 ns)
 foreach vdd {1.08 1.2} crossing {2.0e-9 1.2e-9} {
     set ::env(SIGNOFF_VDD) $vdd
     set window [macro::core_window]
     check core_window_$vdd [expr {$window - 0.3e-9 > $crossing}] "$window s at $vdd V"
+}
+
+# Walk table: lines of the walked code from the controller's code and the slot, t0's table first
+proc walked {table controller slot} {
+    set index [expr {$controller + 16 * $slot}]
+    set code 0
+    foreach line {0 1 2} { incr code [expr {[string index $table [expr {$line * 128 + $index}]] << $line}] }
+    return [expr {([string index $table [expr {3 * 128 + $index}]] ? 1 : -1) * $code}]
+}
+set table [macro::walk_table 7]
+check walk_table_size [expr {[string length $table] == 512 && [regexp {^[01]+$} $table]}] [string length $table]
+check walk_code_0 [expr {[lmap slot {0 3 6} {walked $table 0 $slot}] eq {-3 0 3}}] [lmap slot {0 3 6} {walked $table 0 $slot}]
+check walk_code_p1 [expr {[lmap slot {0 2 6} {walked $table 9 $slot}] eq {-2 0 4}}] [lmap slot {0 2 6} {walked $table 9 $slot}]
+check walk_code_m5 [expr {[lmap slot {0 5 6} {walked $table 5 $slot}] eq {-7 -2 -1}}] [lmap slot {0 5 6} {walked $table 5 $slot}]
+check walk_past_end [expr {[walked $table 9 7] == 0}] [walked $table 9 7]
+
+# Calibration grids start at the launch and end where the calibration window ends
+foreach vdd {1.08 1.2} length {1.3e-9 0.8e-9} {
+    set ::env(SIGNOFF_VDD) $vdd
+    lassign [macro::cal_grid 1e-6] start span step
+    check cal_grid_$vdd [expr {$start == 1e-6 && abs($span - $length) < 1e-15 && $step == 20e-12}] [macro::cal_grid 1e-6]
 }
 
 # A corner without its supply fails

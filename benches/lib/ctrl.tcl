@@ -111,9 +111,10 @@ proc ctrl::stimulus {dir challenges {walk 0}} {
 
 # d_cosim controller and bridges; each macro input is fed through a 1 kOhm source resistance, like a logic driver's.
 # The bridge of a net listed in mixed takes d_mix_NET, which the bench makes from the controller's d_NET.
-proc ctrl::controller {{mixed {}}} {
+# The status outputs get analog copies only with status set, because the clock's copy alone puts
+# eight breakpoints into every 100 ns of a macro run.
+proc ctrl::controller {{mixed {}} {status 1}} {
     variable controls
-    variable status
     set image [ctrl::image]
 
     # Order the vectors MSB first, which is how d_cosim fills them
@@ -142,9 +143,11 @@ proc ctrl::controller {{mixed {}}} {
         lappend analog ctrl_$net
     }
     lappend lines "actrl_controls \[[join $digital]\] \[[join $analog]\] ctrl_dac"
-    set digital {}
-    foreach net $status { lappend digital d_$net }
-    lappend lines "actrl_status \[[join $digital]\] \[[join $status]\] ctrl_dac"
+    if {$status} {
+        set digital {}
+        foreach net $ctrl::status { lappend digital d_$net }
+        lappend lines "actrl_status \[[join $digital]\] \[[join $ctrl::status]\] ctrl_dac"
+    }
 
     lappend lines "* macro input drivers"
     foreach net $controls {
@@ -154,6 +157,6 @@ proc ctrl::controller {{mixed {}}} {
 }
 
 # Stimulus and controller together
-proc ctrl::netlist {dir challenges {walk 0} {mixed {}}} {
-    return [join [list [ctrl::stimulus $dir $challenges $walk] [ctrl::controller $mixed]] \n]
+proc ctrl::netlist {dir challenges {walk 0} {mixed {}} {status 1}} {
+    return [join [list [ctrl::stimulus $dir $challenges $walk] [ctrl::controller $mixed $status]] \n]
 }

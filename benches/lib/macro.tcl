@@ -3,6 +3,7 @@
 namespace eval macro {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable pins {launch en cal c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 t0 t1 t2 t3}
+    variable walk_slots 7
 }
 
 # Read the corner from the environment that signoff sets
@@ -102,9 +103,14 @@ proc macro::simulate {dir name text {may_fail {}}} {
     return [spice::run $dir $name.sp $may_fail]
 }
 
-# Length of the chain race window: the chain is about three times slower at ss_cold than at ff_hot
+# Length of the chain race window, from 0.2 ns before the launch. The chain outputs cross about
+# 1.8 ns after the launch at ff_hot, 2.7 ns at tt and 4.6 ns at ss_cold, and the arbiter inputs
+# 0.3 to 0.5 ns later.
 proc macro::race_window {} {
-    return [expr {$::env(SIGNOFF_VDD) < 1.1 ? 5e-9 : 3.5e-9}]
+    set vdd $::env(SIGNOFF_VDD)
+    if {$vdd < 1.1} { return 5e-9 }
+    if {$vdd > 1.25} { return 2.6e-9 }
+    return 3.5e-9
 }
 
 # Calibration-mode race window of a controller run. At tt and ff_hot the rails cross about
@@ -127,47 +133,65 @@ proc macro::saves {nets} {
     return ".save [join $vectors]"
 }
 
+# Fine grid of a calibration-mode race, from the launch to where the calibration window ends.
+# The path from lc to the arbiter is three gates long, so a 20 ps grid keeps its skew within
+# about 0.02 ps of a 10 ps grid at tt and ss_cold, at half the time points.
+proc macro::cal_grid {launch} {
+    return [list $launch [expr {[macro::cal_window] - 0.2e-9}] 20e-12]
+}
+
 # Reset, calibrate and query with the controller in d_cosim; returns the clocks, code, bits and races.
-# With walk set, the same deck then walks every trim code in calibration mode and also returns, per
-# code, the decision and the probed skew at the arbiter inputs. Deciding the walk on the controller's
-# own deck and time grid keeps it in step with calibration near the switching point.
+# With walk set, the same deck then walks the trim codes of trim::walk around the code that
+# calibration chose, in calibration mode, and also returns, per code, the decision and the probed
+# skew at the arbiter inputs. Deciding the walk on the controller's own deck and time grid keeps it
+# in step with calibration near the switching point. The transient ends at the last sample read.
 proc macro::controlled {dir name header netlist challenges {walk 0}} {
+    variable walk_slots
     set vddd $::env(SIGNOFF_VDDD)
     set mid [expr {$::env(SIGNOFF_VDD) / 2}]
     set logic [expr {$vddd / 2}]
-    set codes [expr {$walk ? [trim::codes] : {}}]
-    set plan [ctrl::schedule $challenges [llength $codes]]
+    set slots [expr {$walk ? $walk_slots : 0}]
+    set plan [ctrl::schedule $challenges $slots]
     set period [dict get $plan period]
-    set stop [dict get $plan stop]
 
     # Place the macro first so that its mismatch draws do not depend on the bench around it
     set deck [list [macro::head "$name, controller run" $header $netlist] [macro::instance]]
     set mixed [expr {$walk ? {launch en cal t0 t1 t2 t3} : {}}]
-    lappend deck [ctrl::netlist $dir $challenges [llength $codes] $mixed]
+    lappend deck [ctrl::netlist $dir $challenges $slots $mixed]
     lappend deck ".meas tran cal_off when v(cal)=$logic fall=1"
     foreach bit {t0 t1 t2 t3} {
         lappend deck ".meas tran code_$bit find v($bit) at=[dict get $plan settled]"
     }
     set windows {}
     foreach evaluation [dict get $plan calibration] {
-        lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] [macro::cal_window] 10e-12
+        lappend windows {*}[macro::cal_grid [dict get $evaluation launch]]
     }
     set index 0
+    set last [dict get $plan settled]
     foreach evaluation [dict get $plan evaluations] {
         lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] [macro::race_window] 20e-12
         set sample [expr {[dict get $evaluation sample] - 1e-9}]
         lappend deck ".meas tran resp_$index find v(resp) at=$sample"
         lappend deck ".meas tran respn_$index find v(resp_n) at=$sample"
         lappend deck [race::meas eval$index xm.xcore.xa xm.xcore.xb $mid [expr {[dict get $evaluation launch] - 1e-9}]]
+        foreach rail {xa xb} {
+            lappend deck ".meas tran eval${index}_$rail when v(xm.xcore.$rail)=$mid rise=1 td=[expr {[dict get $evaluation launch] - 1e-9}]"
+        }
+        set last [expr {max($last, [dict get $evaluation sample])}]
         incr index
     }
     if {$walk} {
-        lappend deck [macro::walk_logic $dir [dict get $plan walk] $codes]
+        lappend deck [macro::walk_logic $dir [dict get $plan walk]]
         set slot 0
         foreach evaluation [dict get $plan walk] {
-            lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] [macro::cal_window] 10e-12
-            lappend deck ".meas tran walk_resp_$slot find v(resp) at=[expr {[dict get $evaluation sample] - 1e-9}]"
+            set sample [expr {[dict get $evaluation sample] - 1e-9}]
+            lappend windows {*}[macro::cal_grid [dict get $evaluation launch]]
+            lappend deck ".meas tran walk_resp_$slot find v(resp) at=$sample"
+            foreach bit {t0 t1 t2 t3} {
+                lappend deck ".meas tran walk_${bit}_$slot find v($bit) at=$sample"
+            }
             lappend deck [race::meas walk$slot xm.xcore.ra xm.xcore.rb $mid [expr {[dict get $evaluation launch] - 1e-9}]]
+            set last [expr {max($last, [dict get $evaluation sample])}]
             incr slot
         }
     }
@@ -175,17 +199,14 @@ proc macro::controlled {dir name header netlist challenges {walk 0}} {
     set probes {cal t0 t1 t2 t3 resp resp_n xm.xcore.xa xm.xcore.xb}
     if {$walk} { lappend probes xm.xcore.ra xm.xcore.rb }
     lappend deck [macro::saves $probes]
-    lappend deck ".tran 1n $stop 0 5n"
+    lappend deck ".tran 1n [format %.6e $last] 0 5n"
     set log [macro::simulate $dir $name [join $deck \n] {cal_off}]
 
     # Read the calibration, then each evaluation
     set release [dict get $plan release]
     set off [spice::maybe $log cal_off]
     set clocks [expr {$off eq "" ? "" : int(ceil(($off - $release) / $period - 1e-6))}]
-    set code 0
-    foreach bit {t0 t1 t2 t3} weight {1 2 4 8} {
-        if {[spice::value $log code_$bit] > $logic} { incr code $weight }
-    }
+    set code [macro::code $log code_%s $logic]
     set bits {}
     set undecided {}
     set races {}
@@ -195,14 +216,23 @@ proc macro::controlled {dir name header netlist challenges {walk 0}} {
         lappend bits $resp
         lappend undecided [expr {$resp == $resp_n}]
         lappend races [race::ps $log eval$k]
+        set launch [dict get [lindex [dict get $plan evaluations] $k] launch]
+        foreach rail {xa xb} {
+            race::within $log eval${k}_$rail $launch [expr {[macro::race_window] - 0.2e-9}] 0.1e-9
+        }
     }
     set result [dict create clocks $clocks code $code bits $bits undecided $undecided races $races]
 
-    # Read the walk
+    # Read the walk, and refuse one that did not hold the codes it was built for
     if {$walk} {
+        set codes [trim::walk [macro::signed $code] $slots]
         set decisions {}
         set skews {}
-        for {set slot 0} {$slot < [llength $codes]} {incr slot} {
+        for {set slot 0} {$slot < $slots} {incr slot} {
+            set held [macro::signed [macro::code $log walk_%s_$slot $logic]]
+            if {$held != [lindex $codes $slot]} {
+                error "macro: walk slot $slot held code $held, not [lindex $codes $slot]"
+            }
             lappend decisions [expr {[spice::value $log walk_resp_$slot] > $logic}]
             lappend skews [race::ps $log walk$slot]
         }
@@ -213,22 +243,55 @@ proc macro::controlled {dir name header netlist challenges {walk 0}} {
     return $result
 }
 
+# Unsigned trim code from the levels of t0 to t3, read as measures named by a format with %s
+proc macro::code {log pattern logic} {
+    set code 0
+    foreach bit {t0 t1 t2 t3} weight {1 2 4 8} {
+        if {[spice::value $log [format $pattern $bit]] > $logic} { incr code $weight }
+    }
+    return $code
+}
+
+# Lookup table of the walk: the trim lines of the code in each slot, from the controller's code
+# on t0 to t3 and the slot number on s0 to s2, first input least significant, as d_genlut takes
+# it. The table for t0 comes first, then those of t1, t2 and t3. Slots past the walk hold code 0.
+proc macro::walk_table {slots} {
+    set table ""
+    foreach line {t0 t1 t2 t3} {
+        for {set index 0} {$index < 128} {incr index} {
+            set slot [expr {$index >> 4}]
+            set code 0
+            if {$slot < $slots} {
+                set code [lindex [trim::walk [macro::signed [expr {$index & 15}]] $slots] $slot]
+            }
+            append table [dict get [trim::bits $code] $line]
+        }
+    }
+    return $table
+}
+
 # Bench logic that takes the mode, enable, launch and trim lines from the controller while
 # select is low, and from the walk while it is high. The controller idles with cal, en and launch
-# low once its queries are done, so those lines are ORed, and the trim lines are multiplexed.
-proc macro::walk_logic {dir slots codes} {
+# low once its queries are done, so those lines are ORed, and the trim lines are multiplexed. The
+# walk's trim code comes from a lookup table on the controller's own code and the slot number.
+proc macro::walk_logic {dir slots} {
+    if {[llength $slots] > 8} { error "macro: a walk takes at most 8 slots, not [llength $slots]" }
     set path [file join [file normalize $dir] walk_stimulus.txt]
-    set rows [list "* time select cal en launch t0 t1 t2 t3"]
+    set columns {select cal en launch s0 s1 s2}
+    set rows [list "* time [join $columns]"]
     set events {}
-    foreach slot $slots code $codes {
-        dict lappend events [format %.6e [dict get $slot set]] {*}[trim::bits $code]
+    set number 0
+    foreach slot $slots {
+        dict lappend events [format %.6e [dict get $slot set]] \
+            s0 [expr {$number & 1}] s1 [expr {($number >> 1) & 1}] s2 [expr {($number >> 2) & 1}]
         dict lappend events [format %.6e [dict get $slot rise]] en 1
         dict lappend events [format %.6e [dict get $slot launch]] launch 1
         dict lappend events [format %.6e [dict get $slot sample]] en 0
         dict lappend events [format %.6e [expr {[dict get $slot sample] + 25e-9}]] launch 0
+        incr number
     }
-    set columns {select cal en launch t0 t1 t2 t3}
-    set state [dict create select 0 cal 0 en 0 launch 0 t0 0 t1 0 t2 0 t3 0]
+    set state [dict create]
+    foreach key $columns { dict set state $key 0 }
     lappend rows "0[string repeat { 0s} [llength $columns]]"
     dict set state select 1
     dict set state cal 1
@@ -243,8 +306,11 @@ proc macro::walk_logic {dir slots codes} {
     close $handle
 
     set lines [list "* trim walk" \
-        "awalk_source \[d_select d_walk_cal d_walk_en d_walk_launch d_walk_t0 d_walk_t1 d_walk_t2 d_walk_t3\] walk_source" \
+        "awalk_source \[d_select d_walk_cal d_walk_en d_walk_launch d_slot0 d_slot1 d_slot2\] walk_source" \
         ".model walk_source d_source(input_file=\"$path\")" \
+        "awalk_code \[d_t0 d_t1 d_t2 d_t3 d_slot0 d_slot1 d_slot2\] \[d_walk_t0 d_walk_t1 d_walk_t2 d_walk_t3\] walk_code" \
+        ".model walk_code d_genlut(rise_delay=\[[lrepeat 4 1e-12]\] fall_delay=\[[lrepeat 4 1e-12]\]\
++ input_load=\[[lrepeat 7 1e-15]\] table_values=\"[macro::walk_table [llength $slots]]\")" \
         ".model walk_or d_or(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)" \
         ".model walk_and d_and(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)" \
         ".model walk_not d_inverter(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)" \
