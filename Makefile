@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff rules layout layout-plot datasheet demo crossings sensitivity flow model-records logic cal-records clean
+.PHONY: all netlist rtl check tests signoff rules layout layout-plot datasheet demo crossings sensitivity flow model-records logic cal-records times clean
 
 all: netlist rtl
 
@@ -61,6 +61,10 @@ logic:
 
 cal-records:
 	$(TCLSH) benches/cal_records.tcl
+
+# Time of each bench and run of the last sign-off, from its run folders
+times:
+	$(TCLSH) benches/times.tcl
 
 clean:
 	rm -rf build
