@@ -35,29 +35,55 @@ set probes [lsort -unique -index 0 $probes]
 set chain {o16 xm.xcore.xa xm.xcore.xb rise}
 set arbiter {rails xm.xcore.ra xm.xcore.rb rise}
 
-# Simulate the training runs, the compared challenges and calibration mode at three codes
+# Simulate the training runs, the compared challenges and calibration mode at three codes in one
+# ngspice session
+set parts [dict create training {} compared {} calibration {}]
+foreach word $training {
+    dict lappend parts training [list train_$word $word chain 0 [list {*}$probes $arbiter]]
+}
+foreach challenge $challenges {
+    dict lappend parts compared [list chain_$challenge $challenge chain 0 [list $chain]]
+}
+foreach code $codes {
+    dict lappend parts calibration [list cal_$code 0x0000 cal $code [list $arbiter]]
+}
+set cases [concat {*}[dict values $parts]]
+puts "model: [llength $cases] cases at $::env(SIGNOFF_CORNER) in one ngspice session"
 set started [clock milliseconds]
 if {[catch {
-    set trained {}
-    foreach word $training {
-        puts "model: training challenge $word at $::env(SIGNOFF_CORNER)"
-        lappend trained $word [model::launch $corner train_$word $word chain 0 [list {*}$probes $arbiter]]
-    }
-    set races {}
-    foreach challenge $challenges {
-        puts "model: challenge $challenge"
-        lappend races [dict get [model::launch $corner chain_$challenge $challenge chain 0 [list $chain]] o16]
-    }
-    set skews {}
-    foreach code $codes {
-        puts "model: calibration mode at code $code"
-        lappend skews [dict get [model::launch $corner cal_$code 0x0000 cal $code [list $arbiter]] rails]
-    }
+    set log [macro::simulate $dir model [model::deck $corner $cases]]
+    set results [model::results $log $cases]
 } message]} {
     puts stderr "model: $message"
     exit 1
 }
-puts [format "model: simulated in %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
+puts [format "model: simulated in %.0f s" $elapsed]
+
+# Report where the time went, then collect the races
+set transients 0.0
+dict for {part list} $parts {
+    set simulated 0.0
+    set points 0
+    set seconds 0.0
+    foreach case $list {
+        set result [dict get $results [lindex $case 0]]
+        set simulated [expr {$simulated + [dict get $result stopped]}]
+        incr points [dict get $result points]
+        set seconds [expr {$seconds + [dict get $result seconds]}]
+        puts [format "model: %s stopped at %.3f ns, %d points, %.1f s" [lindex $case 0] \
+            [expr {[dict get $result stopped] * 1e9}] [dict get $result points] [dict get $result seconds]]
+    }
+    puts [format "model: %s, %d cases, %.2f ns simulated with %.2f ns of settling, %d points, %.1f s" \
+        $part [llength $list] [expr {$simulated * 1e9}] [expr {[llength $list] * $model::launch * 1e9}] $points $seconds]
+    set transients [expr {$transients + $seconds}]
+}
+puts [format "model: %.0f s went to parsing the netlist and finding %d operating points" \
+    [expr {$elapsed - $transients}] [llength $cases]]
+set trained {}
+foreach word $training { lappend trained $word [dict get $results train_$word races] }
+set races [lmap challenge $challenges {dict get $results chain_$challenge races o16}]
+set skews [lmap code $codes {dict get $results cal_$code races rails}]
 
 # Split each training run into terms at both cuts, measure the neighbour-bit errors and fit
 if {[catch {

@@ -159,19 +159,97 @@ set steps [model::steps 2.8 0.7 -0.7]
 check "unequal steps keep their sides" [near $steps {0.2 0.3}] $steps
 fails "a reversed trim fails" {model::steps -2.1 0.7 3.5} "*not both positive*"
 
-# Falling edges measured after a rising one of the other order
-puts "model: falling-edge race in ngspice"
-set deck [list "* model falling race test"]
-foreach rail {a b} rise {0.300e-9 0.295e-9} fall {1.000e-9 1.003e-9} {
-    lappend deck "v$rail $rail 0 pwl(0 0 $rise 0 [expr {$rise + 40e-12}] 1.2 [expr {$fall - 20e-12}] 1.2 [expr {$fall + 20e-12}] 0)"
+# Line levels of a case and the source corners they take
+puts "model: line levels"
+set levels [model::levels 0x8001 chain 0]
+check "c0 and c15 high in chain mode" [expr {[dict get $levels c0] == 1 && [dict get $levels c15] == 1
+    && [dict get $levels c1] == 0 && [dict get $levels cal] == 0 && [dict get $levels t3] == 0}] $levels
+set levels [model::levels 0x0000 cal -7]
+check "code -7 loads rail B in calibration mode" [expr {[dict get $levels cal] == 1 && [dict get $levels t0] == 1
+    && [dict get $levels t2] == 1 && [dict get $levels t3] == 0 && [dict get $levels c0] == 0}] $levels
+check "21 lines" [expr {[dict size $levels] == 21}] [dict keys $levels]
+fails "an unknown mode fails" {model::levels 0 walk 0} "*chain or cal*"
+fails "code 8 fails" {model::levels 0 cal 8} "*-7 to 7*"
+set high [model::pwl c3 1 1.08]
+check "high line as macro::drive writes it" [expr {$high eq "0 0 2e-10 0 3e-10 1.08"}] $high
+set low [model::pwl c3 0 1.08]
+check "low line" [expr {$low eq "0 0 2e-10 0 3e-10 0"}] $low
+
+# Two cases in one session: rails a and b rise 5 ps apart and fall 3 ps apart the other way
+# round, then rails c and d rise 4 ps apart and end the run. The second case swaps each pair by alter.
+puts "model: two cases in one ngspice session"
+proc rail {rise {fall 1}} {
+    set points [list 0 0 $rise 0 [expr {$rise + 40e-12}] 1.2]
+    if {$fall < 1} { lappend points [expr {$fall - 20e-12}] 1.2 [expr {$fall + 20e-12}] 0 }
+    return $points
 }
-lappend deck [model::meas fall a b 0.6 fall 0.5e-9] ".tran 1p 1.5n 0 10p" ".end"
-set handle [open [file join $work fall.sp] w]
-puts $handle [join $deck \n]
-close $handle
-set value [race::ps [spice::run $work fall.sp] fall]
-check "falling edges give +3 ps, not the rising -5 ps" [expr {abs($value - 3.0) < 0.05}] "$value ps"
+set forward [dict create va [rail 0.300e-9 1.000e-9] vb [rail 0.295e-9 1.003e-9] vc [rail 1.2e-9] vd [rail 1.204e-9]]
+set swapped [dict create va [dict get $forward vb] vb [dict get $forward va] vc [dict get $forward vd] vd [dict get $forward vc]]
+set probes {{up a b rise} {down a b fall} {last c d rise}}
+set cases [list [list forward 0 chain 0 $probes] [list swapped 0 chain 0 $probes]]
+proc session {work name cases sources} {
+    set deck [list "* model session test" .control]
+    foreach rail {a b c d} { lset deck 0 "[lindex $deck 0]\nv$rail $rail 0 pwl(0 0 1 0)" }
+    foreach case $cases source $sources {
+        lappend deck [model::case [lindex $case 0] $source [lindex $case 4] 0.6 0.2e-9 1.5e-9 1.2]
+    }
+    lappend deck .endc .end
+    set handle [open [file join $work $name.sp] w]
+    puts $handle [join $deck \n]
+    close $handle
+    return [spice::run $work $name.sp]
+}
+set results [model::results [session $work session $cases [list $forward $swapped]] $cases]
+set races [dict get $results forward races]
+check "rising edges give -5 ps" [expr {abs([dict get $races up] + 5.0) < 0.05}] $races
+check "falling edges give +3 ps, not the rising -5 ps" [expr {abs([dict get $races down] - 3.0) < 0.05}] $races
+check "the last pair gives +4 ps" [expr {abs([dict get $races last] - 4.0) < 0.05}] $races
+set races [dict get $results swapped races]
+check "swapped rails give +5, -3 and -4 ps" [expr {abs([dict get $races up] - 5.0) < 0.05
+    && abs([dict get $races down] + 3.0) < 0.05 && abs([dict get $races last] + 4.0) < 0.05}] $races
+set stopped [dict get $results swapped stopped]
+check "the run stops once c and d have risen" [expr {$stopped > 1.204e-9 && $stopped < 1.3e-9}] $stopped
+check "each case counts its own points" [expr {[dict get $results forward points] > 50
+    && abs([dict get $results swapped points] - [dict get $results forward points]) < 5}] $results
 fails "an unknown edge fails" {model::meas x a b 0.6 cross 0} "*rise or fall*"
+fails "a falling last probe fails" {model::case x {} {{down a b fall}} 0.6 0 1e-9 1.2} "*must rise*"
+set stuck [dict replace $forward vd [list 0 0 1 0]]
+fails "a rail that never rises fails" {session $work stuck [lrange $cases 0 0] [list $stuck]} "*measure*"
+
+# Broken session logs must fail
+set text [session $work again $cases [list $forward $swapped]]
+fails "a missing case fails" {model::results $text [list {other 0 chain 0 {{up a b rise}}}]} "*no case other*"
+fails "a garbled race fails" {model::results [regsub {up_d\s+=\s+\S+} $text {up_d = x}] $cases} "*not a number*"
+fails "a case twice fails" {model::results "$text\n$text" $cases} "*twice*"
+fails "a log without counts fails" {model::results [regsub -all {Transient timepoints} $text {points}] $cases} "*no value*"
+
+# Whole deck: the macro once, then one transient per case, stopped on its last probe
+puts "model: session deck"
+set ::env(SIGNOFF_VDD) 1.2
+set header [file join $work header.spice]
+set handle [open $header w]
+puts $handle ".param vdd=1.2\n.param vddd=1.2"
+close $handle
+set corner [dict create header $header netlist $flat vdd 1.2 vddd 1.2]
+set arbiter {rails xm.xcore.ra xm.xcore.rb rise}
+set deck [model::deck $corner [list [list train_0x0001 0x0001 chain 0 [list {o16 xm.xcore.xa xm.xcore.xb rise} $arbiter]] \
+    [list cal_7 0x0000 cal 7 [list $arbiter]]]]
+set lines [split $deck \n]
+check "one netlist and one control section" [expr {[llength [lsearch -all $lines .control]] == 1
+    && [llength [lsearch -all -regexp $lines {^xm }]] == 1}] [llength $lines]
+check "two transients, the chain run stopped at 4.5 ns and calibration at 2.5 ns" \
+    [expr {[lsearch -all -inline -glob $lines "tran *"] eq {{tran 2p 4.5e-09 0 10e-12} {tran 2p 2.5e-09 0 10e-12}}}] \
+    [lsearch -all -inline -glob $lines "tran *"]
+check "every line set in each case" [expr {[llength [lsearch -all -glob $lines "alter *"]] == 42}] \
+    [llength [lsearch -all -glob $lines "alter *"]]
+set c0 [lsearch -all -inline -glob $lines "alter @vsrc_c0*"]
+check "c0 high in the chain run only" [expr {$c0 eq {{alter @vsrc_c0[pwl] = [ 0 0 2e-10 0 3e-10 1.2 ]} {alter @vsrc_c0[pwl] = [ 0 0 2e-10 0 3e-10 0 ]}}}] $c0
+set t3 [lsearch -all -inline -glob $lines "alter @vsrc_t3*"]
+check "t3 high at code 7 only" [expr {$t3 eq {{alter @vsrc_t3[pwl] = [ 0 0 2e-10 0 3e-10 0 ]} {alter @vsrc_t3[pwl] = [ 0 0 2e-10 0 3e-10 1.2 ]}}}] $t3
+check "each run stops on the arbiter inputs" [expr {[llength [lsearch -all -exact $lines \
+    "stop when v(xm.xcore.ra) > 1.08 when v(xm.xcore.rb) > 1.08"]] == 2}] [lsearch -all -inline -glob $lines "stop *"]
+check "the calibration run saves its own probes" [expr {[lindex [lsearch -all -inline -glob $lines "save *"] end]
+    eq "save v(xm.xcore.ra) v(xm.xcore.rb)"}] [lsearch -all -inline -glob $lines "save *"]
 
 # Report of the model on made-up parameters
 puts "model: compiling the model report"

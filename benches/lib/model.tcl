@@ -45,10 +45,10 @@ proc model::edge {k} {
     return [expr {$k % 2 ? "fall" : "rise"}]
 }
 
-# One measure of t_B - t_A between the racing edges of a rail pair after td
+# One measure of t_B - t_A between the racing edges of a rail pair after td, as a control command
 proc model::meas {tag neta netb threshold edge td} {
     if {$edge ni {rise fall}} { error "model: edge must be rise or fall, not '$edge'" }
-    return ".meas tran ${tag}_d trig v($neta) val=$threshold $edge=1 td=$td targ v($netb) val=$threshold $edge=1 td=$td"
+    return "meas tran ${tag}_d trig v($neta) val=$threshold $edge=1 td=$td targ v($netb) val=$threshold $edge=1 td=$td"
 }
 
 # Probes of the points where the model's terms meet, for one cut. Both cuts start at the inputs of
@@ -75,43 +75,121 @@ proc model::points {cut netlist} {
     return $probes
 }
 
-# Deck of one launch. Every deck places the macro first and alike, so that each draws the same
-# mismatch. The operating point is found with every line low, because it fails at ss_cold
-# with every challenge bit high. c, cal and t then take their levels, en rises and the launch
-# follows. Each probe is {tag rail_a rail_b edge}.
-proc model::deck {corner name challenge mode code probes} {
-    variable launch
-    variable step
-    set deck [list [macro::head "model bench, $name" [dict get $corner header] [dict get $corner netlist]] [macro::instance]]
+# Levels of the mode, trim and challenge lines in one case
+proc model::levels {challenge mode code} {
+    if {$mode ni {chain cal}} { error "model: mode must be chain or cal, not '$mode'" }
     set levels [dict merge [dict create cal [expr {$mode eq "cal"}]] [trim::bits $code]]
-    foreach bit [macro::bits $challenge] k [lsearch -all -inline -regexp $macro::pins {^c[0-9]+$}] {
-        dict set levels $k $bit
+    foreach bit [macro::bits $challenge] line [lsearch -all -inline -regexp $macro::pins {^c[0-9]+$}] {
+        dict set levels $line $bit
     }
-    dict for {line level} $levels { lappend deck [macro::drive $line [list 0 0 0.2e-9 $level]] }
-    lappend deck [macro::drive en {0 0 0.5e-9 1}]
-    lappend deck [macro::drive launch [list 0 0 $launch 1]]
+    return $levels
+}
+
+# Corners of a line source set to its level at 0.2 ns, as macro::drive writes them, with the
+# supply as a number
+proc model::pwl {line level vddd} {
+    if {![regexp {pwl\(([^)]*)\)} [macro::drive $line [list 0 0 0.2e-9 $level]] -> points]} {
+        error "model: no PWL source for $line"
+    }
+    return [string map [list "{vddd}" $vddd] $points]
+}
+
+# Control lines of one case. Each line source is altered to the case's level with the same PWL
+# corners as the deck's own, so the breakpoints stay. The transient stops at the first point
+# where both rails of the last probe are above 90% of the supply, or at stop. That probe must
+# rise, because the stop takes no time condition (ngspice turns one into a breakpoint of the
+# first run), and rails that start high would end the run at once.
+proc model::case {name sources probes threshold td stop vdd} {
+    variable step
+    set lines [list "echo model case $name"]
+    dict for {source points} $sources {
+        lappend lines "alter @$source\[pwl\] = \[ [join $points] \]"
+    }
     set saved {}
-    set td [expr {$launch - 0.2e-9}]
     foreach probe $probes {
         lassign $probe tag neta netb edge
-        lappend deck [model::meas $tag $neta $netb [expr {[dict get $corner vdd] / 2}] $edge $td]
         lappend saved v($neta) v($netb)
     }
-    lappend deck ".save [join [lsort -unique $saved]]"
-    set stop [expr {$launch + ($mode eq "cal" ? 1.5e-9 : [macro::race_window])}]
-    lappend deck ".tran 2p [format %.4g $stop] 0 $step"
+    lappend lines "save [join [lsort -unique $saved]]"
+    lassign [lindex $probes end] tag neta netb edge
+    if {$edge ne "rise"} { error "model: the last probe of $name must rise, not $edge" }
+    set level [format %.6g [expr {0.9 * $vdd}]]
+    # ngspice 45 reports the stop as "Too many iterations without convergence" on this macro,
+    # and keeps every point up to it
+    lappend lines "stop when v($neta) > $level when v($netb) > $level"
+    lappend lines "tran 2p [format %.4g $stop] 0 $step"
+    lappend lines "let stopped = time\[length(time) - 1\]" "print stopped"
+    foreach probe $probes {
+        lassign $probe tag neta netb edge
+        lappend lines [model::meas $tag $neta $netb $threshold $edge $td]
+    }
+    lappend lines "rusage trantime tranpoints" "delete all" "destroy all"
+    return [join $lines \n]
+}
+
+# One ngspice session of every case, each {name challenge mode code probes}. The macro is placed
+# once, so every case shares one parse and one mismatch draw. The operating point is found with
+# every line low, because it fails at ss_cold with every challenge bit high. c, cal and t then
+# take their levels, en rises and the launch follows. Each probe is {tag rail_a rail_b edge},
+# and the last probe of a case crosses last.
+proc model::deck {corner cases} {
+    variable launch
+    set vddd [dict get $corner vddd]
+    set deck [list [macro::head "model bench" [dict get $corner header] [dict get $corner netlist]] [macro::instance]]
+    foreach line [dict keys [model::levels 0 chain 0]] { lappend deck [macro::drive $line {0 0 0.2e-9 0}] }
+    lappend deck [macro::drive en {0 0 0.5e-9 1}]
+    lappend deck [macro::drive launch [list 0 0 $launch 1]]
+
+    # Run each case
+    lappend deck .control
+    set threshold [expr {[dict get $corner vdd] / 2}]
+    set td [expr {$launch - 0.2e-9}]
+    foreach case $cases {
+        lassign $case name challenge mode code probes
+        set sources [dict create]
+        dict for {line level} [model::levels $challenge $mode $code] {
+            dict set sources vsrc_$line [model::pwl $line $level $vddd]
+        }
+        set stop [expr {$launch + ($mode eq "cal" ? 1.5e-9 : [macro::race_window])}]
+        lappend deck [model::case $name $sources $probes $threshold $td $stop [dict get $corner vdd]]
+    }
+    lappend deck .endc
     return [join $deck \n]
 }
 
-# Simulate one launch in the corner's folder and return its races in ps by probe tag
-proc model::launch {corner name challenge mode code probes} {
-    set log [macro::simulate [dict get $corner dir] $name [model::deck $corner $name $challenge $mode $code $probes]]
-    set races [dict create]
-    foreach probe $probes {
-        set tag [lindex $probe 0]
-        dict set races $tag [race::ps $log $tag]
+# Races in ps by probe tag, the stop time, the time points and the transient seconds of each
+# case from the session log, by case name
+proc model::results {text cases} {
+    set blocks [dict create]
+    set name ""
+    foreach line [split $text \n] {
+        if {[regexp {^model case (\S+)\s*$} $line -> name]} {
+            if {[dict exists $blocks $name]} { error "model: case $name appears twice in the log" }
+            dict set blocks $name ""
+            continue
+        }
+        if {$name ne ""} { dict append blocks $name $line\n }
     }
-    return $races
+    set results [dict create]
+    set points 0
+    set seconds 0.0
+    foreach case $cases {
+        lassign $case name challenge mode code probes
+        if {![dict exists $blocks $name]} { error "model: no case $name in the log" }
+        set block [dict get $blocks $name]
+        set races [dict create]
+        foreach probe $probes {
+            set tag [lindex $probe 0]
+            dict set races $tag [race::ps $block $tag]
+        }
+        set total [spice::value $block "transient timepoints"]
+        set time [spice::value $block "transient analysis time"]
+        dict set results $name [dict create races $races stopped [spice::value $block stopped] \
+            points [expr {$total - $points}] seconds [expr {$time - $seconds}]]
+        set points $total
+        set seconds $time
+    }
+    return $results
 }
 
 # Check a list of numbers of a given length
