@@ -1,6 +1,8 @@
 # Parameters of the real-number model from the macro
 
 namespace eval model {
+    variable setup 0.2e-9
+    variable enable 0.5e-9
     variable launch 1.0e-9
     variable step 10e-12
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -85,10 +87,11 @@ proc model::levels {challenge mode code} {
     return $levels
 }
 
-# Corners of a line source set to its level at 0.2 ns, as macro::drive writes them, with the
+# Corners of a line source set to its level at setup, as macro::drive writes them, with the
 # supply as a number
 proc model::pwl {line level vddd} {
-    if {![regexp {pwl\(([^)]*)\)} [macro::drive $line [list 0 0 0.2e-9 $level]] -> points]} {
+    variable setup
+    if {![regexp {pwl\(([^)]*)\)} [macro::drive $line [list 0 0 $setup $level]] -> points]} {
         error "model: no PWL source for $line"
     }
     return [string map [list "{vddd}" $vddd] $points]
@@ -133,15 +136,19 @@ proc model::case {name sources probes threshold td stop vdd} {
 # take their levels, en rises and the launch follows. Each probe is {tag rail_a rail_b edge},
 # and the last probe of a case crosses last.
 proc model::deck {corner cases} {
+    variable setup
+    variable enable
     variable launch
     set vddd [dict get $corner vddd]
     set deck [list [macro::head "model bench" [dict get $corner header] [dict get $corner netlist]] [macro::instance]]
-    foreach line [dict keys [model::levels 0 chain 0]] { lappend deck [macro::drive $line {0 0 0.2e-9 0}] }
-    lappend deck [macro::drive en {0 0 0.5e-9 1}]
+    foreach line [dict keys [model::levels 0 chain 0]] { lappend deck [macro::drive $line [list 0 0 $setup 0]] }
+    lappend deck [macro::drive en [list 0 0 $enable 1]]
     lappend deck [macro::drive launch [list 0 0 $launch 1]]
 
-    # Run each case
-    lappend deck .control
+    # Run each case. Every operating point goes straight to gmin stepping, because the direct
+    # Newton solve fails on the macro after its 100 iterations and gmin stepping then finds the
+    # same point.
+    lappend deck .control "option noopiter"
     set threshold [expr {[dict get $corner vdd] / 2}]
     set td [expr {$launch - 0.2e-9}]
     foreach case $cases {
