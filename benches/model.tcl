@@ -64,18 +64,20 @@ puts [format "model: simulated in %.0f s" $elapsed]
 set transients 0.0
 dict for {part list} $parts {
     set simulated 0.0
+    set settled 0.0
     set points 0
     set seconds 0.0
     foreach case $list {
         set result [dict get $results [lindex $case 0]]
         set simulated [expr {$simulated + [dict get $result stopped]}]
+        set settled [expr {$settled + [dict get [model::timing [lindex $case 2]] launch]}]
         incr points [dict get $result points]
         set seconds [expr {$seconds + [dict get $result seconds]}]
         puts [format "model: %s stopped at %.3f ns, %d points, %.1f s" [lindex $case 0] \
             [expr {[dict get $result stopped] * 1e9}] [dict get $result points] [dict get $result seconds]]
     }
     puts [format "model: %s, %d cases, %.2f ns simulated with %.2f ns of settling, %d points, %.1f s" \
-        $part [llength $list] [expr {$simulated * 1e9}] [expr {[llength $list] * $model::launch * 1e9}] $points $seconds]
+        $part [llength $list] [expr {$simulated * 1e9}] [expr {$settled * 1e9}] $points $seconds]
     set transients [expr {$transients + $seconds}]
 }
 puts [format "model: %.0f s went to parsing the netlist and finding %d operating points" \

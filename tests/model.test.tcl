@@ -170,10 +170,16 @@ check "code -7 loads rail B in calibration mode" [expr {[dict get $levels cal] =
 check "21 lines" [expr {[dict size $levels] == 21}] [dict keys $levels]
 fails "an unknown mode fails" {model::levels 0 walk 0} "*chain or cal*"
 fails "code 8 fails" {model::levels 0 cal 8} "*-7 to 7*"
-set high [model::pwl c3 1 1.08]
+set high [model::pwl c3 0.2e-9 1 1.08]
 check "high line as macro::drive writes it" [expr {$high eq "0 0 2e-10 0 3e-10 1.08"}] $high
-set low [model::pwl c3 0 1.08]
+set low [model::pwl c3 0.2e-9 0 1.08]
 check "low line" [expr {$low eq "0 0 2e-10 0 3e-10 0"}] $low
+set chain [model::timing chain]
+set cal [model::timing cal]
+check "calibration keeps the launch at 1 ns, chain runs launch earlier" [expr {[dict get $cal launch] == 1e-9
+    && [dict get $chain launch] < [dict get $cal launch] && [dict get $chain enable] < [dict get $chain launch] - 0.2e-9
+    && [dict get $chain setup] < [dict get $chain enable]}] "$chain, $cal"
+fails "timing of an unknown mode fails" {model::timing walk} "*chain or cal*"
 
 # Two cases in one session: rails a and b rise 5 ps apart and fall 3 ps apart the other way
 # round, then rails c and d rise 4 ps apart and end the run. The second case swaps each pair by alter.
@@ -237,11 +243,19 @@ set deck [model::deck $corner [list [list train_0x0001 0x0001 chain 0 [list {o16
 set lines [split $deck \n]
 check "one netlist and one control section" [expr {[llength [lsearch -all $lines .control]] == 1
     && [llength [lsearch -all -regexp $lines {^xm }]] == 1}] [llength $lines]
-check "two transients, the chain run stopped at 4.5 ns and calibration at 2.5 ns" \
-    [expr {[lsearch -all -inline -glob $lines "tran *"] eq {{tran 2p 4.5e-09 0 10e-12} {tran 2p 2.5e-09 0 10e-12}}}] \
+set chain_stop [format %.4g [expr {[dict get $chain launch] + 3.5e-9}]]
+check "two transients, each stopped by its race window" \
+    [expr {[lsearch -all -inline -glob $lines "tran *"] eq [list "tran 2p $chain_stop 0 10e-12" "tran 2p 2.5e-09 0 10e-12"]}] \
     [lsearch -all -inline -glob $lines "tran *"]
-check "every line set in each case" [expr {[llength [lsearch -all -glob $lines "alter *"]] == 42}] \
+check "every source set in each case" [expr {[llength [lsearch -all -glob $lines "alter *"]] == 46}] \
     [llength [lsearch -all -glob $lines "alter *"]]
+set launch [lsearch -all -inline -glob $lines "alter @vsrc_launch*"]
+check "each mode launches at its own time" [expr {$launch eq [list \
+    "alter @vsrc_launch\[pwl\] = \[ [model::pwl launch [dict get $chain launch] 1 1.2] \]" \
+    {alter @vsrc_launch[pwl] = [ 0 0 1e-09 0 1.1e-09 1.2 ]}]}] $launch
+set td [lmap line [lsearch -all -inline -glob $lines "meas *"] {regexp -inline {td=\S+} $line}]
+set early td=[format %.6g [expr {[dict get $chain launch] - 0.2e-9}]]
+check "measures start 0.2 ns before each launch" [expr {$td eq [list $early $early td=8e-10]}] $td
 set c0 [lsearch -all -inline -glob $lines "alter @vsrc_c0*"]
 check "c0 high in the chain run only" [expr {$c0 eq {{alter @vsrc_c0[pwl] = [ 0 0 2e-10 0 3e-10 1.2 ]} {alter @vsrc_c0[pwl] = [ 0 0 2e-10 0 3e-10 0 ]}}}] $c0
 set t3 [lsearch -all -inline -glob $lines "alter @vsrc_t3*"]

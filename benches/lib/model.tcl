@@ -1,9 +1,6 @@
 # Parameters of the real-number model from the macro
 
 namespace eval model {
-    variable setup 0.2e-9
-    variable enable 0.5e-9
-    variable launch 1.0e-9
     variable step 10e-12
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable figures {instances queries delta0_mean_ps delta0_sigma_ps delta1_mean_ps delta1_sigma_ps
@@ -87,18 +84,27 @@ proc model::levels {challenge mode code} {
     return $levels
 }
 
-# Corners of a line source set to its level at setup, as macro::drive writes them, with the
-# supply as a number
-proc model::pwl {line level vddd} {
-    variable setup
-    if {![regexp {pwl\(([^)]*)\)} [macro::drive $line [list 0 0 $setup $level]] -> points]} {
+# Times at which the lines take their levels, en rises and the launch rises in one mode.
+# Calibration runs keep a 1 ns settle, because a launch 0.2 ns earlier moved their skews by up to
+# 0.014 ps at ss_cold, while chain races moved by less than 0.001 ps with the launch at 0.6 ns.
+proc model::timing {mode} {
+    switch -- $mode {
+        chain { return {setup 0.2e-9 enable 0.3e-9 launch 0.6e-9} }
+        cal { return {setup 0.2e-9 enable 0.5e-9 launch 1.0e-9} }
+        default { error "model: mode must be chain or cal, not '$mode'" }
+    }
+}
+
+# Corners of a line source that steps to its level at time, as macro::drive writes them, with
+# the supply as a number
+proc model::pwl {line time level vddd} {
+    if {![regexp {pwl\(([^)]*)\)} [macro::drive $line [list 0 0 $time $level]] -> points]} {
         error "model: no PWL source for $line"
     }
     return [string map [list "{vddd}" $vddd] $points]
 }
 
-# Control lines of one case. Each line source is altered to the case's level with the same PWL
-# corners as the deck's own, so the breakpoints stay. The transient stops at the first point
+# Control lines of one case. Each source is altered to the case's levels and times. The transient stops at the first point
 # where both rails of the last probe are above 90% of the supply, or at stop. That probe must
 # rise, because the stop takes no time condition (ngspice turns one into a breakpoint of the
 # first run), and rails that start high would end the run at once.
@@ -136,27 +142,26 @@ proc model::case {name sources probes threshold td stop vdd} {
 # take their levels, en rises and the launch follows. Each probe is {tag rail_a rail_b edge},
 # and the last probe of a case crosses last.
 proc model::deck {corner cases} {
-    variable setup
-    variable enable
-    variable launch
     set vddd [dict get $corner vddd]
     set deck [list [macro::head "model bench" [dict get $corner header] [dict get $corner netlist]] [macro::instance]]
-    foreach line [dict keys [model::levels 0 chain 0]] { lappend deck [macro::drive $line [list 0 0 $setup 0]] }
-    lappend deck [macro::drive en [list 0 0 $enable 1]]
-    lappend deck [macro::drive launch [list 0 0 $launch 1]]
+    foreach line [list {*}[dict keys [model::levels 0 chain 0]] en launch] { lappend deck [macro::tie $line 0] }
 
     # Run each case. Every operating point goes straight to gmin stepping, because the direct
     # Newton solve fails on the macro after its 100 iterations and gmin stepping then finds the
     # same point.
     lappend deck .control "option noopiter"
     set threshold [expr {[dict get $corner vdd] / 2}]
-    set td [expr {$launch - 0.2e-9}]
     foreach case $cases {
         lassign $case name challenge mode code probes
+        set timing [model::timing $mode]
         set sources [dict create]
         dict for {line level} [model::levels $challenge $mode $code] {
-            dict set sources vsrc_$line [model::pwl $line $level $vddd]
+            dict set sources vsrc_$line [model::pwl $line [dict get $timing setup] $level $vddd]
         }
+        set launch [dict get $timing launch]
+        dict set sources vsrc_en [model::pwl en [dict get $timing enable] 1 $vddd]
+        dict set sources vsrc_launch [model::pwl launch $launch 1 $vddd]
+        set td [format %.6g [expr {$launch - 0.2e-9}]]
         set stop [expr {$launch + ($mode eq "cal" ? 1.5e-9 : [macro::race_window])}]
         lappend deck [model::case $name $sources $probes $threshold $td $stop [dict get $corner vdd]]
     }
