@@ -85,8 +85,8 @@ proc model::levels {challenge mode code} {
 }
 
 # Times at which the lines take their levels, en rises and the launch rises in one mode.
-# Calibration runs keep a 1 ns settle, because a launch 0.2 ns earlier moved their skews by up to
-# 0.014 ps at ss_cold, while chain races moved by less than 0.001 ps with the launch at 0.6 ns.
+# Calibration runs keep a 1 ns settle, because their skew at code 7 moved by 0.014 ps at ss_cold
+# with the launch at 0.8 ns, while chain races moved by at most 0.002 ps with it at 0.6 ns.
 proc model::timing {mode} {
     switch -- $mode {
         chain { return {setup 0.2e-9 enable 0.3e-9 launch 0.6e-9} }
@@ -104,10 +104,11 @@ proc model::pwl {line time level vddd} {
     return [string map [list "{vddd}" $vddd] $points]
 }
 
-# Control lines of one case. Each source is altered to the case's levels and times. The transient stops at the first point
-# where both rails of the last probe are above 90% of the supply, or at stop. That probe must
-# rise, because the stop takes no time condition (ngspice turns one into a breakpoint of the
-# first run), and rails that start high would end the run at once.
+# Control lines of one case. Each source is altered to the case's levels and times. The
+# transient stops at the first point where both rails of the last probe are above 90% of the
+# supply, or at stop. That probe must rise, because the stop takes no time condition (ngspice
+# turns one into a breakpoint of the first run), and rails that start high would end the run
+# at once.
 proc model::case {name sources probes threshold td stop vdd} {
     variable step
     set lines [list "echo model case $name"]
