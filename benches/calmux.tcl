@@ -4,6 +4,7 @@ set root [pwd]
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib race.tcl]
 source [file join $root benches lib macro.tcl]
+source [file join $root benches lib calmux.tcl]
 
 set corner [macro::corner]
 set dir [dict get $corner dir]
@@ -40,18 +41,23 @@ foreach {name net farads} {la la 2f lb lb 2f n11a n11a 2f n11b n11b 2f xa13 xa13
 dict for {net points} $events { lappend deck [macro::drive $net $points] }
 foreach net {c10 c11 c12 c13 c14 c15 t0 t1 t2 t3} { lappend deck [macro::tie $net 0] }
 
-# Races at the chain outputs and the arbiter inputs, integrated on a 5 ps grid in both windows
+# Races at the chain outputs and the arbiter inputs, integrated on a fine grid in both windows.
+# A 7.5 ps grid keeps every figure within 0.045 ps of the 5 ps grid over all 40 seeds and
+# corners, while 10 ps moved chain_through_ps by 0.051 ps at ff_hot.
 lappend deck [race::meas chain xcore.xa xcore.xb $mid [expr {$chain_launch - 1e-9}]]
 lappend deck [race::meas rails xcore.ra xcore.rb $mid [expr {$chain_launch - 1e-9}]]
 lappend deck [race::meas cal xcore.ra xcore.rb $mid [expr {$cal_launch - 1e-9}]]
-set length [macro::core_window]
-set cal_length [macro::cal_window]
+set length [dict get [calmux::windows $vdd] chain]
+set cal_length [dict get [calmux::windows $vdd] cal]
 lappend deck ".meas tran chain_end when v(xcore.rb)=$mid rise=1 td=[expr {$chain_launch - 1e-9}]"
 lappend deck ".meas tran cal_end when v(xcore.rb)=$mid rise=1 td=[expr {$cal_launch - 1e-9}]"
-set windows [list [expr {$chain_launch - 0.2e-9}] $length 5e-12 [expr {$cal_launch - 0.2e-9}] $cal_length 5e-12]
+set windows [list [expr {$chain_launch - 0.2e-9}] $length $calmux::step \
+    [expr {$cal_launch - 0.2e-9}] $cal_length $calmux::step]
 lappend deck [macro::grid $windows]
 lappend deck [macro::saves {xcore.xa xcore.xb xcore.ra xcore.rb}]
-lappend deck ".tran 1n [expr {4 * $window}] 0 5n"
+
+# Stop after the calibration window
+lappend deck ".tran 1n [expr {$cal_launch + $cal_length}] 0 5n"
 
 # Run, and refuse a race that ended outside its fine grid
 puts "calmux: simulating the core at $::env(SIGNOFF_CORNER)"
