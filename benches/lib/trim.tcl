@@ -50,3 +50,30 @@ proc trim::summary {skews} {
         range_b [expr {[lindex $skews 0] - [lindex $skews $zero]}]]
 }
 
+# Measure name of a code's race in the trim deck
+proc trim::tag {code} {
+    # Refuse a code outside the trim range
+    trim::bits $code
+
+    return [expr {$code < 0 ? "code_m[expr {-$code}]" : "code_p$code"}]
+}
+
+# Control block that runs one transient per code from a single parse of the netlist, so that every
+# code sees the same devices. The trim sources vt0 to vt3 are altered before each transient, which
+# then finds its own operating point. Races are read at the arbiter inputs after 0.25 ns.
+proc trim::session {codes vdd stop step} {
+    foreach {name value} [list vdd $vdd stop $stop step $step] {
+        if {![string is double -strict $value] || $value <= 0} { error "trim: $name must be a positive number, not '$value'" }
+    }
+    if {![llength $codes]} { error "trim: no codes to run" }
+    set lines [list ".control" "set noaskquit"]
+    foreach code $codes {
+        dict for {line level} [trim::bits $code] {
+            lappend lines "alter v$line dc = [expr {$level ? $vdd : 0}]"
+        }
+        lappend lines "tran 2p $stop 0 $step"
+        lappend lines [string trimleft [race::meas [trim::tag $code] xm.xcore.ra xm.xcore.rb [expr {$vdd / 2.0}] 0.25n] .]
+    }
+    lappend lines ".endc"
+    return [join $lines \n]
+}
