@@ -14,20 +14,25 @@ set vdd [dict get $corner vdd]
 spice::init $dir
 set runs 0
 
-# Run one race and return its log
+# Run one race and return its log and stop time. A race that is still undecided at the short
+# stop runs again over the whole window, so that an undecided race keeps its full settling time.
 proc race {skew} {
     global dir vdd runs
     incr runs
-    set deck [format race_%02d.cir $runs]
-    set handle [open [file join $dir $deck] w]
-    puts $handle [arbiter::race_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vdd $skew]
-    close $handle
-    return [spice::run $dir $deck [arbiter::optional]]
+    foreach stop [list [arbiter::short_stop $vdd] $arbiter::stop] suffix {"" _full} {
+        set deck [format race_%02d%s.cir $runs $suffix]
+        set handle [open [file join $dir $deck] w]
+        puts $handle [arbiter::race_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vdd $skew $stop]
+        close $handle
+        set log [spice::run $dir $deck [arbiter::optional]]
+        if {[arbiter::winner [arbiter::values $log] $vdd] ne ""} { break }
+    }
+    return [list $log $stop]
 }
 
 # True when rail A wins, judged by which output ended lower
 proc a_wins {skew} {
-    set values [arbiter::values [race $skew]]
+    set values [arbiter::values [lindex [race $skew] 0]]
     set outcome [expr {[dict get $values q_end] < [dict get $values qb_end]}]
     puts stderr "arbiter: skew [format %+.4f $skew] ps, [expr {$outcome ? "A" : "B"}] wins"
     return $outcome
@@ -47,8 +52,8 @@ if {[catch {
     # Decide 1 ps either side of it
     set wrong 0
     foreach side {a b} offset {1.0 -1.0} {
-        set log [race [expr {$switch + $offset}]]
-        set result [arbiter::judge [arbiter::values $log] $vdd $arbiter::stop]
+        lassign [race [expr {$switch + $offset}]] log stop
+        set result [arbiter::judge [arbiter::values $log] $vdd $stop]
 
         # An undecided race must still show a settling time above the limit
         if {[dict get $result later] > $arbiter::stop - 2.2e-9} {

@@ -46,6 +46,21 @@ fails missing_end {arbiter::judge [dict remove $race_a q_end] 1.2 4.2e-9} "*q_en
 fails garbled_crossing {arbiter::judge [dict replace $race_a rb_mid nan?] 1.2 4.2e-9} "*rb_mid*"
 fails no_fall {arbiter::judge [dict replace $race_a q_fall ""] 1.2 4.2e-9} "*no falling crossing*"
 
+# Winner from the final levels alone, in both orders, and none while an output is between bands
+check winner_levels_a [expr {[arbiter::winner $race_a $vdd] eq "a"}] "'[arbiter::winner $race_a $vdd]'"
+check winner_levels_b [expr {[arbiter::winner $race_b $vdd] eq "b"}] "'[arbiter::winner $race_b $vdd]'"
+set halfway [dict replace $race_a q_end 0.2]
+check winner_levels_none [expr {[arbiter::winner $halfway $vdd] eq ""}] "'[arbiter::winner $halfway $vdd]'"
+fails winner_garbled {arbiter::winner [dict replace $race_a qb_end high] 1.2} "*qb_end*"
+
+# The short stop holds the latest latching of its corner (3.29 ns at ss_cold, 1.58 ns at tt,
+# 1.17 ns at ff_hot) and stays below the whole window
+foreach supply {1.08 1.2 1.32} latched {3.29e-9 1.58e-9 1.17e-9} {
+    set short [arbiter::short_stop $supply]
+    check short_stop_$supply [expr {$short > $latched + 0.05e-9 && $short < $arbiter::stop}] "$short s at $supply V"
+}
+fails short_stop_garbled {arbiter::short_stop 1.2V} "*not a voltage*"
+
 # Slew at the middle of the edge: 0.24 V in 10 ps
 check slew [near [arbiter::slew $race_a $vdd] 24e9 1e3] "[arbiter::slew $race_a $vdd] V/s"
 fails flat_edge {arbiter::slew [dict replace $race_a ra_60 0.99e-9] 1.2} "*does not rise*"
@@ -89,6 +104,13 @@ set deck [arbiter::race_deck header.spice $leaves 1.2 -0.5]
 set lead [expr {[edge_time $deck b] - [edge_time $deck a]}]
 check deck_negative [near $lead -0.5e-12 1e-18] "B after A by $lead s"
 check deck_probes [expr {[regexp {(?n)^\.meas tran r_d trig v\(xcore\.ra\)} $deck] && [regexp {targ v\(xcore\.rb\)} $deck]}] "race from xcore.ra to xcore.rb"
+
+# A shorter stop moves the transient and the final readings with it, and the full window is the default
+check deck_full_stop [regexp {(?n)^\.tran 2p 4.2e-9 0 3e-12$} $deck] "full window"
+set deck [arbiter::race_deck header.spice $leaves 1.2 0.5 2e-9]
+check deck_short_stop [expr {[regexp {(?n)^\.tran 2p 2e-9 0 3e-12$} $deck] && [regexp {q_end find v\(q\) at=1.998e-9} $deck]}] "stop 2 ns"
+check deck_saves [regexp {(?n)^\.save v\(xcore\.ra\) v\(xcore\.rb\) v\(q\) v\(qb\)$} $deck] "saved nets"
+fails deck_garbled_stop {arbiter::race_deck header.spice $leaves 1.2 0.5 2ns} "*stop*"
 fails deck_garbled {arbiter::race_deck header.spice $leaves 1.2 one} "*skew*"
 file delete -force $folder
 

@@ -9,15 +9,17 @@ namespace eval arbiter {
     variable edge 0.4e-9
     variable stop 4.2e-9
     variable band 0.1
+    variable largest_step 3e-12
 }
 
 # Deck of one race of the core; skew is t_B - t_A at the core inputs in ps
-proc arbiter::race_deck {header netlist vdd skew} {
+proc arbiter::race_deck {header netlist vdd skew {stop {}}} {
     variable root
     variable edge
-    variable stop
     variable band
-    foreach {name value} [list vdd $vdd skew $skew] {
+    variable largest_step
+    if {$stop eq ""} { set stop $arbiter::stop }
+    foreach {name value} [list vdd $vdd skew $skew stop $stop] {
         if {![string is double -strict $value]} { error "arbiter: $name is not a number: '$value'" }
     }
     set half [expr {$vdd / 2.0}]
@@ -54,8 +56,10 @@ proc arbiter::race_deck {header netlist vdd skew} {
         "xoutbuf q qb resp resp_n vdda vssa elkarb_outbuf" \
         "cresp resp vssa 5f" "cresp_n resp_n vssa 5f"
 
-    # Probes
-    lappend lines ".tran 2p $stop" [race::meas r xcore.ra xcore.rb $half] \
+    # Probes. A 3 ps largest step keeps the skews within 0.02 ps and the settling times within
+    # 0.6 % of a 2 ps step at tt and ss_cold, while 4 ps moved settle_ns by 0.95 % at ss_cold.
+    lappend lines ".save v(xcore.ra) v(xcore.rb) v(q) v(qb)" ".tran 2p $stop 0 $largest_step" \
+        [race::meas r xcore.ra xcore.rb $half] \
         ".meas tran ra_mid when v(xcore.ra)=$half rise=1" \
         ".meas tran rb_mid when v(xcore.rb)=$half rise=1" \
         ".meas tran ra_40 when v(xcore.ra)=[expr {0.4 * $vdd}] rise=1" \
@@ -68,6 +72,14 @@ proc arbiter::race_deck {header netlist vdd skew} {
     }
     lappend lines ".end"
     return [join $lines \n]
+}
+
+# Stop of a first, shorter run of a race. Every race of the bisection has latched by 3.3 ns at
+# ss_cold, 2.7 ns at ss_hot and 1.6 ns at tt, so only a race that is still undecided here needs
+# the whole window.
+proc arbiter::short_stop {vdd} {
+    if {![string is double -strict $vdd] || $vdd <= 0} { error "arbiter: supply is not a voltage: '$vdd'" }
+    return [expr {$vdd < 1.1 ? 3.4e-9 : 2.0e-9}]
 }
 
 # Measures of a race that may fail without voiding it
@@ -94,19 +106,15 @@ proc arbiter::judge {values vdd stop} {
             error "arbiter: no usable value for $name"
         }
     }
-    set low [expr {$band * $vdd}]
     set high [expr {(1 - $band) * $vdd}]
     set later [expr {max([dict get $values ra_mid], [dict get $values rb_mid])}]
-    set q [dict get $values q_end]
-    set qb [dict get $values qb_end]
 
     # Decide from the final levels
-    if {$q < $low && $qb > $high} {
-        set winner a
+    set winner [arbiter::winner $values $vdd]
+    if {$winner eq "a"} {
         set falling q
         set holding qb
-    } elseif {$qb < $low && $q > $high} {
-        set winner b
+    } elseif {$winner eq "b"} {
         set falling qb
         set holding q
     } else {
@@ -123,6 +131,24 @@ proc arbiter::judge {values vdd stop} {
         set settled [expr {max($settled, $rise)}]
     }
     return [dict create winner $winner later $later settle [expr {max(0.0, $settled - $later)}]]
+}
+
+# Winner from the final output levels: a where q ended low and qb high, b the other way round,
+# and empty while neither output has reached its band
+proc arbiter::winner {values vdd} {
+    variable band
+    foreach name {q_end qb_end} {
+        if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
+            error "arbiter: no usable value for $name"
+        }
+    }
+    set low [expr {$band * $vdd}]
+    set high [expr {(1 - $band) * $vdd}]
+    set q [dict get $values q_end]
+    set qb [dict get $values qb_end]
+    if {$q < $low && $qb > $high} { return a }
+    if {$qb < $low && $q > $high} { return b }
+    return ""
 }
 
 # Slew in V/s at the middle of rail A's rising edge

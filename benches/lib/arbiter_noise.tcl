@@ -71,7 +71,7 @@ proc arbiter_noise::term {dir header {netlist {}}} {
     set output [spice::value $log onoise_total]
 
     # Take the input slew from a race of the core
-    arbiter_noise::write $dir arbiter_slew.cir [arbiter::race_deck $header $netlist $vdd 0]
+    arbiter_noise::write $dir arbiter_slew.cir [arbiter::race_deck $header $netlist $vdd 0 [arbiter::short_stop $vdd]]
     set values [arbiter::values [spice::run $dir arbiter_slew.cir [arbiter::optional]]]
     set slew [arbiter::slew $values $vdd]
 
