@@ -38,7 +38,12 @@ for {set k 1} {$k <= 16} {incr k} {
 }
 lappend probes calmux1a [macro::core_net $netlist xcalmux.da] calmux1b [macro::core_net $netlist xcalmux.db]
 lappend probes calmux2a xm.xcore.ra calmux2b xm.xcore.rb
-lappend deck ".tran 2p 12n 0 5p" ".control" "run"
+set nets {}
+foreach {name net} $probes { lappend nets $net }
+lappend deck [macro::saves $nets]
+
+# Stop once the arbiter inputs have crossed, by 7.6 ns at ss_cold and 5.7 ns at tt
+lappend deck ".tran 2p [expr {$vdd < 1.1 ? "8.2n" : "6.2n"}] 0 5p" ".control" "run"
 foreach {name net} $probes {
     lappend deck "let slope_$name = deriv(v($net))"
     lappend deck "meas tran slew_$name find slope_$name when v($net)=$mid cross=1 td=$launch_at"

@@ -47,4 +47,18 @@ set parts [noise::own $log {x1.* x2.* x3.* x4.*}]
 check "parts add up to the total" [expr {abs($parts - $total) < 1e-3 * $total}] "$parts against $total V"
 check "a latched point fails" [catch {noise::biased "v(out) = 1.19" out 0.6 0.005}] "error raised"
 
+# Four inverters in series, whose gain puts the switching point within a few uV of src
+set deck [list "* noise bias test, four inverters" \
+    ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" \
+    "vdd vdd 0 1.2"]
+foreach input {src n1 n2 n3} output {n1 n2 n3 out} {
+    lappend deck "xn$output $output $input 0 0 sg13_lv_nmos w=1u l=0.13u" "xp$output $output $input vdd vdd sg13_lv_pmos w=2u l=0.13u"
+}
+lappend deck [noise::control out 0.6 0 1.2] ".end"
+set handle [open [file join $work chain.sp] w]
+puts $handle [join $deck \n]
+close $handle
+set log [spice::run $work chain.sp]
+check "four inverters land on the switching point" [expr {![catch {noise::biased $log out 0.6 0.001} level]}] "$level V"
+
 check::summary

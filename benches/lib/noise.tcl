@@ -8,17 +8,18 @@ namespace eval noise {
 # Sources that drive node src, and control lines that set it so that a net sits at the threshold,
 # then run .noise there. Three sources in series hold the coarse, fine and finest parts of the
 # level, because ngspice hands a measured value on with six digits only, and four inverters in
-# series need the level to about 1e-10 V.
+# series need the level to about 1e-10 V. The 1 mV sweep leaves the level within one step and
+# the 5 uV sweep within about 0.1 uV, so each finer sweep spans only a little more than that.
 proc noise::control {net threshold low high} {
     set lines [list "vsrc1 src src1 dc 0 ac 1" "vsrc2 src1 src2 dc 0" "vsrc3 src2 0 dc 0"]
     lappend lines ".control" "set noaskquit"
     lappend lines "dc vsrc1 $low $high 1m"
     lappend lines "meas dc level1 find v-sweep when v($net)=$threshold"
     lappend lines "set level = \"\$&level1\"" "alter vsrc1 dc = \$level"
-    lappend lines "dc vsrc2 -2m 2m 1u"
+    lappend lines "dc vsrc2 -1.1m 1.1m 5u"
     lappend lines "meas dc level2 find v-sweep when v($net)=$threshold"
     lappend lines "set level = \"\$&level2\"" "alter vsrc2 dc = \$level"
-    lappend lines "dc vsrc3 -2u 2u 1n"
+    lappend lines "dc vsrc3 -1u 1u 5n"
     lappend lines "meas dc level3 find v-sweep when v($net)=$threshold"
     lappend lines "set level = \"\$&level3\"" "alter vsrc3 dc = \$level"
     lappend lines "op" "print v($net)"
