@@ -48,9 +48,10 @@ lappend deck ".meas tran energy_pj param='-supply*vdd*[expr {$period * 1e12}]'"
 lappend deck ".save i(vdda)"
 
 # Tighten the tolerance for this average alone: at reltol 1e-3 the trapezoidal supply current
-# read 2.4 uW high at tt, against runs at 1e-4 that agree within 0.12 uW with gear
+# read 2.4 uW high at tt, against runs at 1e-4 that agree within 0.12 uW with gear. A largest
+# step of 2 ns moves the average by 0.04 uW from 0.5 ns, and 5 ns by 0.44 uW.
 lappend deck ".option reltol=1e-4"
-lappend deck ".tran 1n [format %.4g [expr {$to + 1e-9}]] 0 0.5n"
+lappend deck ".tran 1n [format %.4g [expr {$to + 1e-9}]] 0 2n"
 
 puts "power: simulating $queries queries at $::env(SIGNOFF_CORNER), challenges [lmap word $words {format %04X $word}]"
 set log [macro::simulate $dir power [join $deck \n]]

@@ -135,8 +135,10 @@ proc sweep::deck {header netlist c vdd period} {
         }
     }
 
+    # A 3 ps largest step keeps every race within 0.013 ps of a 2 ps step at tt and ss_cold. At
+    # 4 ps the ss_cold run stopped with a time step too small at its last point.
     lappend lines ".option method=gear reltol=1e-4" ".save v(ia) v(ib) v(oa) v(ob)"
-    lappend lines ".tran 1p [format %.6e [expr {[lindex $starts end] + $period}]] 0 2p"
+    lappend lines ".tran 1p [format %.6e [expr {[lindex $starts end] + $period}]] 0 3p"
     return [join $lines \n]
 }
 
