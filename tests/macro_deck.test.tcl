@@ -12,26 +12,13 @@ set line [macro::saves {xm.xcore.xa xm.xcore.xb resp}]
 check saves [expr {$line eq ".save v(xm.xcore.xa) v(xm.xcore.xb) v(resp)"}] $line
 fails saves_nothing {macro::saves {}} "*no net to save*"
 
-# The slow corners keep the long calibration window, tt and ff_hot take the short one
-foreach vdd {1.08 1.2 1.32} expected {1.5e-9 1e-9 1e-9} {
-    set ::env(SIGNOFF_VDD) $vdd
-    set window [macro::cal_window]
-    check cal_window_$vdd [expr {$window == $expected}] "$window s at $vdd V"
-}
-
-# Chain windows hold the chain outputs' crossing at each supply: 4.6 ns after the launch at
-# ss_cold, 2.7 ns at tt and 1.8 ns at ff_hot, with the window starting 0.2 ns before the launch
+# Chain windows hold the chain outputs' crossing at each supply, 4.6 ns after the launch at
+# ss_cold, 2.7 ns at tt and 1.8 ns at ff_hot, and the arbiter inputs' 0.3 ns later, with the
+# window starting 0.2 ns before the launch
 foreach vdd {1.08 1.2 1.32} crossing {4.6e-9 2.7e-9 1.8e-9} {
     set ::env(SIGNOFF_VDD) $vdd
     set window [macro::race_window]
-    check race_window_$vdd [expr {$window - 0.2e-9 - 0.1e-9 > $crossing && $window - 0.2e-9 < $crossing + 1.2e-9}] "$window s at $vdd V"
-}
-
-# Core windows must hold the calmux race at ss_cold (2.0 ns after launch) and tt (1.2 ns)
-foreach vdd {1.08 1.2} crossing {2.0e-9 1.2e-9} {
-    set ::env(SIGNOFF_VDD) $vdd
-    set window [macro::core_window]
-    check core_window_$vdd [expr {$window - 0.3e-9 > $crossing}] "$window s at $vdd V"
+    check race_window_$vdd [expr {$window - 0.2e-9 - 0.1e-9 > $crossing && $window - 0.2e-9 < $crossing + 0.7e-9}] "$window s at $vdd V"
 }
 
 # Walk table: lines of the walked code from the controller's code and the slot, t0's table first
@@ -48,8 +35,9 @@ check walk_code_p1 [expr {[lmap slot {0 2 6} {walked $table 9 $slot}] eq {-2 0 4
 check walk_code_m5 [expr {[lmap slot {0 5 6} {walked $table 5 $slot}] eq {-7 -2 -1}}] [lmap slot {0 5 6} {walked $table 5 $slot}]
 check walk_past_end [expr {[walked $table 9 7] == 0}] [walked $table 9 7]
 
-# Calibration grids start at the launch and end where the calibration window ends
-foreach vdd {1.08 1.2} length {1.3e-9 0.8e-9} {
+# Calibration grids start at the launch and hold the arbiter's decision: 1.05 ns after the
+# launch at ss_cold, 0.53 ns at tt
+foreach vdd {1.08 1.2 1.32} length {1.15e-9 0.65e-9 0.65e-9} {
     set ::env(SIGNOFF_VDD) $vdd
     lassign [macro::cal_grid 1e-6] start span step
     check cal_grid_$vdd [expr {$start == 1e-6 && abs($span - $length) < 1e-15 && $step == 20e-12}] [macro::cal_grid 1e-6]
@@ -57,6 +45,6 @@ foreach vdd {1.08 1.2} length {1.3e-9 0.8e-9} {
 
 # A corner without its supply fails
 unset ::env(SIGNOFF_VDD)
-fails cal_window_no_supply {macro::cal_window} "*SIGNOFF_VDD*"
+fails cal_grid_no_supply {macro::cal_grid 1e-6} "*SIGNOFF_VDD*"
 
 check::summary

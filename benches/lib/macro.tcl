@@ -105,23 +105,12 @@ proc macro::simulate {dir name text {may_fail {}}} {
 
 # Length of the chain race window, from 0.2 ns before the launch. The chain outputs cross about
 # 1.8 ns after the launch at ff_hot, 2.7 ns at tt and 4.6 ns at ss_cold, and the arbiter inputs
-# 0.3 to 0.5 ns later.
+# 0.3 to 0.5 ns later. The window ends once the arbiter inputs have crossed.
 proc macro::race_window {} {
     set vdd $::env(SIGNOFF_VDD)
     if {$vdd < 1.1} { return 5e-9 }
-    if {$vdd > 1.25} { return 2.6e-9 }
-    return 3.5e-9
-}
-
-# Calibration-mode race window of a controller run. At tt and ff_hot the rails cross about
-# 0.35 ns after launch and the arbiter settles within 0.2 ns, so the fine grid ends at 1 ns.
-proc macro::cal_window {} {
-    return [expr {$::env(SIGNOFF_VDD) < 1.1 ? 1.5e-9 : 1e-9}]
-}
-
-# Race window of the launch driver, two stages and the core, as the calmux bench feeds it
-proc macro::core_window {} {
-    return [expr {$::env(SIGNOFF_VDD) < 1.1 ? 3e-9 : 2e-9}]
+    if {$vdd > 1.25} { return 2.4e-9 }
+    return 3.3e-9
 }
 
 # Save line for the nets that a deck measures; ngspice otherwise keeps every node of the
@@ -133,11 +122,13 @@ proc macro::saves {nets} {
     return ".save [join $vectors]"
 }
 
-# Fine grid of a calibration-mode race, from the launch to where the calibration window ends.
-# The path from lc to the arbiter is three gates long, so a 20 ps grid keeps its skew within
-# about 0.02 ps of a 10 ps grid at tt and ss_cold, at half the time points.
+# Fine grid of a calibration-mode race, from the launch until the arbiter has settled. The
+# arbiter inputs cross 0.26 ns after the launch at ff_hot, 0.34 ns at tt and 0.51 ns at ss_cold,
+# and the arbiter settles 0.11, 0.19 and 0.54 ns later. The path from lc to the arbiter is three
+# gates long, so a 20 ps grid keeps its skew within about 0.02 ps of a 10 ps grid.
 proc macro::cal_grid {launch} {
-    return [list $launch [expr {[macro::cal_window] - 0.2e-9}] 20e-12]
+    set length [expr {$::env(SIGNOFF_VDD) < 1.1 ? 1.15e-9 : 0.65e-9}]
+    return [list $launch $length 20e-12]
 }
 
 # Reset, calibrate and query with the controller in d_cosim; returns the clocks, code, bits and races.
