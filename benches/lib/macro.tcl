@@ -4,6 +4,11 @@ namespace eval macro {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable pins {launch en cal c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 t0 t1 t2 t3}
     variable walk_slots 7
+
+    # Grid of a chain race in a controller run. Against transients at a 0.5 ps largest step, four
+    # challenges of one sample race within 0.08 ps at tt and 0.25 ps at ss_cold on a 25 ps grid,
+    # and within 0.18 ps at both on a 20 ps grid, with a fifth fewer time points.
+    variable chain_step 25e-12
 }
 
 # Read the corner from the environment that signoff sets
@@ -138,6 +143,7 @@ proc macro::cal_grid {launch} {
 # in step with calibration near the switching point. The transient ends at the last sample read.
 proc macro::controlled {dir name header netlist challenges {walk 0}} {
     variable walk_slots
+    variable chain_step
     set vddd $::env(SIGNOFF_VDDD)
     set mid [expr {$::env(SIGNOFF_VDD) / 2}]
     set logic [expr {$vddd / 2}]
@@ -160,7 +166,7 @@ proc macro::controlled {dir name header netlist challenges {walk 0}} {
     set index 0
     set last [dict get $plan settled]
     foreach evaluation [dict get $plan evaluations] {
-        lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] [macro::race_window] 20e-12
+        lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] [macro::race_window] $chain_step
         set sample [expr {[dict get $evaluation sample] - 1e-9}]
         lappend deck ".meas tran resp_$index find v(resp) at=$sample"
         lappend deck ".meas tran respn_$index find v(resp_n) at=$sample"
@@ -318,10 +324,9 @@ proc macro::walk_logic {dir slots} {
 }
 
 # Breakpoints every step inside each {start length step} window, so that races are integrated
-# finely while the rest of a long transient runs at its own step. Calibration-mode races, which
-# calibration and the trim walk decide near the switching point, take a 10 ps grid. Chain races,
-# judged against a 3 ps threshold, take 20 ps, which moves them by about 0.15 ps and shortens a
-# controller run on the extracted core.
+# finely while the rest of a long transient runs at its own step. Each breakpoint restarts the
+# integration at first order with a tenth of the step, so a grid costs about four time points a
+# step.
 proc macro::grid {windows} {
     set points {}
     set level 0
