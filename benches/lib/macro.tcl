@@ -3,7 +3,7 @@
 namespace eval macro {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable pins {launch en cal c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 t0 t1 t2 t3}
-    variable walk_slots 7
+    variable walk_slots 5
 
     # Grid of a chain race in a controller run. Against transients at a 0.5 ps largest step, four
     # challenges of one sample race within 0.08 ps at tt and 0.25 ps at ss_cold on a 25 ps grid,
@@ -154,7 +154,7 @@ proc macro::controlled {dir name header netlist challenges {walk 0}} {
     # Place the macro first so that its mismatch draws do not depend on the bench around it
     set deck [list [macro::head "$name, controller run" $header $netlist] [macro::instance]]
     set mixed [expr {$walk ? {launch en cal t0 t1 t2 t3} : {}}]
-    lappend deck [ctrl::netlist $dir $challenges $slots $mixed]
+    lappend deck [ctrl::netlist $dir $challenges $slots $mixed 0]
     lappend deck ".meas tran cal_off when v(cal)=$logic fall=1"
     foreach bit {t0 t1 t2 t3} {
         lappend deck ".meas tran code_$bit find v($bit) at=[dict get $plan settled]"
@@ -166,7 +166,7 @@ proc macro::controlled {dir name header netlist challenges {walk 0}} {
     set index 0
     set last [dict get $plan settled]
     foreach evaluation [dict get $plan evaluations] {
-        lappend windows [expr {[dict get $evaluation launch] - 0.2e-9}] [macro::race_window] $chain_step
+        lappend windows [dict get $evaluation launch] [expr {[macro::race_window] - 0.2e-9}] $chain_step
         set sample [expr {[dict get $evaluation sample] - 1e-9}]
         lappend deck ".meas tran resp_$index find v(resp) at=$sample"
         lappend deck ".meas tran respn_$index find v(resp_n) at=$sample"
