@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff rules layout layout-plot datasheet demo crossings sensitivity flow model-records logic cal-records times clean
+.PHONY: all netlist rtl check tests signoff rules layout layout-plot datasheet demo crossings sensitivity flow model-records logic cal-records times values clean
 
 all: netlist rtl
 
@@ -65,6 +65,11 @@ cal-records:
 # Time of each bench and run of the last sign-off, from its run folders
 times:
 	$(TCLSH) benches/times.tcl
+
+# Row figures of an earlier sign-off against the last one, for example
+# make values BEFORE=/path/to/earlier/build/signoff/elkarb/spec/values.csv
+values:
+	$(TCLSH) benches/values.tcl $(BEFORE) build/signoff/elkarb/spec/values.csv
 
 clean:
 	rm -rf build
