@@ -243,7 +243,7 @@ set deck [model::deck $corner [list [list train_0x0001 0x0001 chain 0 [list {o16
 set lines [split $deck \n]
 check "one netlist and one control section" [expr {[llength [lsearch -all $lines .control]] == 1
     && [llength [lsearch -all -regexp $lines {^xm }]] == 1}] [llength $lines]
-set chain_stop [format %.4g [expr {[dict get $chain launch] + 3.5e-9}]]
+set chain_stop [format %.4g [expr {[dict get $chain launch] + [macro::race_window]}]]
 check "two transients, each stopped by its race window" \
     [expr {[lsearch -all -inline -glob $lines "tran *"] eq [list "tran 2p $chain_stop 0 10e-12" "tran 2p 2.5e-09 0 10e-12"]}] \
     [lsearch -all -inline -glob $lines "tran *"]
