@@ -28,12 +28,12 @@ proc walked {table controller slot} {
     foreach line {0 1 2} { incr code [expr {[string index $table [expr {$line * 128 + $index}]] << $line}] }
     return [expr {([string index $table [expr {3 * 128 + $index}]] ? 1 : -1) * $code}]
 }
-set table [macro::walk_table 5]
+set table [macro::walk_table 3]
 check walk_table_size [expr {[string length $table] == 512 && [regexp {^[01]+$} $table]}] [string length $table]
-check walk_code_0 [expr {[lmap slot {0 2 4} {walked $table 0 $slot}] eq {-2 0 2}}] [lmap slot {0 2 4} {walked $table 0 $slot}]
-check walk_code_p1 [expr {[lmap slot {0 1 4} {walked $table 9 $slot}] eq {-1 0 3}}] [lmap slot {0 1 4} {walked $table 9 $slot}]
-check walk_code_m5 [expr {[lmap slot {0 2 4} {walked $table 5 $slot}] eq {-7 -5 -3}}] [lmap slot {0 2 4} {walked $table 5 $slot}]
-check walk_past_end [expr {[walked $table 9 5] == 0 && [walked $table 9 7] == 0}] [walked $table 9 5]
+check walk_code_0 [expr {[lmap slot {0 1 2} {walked $table 0 $slot}] eq {-1 0 1}}] [lmap slot {0 1 2} {walked $table 0 $slot}]
+check walk_code_p1 [expr {[lmap slot {0 1 2} {walked $table 9 $slot}] eq {0 1 2}}] [lmap slot {0 1 2} {walked $table 9 $slot}]
+check walk_code_m5 [expr {[lmap slot {0 1 2} {walked $table 5 $slot}] eq {-6 -5 -4}}] [lmap slot {0 1 2} {walked $table 5 $slot}]
+check walk_past_end [expr {[walked $table 9 3] == 0 && [walked $table 9 7] == 0}] [walked $table 9 3]
 
 # Calibration grids start at the launch and hold the arbiter's decision: 1.05 ns after the
 # launch at ss_cold, 0.53 ns at tt

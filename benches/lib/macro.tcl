@@ -3,7 +3,7 @@
 namespace eval macro {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable pins {launch en cal c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 t0 t1 t2 t3}
-    variable walk_slots 5
+    variable walk_slots 3
 
     # Grid of a chain race in a controller run. Against transients at a 0.5 ps largest step, four
     # challenges of one sample race within 0.08 ps at tt and 0.25 ps at ss_cold on a 25 ps grid,
