@@ -51,7 +51,7 @@ set cases [concat {*}[dict values $parts]]
 puts "model: [llength $cases] cases at $::env(SIGNOFF_CORNER) in one ngspice session"
 set started [clock milliseconds]
 if {[catch {
-    set log [macro::simulate $dir model [model::deck $corner $cases]]
+    set log [macro::simulate $dir model [model::deck $corner $cases [model::nodesets $corner $dir]]]
     set results [model::results $log $cases]
 } message]} {
     puts stderr "model: $message"

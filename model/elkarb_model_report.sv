@@ -28,6 +28,10 @@ module elkarb_model_report;
     real lsb;
     real mean0, sigma0, mean1, sigma1;
 
+    // Bit margin of a noiseless evaluation at trim code 0, less its chain race: the model's skew()
+    // less its offset, without racing the chain a second time
+    real bias;
+
     logic [15:0] query [];
     integer      pattern [];
     real         partial [0:159];
@@ -113,11 +117,6 @@ module elkarb_model_report;
         sigma = $sqrt(square / 15.0);
     endtask
 
-    // Bit margin of one noiseless evaluation at trim code 0, from its chain race: the model's
-    // skew() less its offset, without racing the chain a second time
-    function automatic real margin_of(input real race);
-        return race + model.d_cal + model.trim(4'h0) - model.offset;
-    endfunction
 
     // Bits that differ between the stored margins and the same margins with timing noise
     function automatic integer noisy_flips(input real noise);
@@ -221,18 +220,21 @@ module elkarb_model_report;
             model.d0 = d0_sample;
             model.d_cal = d_cal_sample;
             model.offset = residual();
+            bias = model.d_cal + model.trim(4'h0) - model.offset;
             tabulate();
             if (!(fast_race(0) - model.race(query[0]) < 1.0e-9 && model.race(query[0]) - fast_race(0) < 1.0e-9)) begin
                 $display("model: FAILED tabulated race %f and race() %f disagree on instance %0d",
                          fast_race(0), model.race(query[0]), i);
                 $fatal(1);
             end
+            // Read the partial sums in place, because a function call costs Icarus as much
+            // as the sum itself over the million evaluations
             ones = 0;
             for (int j = 0; j < queries; j++) begin
-                value = fast_race(j);
+                value = partial[pattern[3 * j]] + partial[pattern[3 * j + 1]] + partial[pattern[3 * j + 2]];
                 race_sum[j] += value;
                 race_square[j] += value * value;
-                margin[i * queries + j] = margin_of(value);
+                margin[i * queries + j] = value + bias;
                 if (margin[i * queries + j] > 0.0) begin
                     ones++;
                     ones_of_query[j]++;
@@ -254,7 +256,8 @@ module elkarb_model_report;
             tabulate();
             for (int j = 0; j < queries; j++) begin
                 old_margin = margin[i * queries + j];
-                if ((old_margin > 0.0) != (margin_of(fast_race(j)) > 0.0))
+                value = partial[pattern[3 * j]] + partial[pattern[3 * j + 1]] + partial[pattern[3 * j + 2]];
+                if ((old_margin > 0.0) != (value + bias > 0.0))
                     drift_flips++;
             end
         end

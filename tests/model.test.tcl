@@ -229,6 +229,13 @@ fails "a garbled race fails" {model::results [regsub {up_d\s+=\s+\S+} $text {up_
 fails "a case twice fails" {model::results "$text\n$text" $cases} "*twice*"
 fails "a log without counts fails" {model::results [regsub -all {Transient timepoints} $text {points}] $cases} "*no value*"
 
+# Nodesets from the node voltages that wrnodev writes
+set written "* Intermediate Transient Solution\n* Circuit: * model bench\n.ic v(vdda) = 1.2\n.ic v(xm.xs1.ya) = 3.01762e-07\n"
+check "nodesets from node voltages" [expr {[model::nodeset_lines $written] eq ".nodeset v(vdda) = 1.2\n.nodeset v(xm.xs1.ya) = 3.01762e-07"}] \
+    [model::nodeset_lines $written]
+fails "a garbled node voltage fails" {model::nodeset_lines ".ic v(vdda) = high"} "*unreadable node voltage*"
+fails "no node voltage fails" {model::nodeset_lines "* only a comment"} "*no node voltage*"
+
 # Whole deck: the macro once, then one transient per case, stopped on its last probe
 puts "model: session deck"
 set ::env(SIGNOFF_VDD) 1.2

@@ -137,20 +137,48 @@ proc model::case {name sources probes threshold td stop vdd} {
     return [join $lines \n]
 }
 
+# The macro with every line low, which is the operating point of every case
+proc model::rest {corner title} {
+    set deck [list [macro::head $title [dict get $corner header] [dict get $corner netlist]] [macro::instance]]
+    foreach line [list {*}[dict keys [model::levels 0 chain 0]] en launch] { lappend deck [macro::tie $line 0] }
+    return $deck
+}
+
+# Node voltages of the operating point, as .nodeset lines. The direct Newton solve fails on the
+# macro after its 100 iterations, so this one operating point goes straight to gmin stepping,
+# and every case of the session then starts from its node voltages and converges in a few.
+proc model::nodesets {corner dir} {
+    set path [file join [file normalize $dir] operating_point.txt]
+    set deck [model::rest $corner "model bench, operating point"]
+    lappend deck .control "option noopiter" op "wrnodev $path" .endc
+    macro::simulate $dir operating_point [join $deck \n]
+    return [model::nodeset_lines [spice::slurp $path]]
+}
+
+# .nodeset lines from the .ic lines that ngspice's wrnodev writes
+proc model::nodeset_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\*} $line] || [string trim $line] eq ""} { continue }
+        if {![regexp {^\.ic v\(([^)]+)\) = (\S+)$} $line -> node value] || ![string is double -strict $value]} {
+            error "model: unreadable node voltage '$line'"
+        }
+        lappend lines ".nodeset v($node) = $value"
+    }
+    if {![llength $lines]} { error "model: no node voltage in the operating point" }
+    return [join $lines \n]
+}
+
 # One ngspice session of every case, each {name challenge mode code probes}. The macro is placed
 # once, so every case shares one parse and one mismatch draw. The operating point is found with
-# every line low, because it fails at ss_cold with every challenge bit high. c, cal and t then
-# take their levels, en rises and the launch follows. Each probe is {tag rail_a rail_b edge},
-# and the last probe of a case crosses last.
-proc model::deck {corner cases} {
+# every line low, because it fails at ss_cold with every challenge bit high, from the nodesets
+# that model::nodesets gives. c, cal and t then take their levels, en rises and the launch
+# follows. Each probe is {tag rail_a rail_b edge}, and the last probe of a case crosses last.
+proc model::deck {corner cases {nodesets {}}} {
     set vddd [dict get $corner vddd]
-    set deck [list [macro::head "model bench" [dict get $corner header] [dict get $corner netlist]] [macro::instance]]
-    foreach line [list {*}[dict keys [model::levels 0 chain 0]] en launch] { lappend deck [macro::tie $line 0] }
-
-    # Run each case. Every operating point goes straight to gmin stepping, because the direct
-    # Newton solve fails on the macro after its 100 iterations and gmin stepping then finds the
-    # same point.
-    lappend deck .control "option noopiter"
+    set deck [model::rest $corner "model bench"]
+    if {$nodesets ne ""} { lappend deck $nodesets }
+    lappend deck .control
     set threshold [expr {[dict get $corner vdd] / 2}]
     foreach case $cases {
         lassign $case name challenge mode code probes
