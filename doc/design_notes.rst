@@ -445,8 +445,9 @@ chain-mode minus calibration-mode difference at code 0.
 
 The model bench (``signoff sim signoff/elkarb.toml model``) takes every
 parameter from the extracted macro at the corner and sample that signoff
-gives it. It runs one short transient per launch, each deck placing the
-macro first, so that all of them draw the same mismatch:
+gives it. It parses the macro once for each sample and runs one short
+transient for each case from that ngspice session, altering the sources
+between them, so that all of them draw the same mismatch:
 
 * ten training challenges, probing every stage's outputs and its gate
   outputs (ya, yb), the launch driver's rail inverter inputs and ra/rb:
@@ -508,8 +509,8 @@ because the compression of the drawn stage (see Split select lines) bends
 with the race and is not a fixed gain: the model bench at tt gave 0.62 and
 3.15 (``signoff sim signoff/elkarb.toml model --corner tt``, extracted
 split stage and core), and the figures of every corner are in the README
-from the sign-off run. Each sample takes about 6 minutes of one core at tt
-on the extracted macro, against 3 on the schematic.
+from the sign-off run. Each sample takes about 3.5 minutes of one core at
+tt on the extracted macro (see Simulation time).
 
 The planted fault tests/faults/stage_cross_gate_wide.patch draws rail A's
 crossed gate 1.8 um wide instead of 0.9 um in the schematic and the layout
@@ -547,6 +548,235 @@ Two behaviours of the model matter when you write a case:
 ``make cal-records`` repeats the calibration over 1,000 offsets at each
 corner's trim step and writes the calibration records (model, no timing
 noise).
+
+Simulation time
+---------------
+
+CI must finish within 35 minutes on 8 cores and 200 CPU minutes, because CI
+has 120 minutes and a later machine may have 2 cores. Every run of a bench is
+one ngspice thread, so its CPU time is the span of its run folder's file
+times. ``make times`` prints that span for every bench and run of the last
+sign-off, the planted faults and the other configurations included. Eight
+copies of one short deck started together on the eight cores took 12.6 to
+13.8 s of CPU each, against 14.6 s for one alone, so the spans do not depend
+on how many runs share the machine.
+
+Where a controller run spends its time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice spends about 90 % of a macro run evaluating the 854 PSP devices of
+the macro, about 5 ms for each Newton iteration, at three iterations a time
+point, so the time follows the number of time points. The table counts them
+by phase in the macro deck of tt seed 2 before the cuts and of tt seed 1
+after them (each deck run alone with ``.option acct`` and its time vector
+written to a raw file).
+
+==========================================  =============  =============
+Phase (points a window)                     Before         After
+==========================================  =============  =============
+Chain races, 16 windows                     12,496 (781)   8,924 (558)
+Calibration races, 12 windows               5,393 (449)    1,840 (153)
+Trim walk races                             6,698 (15 x    458 (3 x 153)
+                                            447)
+Chain edge after a calibration-mode window  2,275          1,300
+Launch falling                              5,201          3,648
+en rising and falling                       2,899          1,999
+Reset and rest                              1,341          1,007
+Accepted time points                        36,303         19,176
+Rejected time points                        3,542          2,701
+Analysis time                               643 s          304 s
+==========================================  =============  =============
+
+A breakpoint grid is what makes a race window dear. After each breakpoint
+ngspice takes a first-order step of a tenth of the grid and then doubles
+its step, so a grid costs about four time points a step. The launch's
+falling edge is integrated at its own step of 20 to 40 ps. With trtol 20 a
+whole run took no less time, and with reltol 2e-3 it took 7 % less but
+moved chain races by up to 0.32 ps, so neither was taken. A largest step
+of 25 ns at rest, instead of 5 ns, makes the controller's Icarus image see
+time run backwards and stop the run.
+
+What was cut
+~~~~~~~~~~~~
+
+``macro``, ``hadamard``
+   Calibration-mode races (calibration and walk) are integrated on a 20 ps
+   grid from the launch until the arbiter has settled, 0.65 ns at tt and
+   ff_hot and 1.15 ns at the slow corners, instead of a 10 ps grid from
+   0.2 ns before the launch for 1 or 1.5 ns. Chain races are integrated on
+   a 25 ps grid from the launch until the arbiter inputs have crossed,
+   3.1 ns at tt, 2.2 ns at ff_hot and 4.8 ns at the slow corners, instead
+   of a 20 ps grid from 0.2 ns before the launch for 3.5 or 5 ns. The
+   walk takes three codes around the code that calibration chose, and
+   code 0 where it fits, from a lookup table on the controller's own trim
+   lines and the slot number, instead of all 15, and only the two seeds
+   that the residual rows read walk. The controller's status outputs stay
+   digital, and a run ends at its last sample. The chain outputs'
+   crossings are checked to lie inside their window.
+``model``
+   The 29 cases of a sample run in one ngspice session, with the sources
+   altered between transients, and each transient stops once the rails of
+   its last probe have risen. One operating point, found by gmin stepping,
+   gives the node voltages from which every case's operating point
+   converges in four iterations instead of about 250. Chain-mode cases
+   launch at 0.6 ns instead of 1 ns. The model report reads its partial
+   sums in place, which gives the same report in two thirds of the time.
+``calmux``, ``trim``, ``noise``, ``arbiter``, ``spread``, ``sweep``, ``power``
+   Each transient stops after its last crossing. The trim codes run from
+   one session. The calmux grid is 7.5 ps instead of 5 ps, trim takes a
+   4 ps largest step, arbiter and sweep 3 ps instead of 2 ps, and power
+   2 ns instead of 0.5 ns. An arbiter race first runs to a short stop, and
+   only an undecided race is run again over the whole window. The noise
+   bench's bias sweeps are narrower.
+
+Each step size was taken as the largest that leaves the bench's figures
+within 1 % (0.05 ps for a time difference) of the figures before the cuts,
+at tt and ss_cold, on seed 1 where the bench is sampled. Steps that broke
+it were not taken: a 25 or 40 ps calibration grid (0.12 ps at tt, 0.10 ps
+at ss_cold), a 12 ps largest step in the model bench (err_ratio 5 %, a
+gate-output race 0.54 ps), a 10 ps calmux grid (0.051 ps), a 6 ps trim
+step (0.057 ps), a 4 ps arbiter step (settling 0.95 %), a 12 ps spread
+step (0.056 ps) and 6 ps in the noise slews (a slew 1.6 %).
+
+Chain races of a controller run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A chain race of a controller run cannot be held within 0.05 ps of an
+earlier run by any change to that run, because the chain carries the
+integration of one evaluation into the next. Leaving the controller's
+status outputs digital, which removes breakpoints but no grid point of any
+race window, moved chain races at tt by up to 0.23 ps, and the first
+queries after calibration move when only the calibration windows change.
+The chain-race grid was therefore compared with a converged reference: one
+chain race of the macro, launched alone, integrated with a 0.5 ps largest
+step at reltol 1e-4 (short decks of the extracted macro, tt seed 2 and
+ss_cold seed 1). The table gives each grid's error in ps.
+
+=========  ==========  ==========  =====  =====  =====  =====  =====
+Corner     Challenge   Reference   10 ps  20 ps  25 ps  30 ps  40 ps
+=========  ==========  ==========  =====  =====  =====  =====  =====
+tt         0xAAAA      3.888       +0.11  +0.08  -0.01  -0.18  +0.30
+tt         0x1234      -30.839     -0.10  +0.08  -0.07  +0.34  -0.09
+tt         0xF0F0      -29.788            +0.14  +0.08  -0.17  +0.77
+tt         0x5555      -52.568            +0.18  +0.01         +0.57
+ss_cold    0xAAAA      45.211             -0.10  -0.14  -0.07  +0.17
+ss_cold    0x5555      90.052             -0.18  -0.25  -0.21  -0.04
+ss_cold    0xF0F0      15.025             +0.01  -0.13  -0.41  +0.14
+=========  ==========  ==========  =====  =====  =====  =====  =====
+
+The error of a breakpoint grid does not fall steadily with the step, so
+the 25 ps grid was taken because it stays as close to the reference as the
+20 ps grid, within 0.25 ps, with a fifth fewer points. A transient with a
+10 ps largest step and no grid, as the model bench takes, lands within
+0.003 ps of the reference on 0xAAAA at tt with half the points of the
+20 ps grid, but ngspice has no largest step that applies inside windows
+alone. Every row figure of the macro and Hadamard benches kept its value
+or stayed within tolerance, while the chain races that they print moved by
+up to 0.51 ps (see Row figures before and after).
+
+Time records
+~~~~~~~~~~~~
+
+Before the cuts, a whole ``make check`` of the tree as it landed, in a
+clean clone on 5 of the 8 cores, took 97.3 minutes and 379.3 CPU minutes.
+After them, the CI run of this tree (``bash .ci/run`` on a clean clone with
+an empty HOME, on 8 cores) took 26.3 minutes and 173.6 CPU minutes. Both
+records come from ``make times`` on those runs' build/signoff folders, in
+CPU seconds summed over the runs, with the longest run in parentheses.
+
+======================================  ===========  ===========
+Bench                                   Before       After
+======================================  ===========  ===========
+macro, 12 runs                          8344 (841)   3574 (373)
+hadamard, 8 runs                        4525 (691)   2642 (415)
+model, 8 runs                           2990 (435)   1226 (189)
+model under stage_cross_gate_wide, 8    3318 (578)   1132 (176)
+calmux, 40 runs                         899 (31)     416 (13)
+trim, 4 runs                            801 (206)    250 (68)
+noise, 4 runs                           678 (179)    205 (55)
+arbiter, 4 runs                         616 (166)    260 (80)
+arbiter of elkarb_core, 3 runs          562 (198)    190 (84)
+spread, 40 runs                         411 (12)     328 (9)
+sweep, 2 runs                           114 (68)     71 (43)
+power, flow, idle, logic, stage         154          127
+All runs                                23,412       10,421
+======================================  ===========  ===========
+
+Each run in seconds, by corner and then by seed, before the cuts:
+
+.. code-block:: text
+
+   macro      ff_hot 561 573; ss_cold 838 841; ss_hot 794 771; tt 657 659 663 665 653 669
+   hadamard   ff_hot 567 626; ss_cold 691 686; ss_hot 649 661; tt 339 306
+   model      ff_hot 332 310; ss_cold 435 420; ss_hot 408 408; tt 348 329
+   model, fault stage_cross_gate_wide
+              ff_hot 578 562; ss_cold 384 386; ss_hot 415 396; tt 282 315
+   calmux     ff_hot 18 16 17 18 19 17 17 17 16 18; ss_cold 29 31 29 27 29 26 25 27 26 31;
+              ss_hot 24 26 26 28 26 26 24 24 24 23; tt 18 18 16 21 21 18 21 21 22 19
+   trim       ff_hot 206; ss_cold 200; ss_hot 202; tt 193
+   noise      ff_hot 166; ss_cold 169; ss_hot 179; tt 164
+   arbiter    ff_hot 140; ss_cold 157; ss_hot 153; tt 166
+   arbiter, elkarb_core
+              ff_hot 180; ss_cold 198; tt 184
+   spread     tt 10 10 9 10 12 9 10 10 11 9 10 11 11 10 11 11 11 11 9 11
+                 9 10 9 10 10 10 9 11 10 10 9 12 11 9 11 10 12 11 11 11
+   sweep      ss_cold 68; tt 46
+   power 68, flow 66, idle 10, logic 0, logic_reset 1, stage 5 2 2
+
+and after them:
+
+.. code-block:: text
+
+   macro      ff_hot 240 241; ss_cold 369 373; ss_hot 360 355; tt 288 285 266 270 262 265
+   hadamard   ff_hot 330 331; ss_cold 415 415; ss_hot 395 402; tt 177 177
+   model      ff_hot 106 107; ss_cold 189 189; ss_hot 176 179; tt 140 140
+   model, fault stage_cross_gate_wide
+              ff_hot 99 103; ss_cold 176 173; ss_hot 166 164; tt 126 125
+   calmux     ff_hot 9 9 9 8 8 8 8 8 8 8; ss_cold 13 12 12 12 12 12 12 12 12 12;
+              ss_hot 12 11 12 12 11 12 12 13 13 13; tt 9 9 9 9 9 9 9 10 9 9
+   trim       ff_hot 63; ss_cold 68; ss_hot 67; tt 52
+   noise      ff_hot 47; ss_cold 55; ss_hot 55; tt 48
+   arbiter    ff_hot 50; ss_cold 80; ss_hot 78; tt 52
+   arbiter, elkarb_core
+              ff_hot 52; ss_cold 84; tt 54
+   spread     tt 8 8 8 8 9 8 7 8 9 7 8 9 8 9 8 8 9 8 8 8
+                 9 8 8 9 8 8 8 8 8 8 8 7 9 9 8 9 9 8 8 8
+   sweep      ss_cold 43; tt 28
+   power 51, flow 57, idle 8, logic 1, logic_reset 0, stage 3 3 4
+
+The macro runs at tt seeds 3 to 6 walk no trim code, which is why they are
+shorter than seeds 1 and 2.
+
+Row figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make values BEFORE=...`` sets the row figures of the sign-off before the
+cuts beside those of the CI run above, one line for every row, corner and
+seed. Of its 128 lines, 51 are unchanged and 77 moved within 1 % or
+0.05 ps, and none moved further. The table gives the largest move of each
+row that moved.
+
+======================  =======  ==============  ===================
+Row                     Values   Largest move    From, to
+======================  =======  ==============  ===================
+calmux_path             40       0.037 ps        0.195, 0.231 ps
+power                   1        0.039 uW        57.848, 57.809 uW
+cal_residual            8        0.020 ps        0.613, 0.633 ps
+cal_offset_before       8        0.010 ps        -0.307, -0.317 ps
+trim_lsb                4        0.009 ps        0.678, 0.687 ps
+stage_additivity_cold   1        0.004 ps        5.070, 5.075 ps
+arbiter_settle          4        0.002 ns        0.539, 0.537 ns
+stage_additivity        1        0.002 ps        4.125, 4.123 ps
+model_agreement         8        0.0003          2.0683, 2.0680
+model_uniformity        8        0.0001 %        50.0095, 50.0094 %
+======================  =======  ==============  ===================
+
+chain_spread, timing_noise, arbiter_decides, cal_clocks, function,
+function_typical, hadamard_bits, idle_current and the logic and flow rows
+print the same figures. Beside the rows, the chain races that the macro
+and Hadamard benches print moved by up to 0.51 ps (macro, tt seed 5) for
+the reason given above, and the Hadamard bits and the codes that
+calibration chose did not change.
 
 Design failures
 ---------------
@@ -616,7 +846,8 @@ Chain slower and spread lower once extracted
    extracted stage lowers the spread further, to 17.6 ps. The extracted
    figures stand, and the ratio still meets the specification's 10. The
    extracted devices also make a controller run about 2.5 times longer,
-   which is why chain races are integrated on a 20 ps grid.
+   which is why chain races are integrated on a coarser grid than
+   calibration races (see Simulation time).
 
 Calibration mux chain path at ss_cold
    A run of the macro bench at ss_cold over six seeds (more than the two
@@ -739,8 +970,9 @@ Calibration mux bench on the whole macro
    The calmux bench ran 40 transients of the whole macro (10 seeds at four
    corners), about 110 minutes of one core. It now runs the extracted core
    alone, fed at xa13 and xb13 by the launch driver and stages 11 and 12,
-   with lc from the launch driver, and integrates its races on a 5 ps
-   grid, about 17 minutes in all. With no mismatch at tt it agrees with
+   with lc from the launch driver, and integrated its races on a 5 ps
+   grid, about 17 minutes in all. The grid is now 7.5 ps (see Simulation
+   time). With no mismatch at tt it agrees with
    the whole-macro bench within 0.005 ps (-0.0020 against -0.0062 ps). Its
    mismatch draws differ from the macro's, so the per-seed figures differ
    from earlier runs.
@@ -758,7 +990,8 @@ One transient for every launch of the model bench
    transient per launch, with a 10 ps largest step, takes about 2.3
    minutes at tt and 3 minutes at ss_cold, and the 0xAAAA race of seed 1 at tt
    (-38.218 ps) equals the spread bench's, so the decks share the
-   mismatch draw.
+   mismatch draw. Those transients now run from one ngspice session for
+   each sample, which gives the same figures (see Simulation time).
 
 Model parameters left unset in Icarus
    The model's parameter loader matched names with a case statement on a

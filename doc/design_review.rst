@@ -248,3 +248,30 @@ changed to split select lines and read again. No limit was eased.
      - minor
      - Marker removed; one record file per attempt in doc/attempts.
      - signoff reads the records of the locked rows
+
+Review of the split-line stage as drawn
+---------------------------------------
+
+The landed split-line stage was read as netlists, sweeps and a whole CI run
+on a clean clone. Its findings on the drawn stage are the work of the next
+changes. The one on CI time is answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R19
+     - CI took 88.9 minutes beside other simulations and 562 CPU minutes, so
+       a machine of 4 cores or fewer would pass CI's 120 minutes.
+     - serious
+     - Each controller, model and short deck runs only the time its
+       figures read, on the largest step that keeps every row figure
+       within 1 % or 0.05 ps (design notes, Simulation time). A clean clone
+       now takes 26.3 minutes and 173.6 CPU minutes, with no row, sample or
+       corner dropped.
+     - ``make times`` and ``make values``; CI time in the closing note

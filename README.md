@@ -32,7 +32,7 @@ The race is D = t_B - t_A at the chain outputs xa and xb. A positive D means rai
 
 ## Results
 
-Every figure below comes from a whole run of `signoff run signoff/elkarb.toml` on this tree, at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot), except the calmux row, which was run again with `signoff sim` after its bench was mended (see the design notes). The stage and the core (stages 13 to 16, calmux, trim and arbiter) are simulated from their extracted layouts, with capacitance only. The launch driver, the output buffer and the wires between the other stages come from the schematic. Seeds are the fixed mismatch samples 1, 2 and so on.
+Every figure below comes from the whole run of `signoff run signoff/elkarb.toml` in the CI run of this tree on a clean clone, at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot). The stage and the core (stages 13 to 16, calmux, trim and arbiter) are simulated from their extracted layouts, with capacitance only. The launch driver, the output buffer and the wires between the other stages come from the schematic. Seeds are the fixed mismatch samples 1, 2 and so on.
 
 | Row | Specification | Figure | Met |
 |---|---|---|---|
@@ -41,16 +41,16 @@ Every figure below comes from a whole run of `signoff run signoff/elkarb.toml` o
 | spread over noise | at least 10 | 9.26 (18.0 ps over 1.94 ps) | no |
 | arbiter_decides | 0 wrong | 0 at every corner | yes |
 | arbiter_settle | at most 2 ns | 0.19 (tt), 0.54 (ss_cold), 0.38 (ss_hot), 0.11 ns (ff_hot) | yes |
-| trim_lsb | at most 2 ps | 0.41 (tt), 0.68 (ss_cold), 0.72 (ss_hot), 0.26 ps (ff_hot) | yes |
+| trim_lsb | at most 2 ps | 0.42 (tt), 0.69 (ss_cold), 0.72 (ss_hot), 0.26 ps (ff_hot) | yes |
 | cal_clocks | at most 64 | 27 in every run | yes |
-| cal_residual | at most 1.5 ps | 0.40 and 0.38 (tt), 0.47 and 0.61 (ss_cold), 0.51 and 0.66 (ss_hot), 0.27 and 0.24 ps (ff_hot) | yes |
+| cal_residual | at most 1.5 ps | 0.39 and 0.38 (tt), 0.46 and 0.63 (ss_cold), 0.51 and 0.66 (ss_hot), 0.25 and 0.25 ps (ff_hot) | yes |
 | cal_offset_before | reported | -0.33 to +0.26 ps over all runs | |
 | function | 0 failures | 0 at every corner, 2 seeds each | yes |
 | function_typical | 0 failures at tt | 0 over 6 seeds | yes |
 | hadamard_bits | 0 flips | 1 at ss_cold seed 1, 1 at ss_hot seed 1, 1 at ff_hot seeds 1 and 2 | no, out of reach |
 | power | at most 60 uW at tt | 57.8 uW, 8 changed challenge bits a query | yes |
 | idle_current (stretch) | at most 100 nA at ff_hot | 2.16 uA | no |
-| calmux_path (the project's own) | at most 1 ps, 10 seeds, every corner | 1.85 (tt), 4.84 (ss_cold), 3.56 (ss_hot), 0.85 ps (ff_hot), core alone fed by stages 11 and 12 | no |
+| calmux_path (the project's own) | at most 1 ps, 10 seeds, every corner | 1.86 (tt), 4.86 (ss_cold), 3.55 (ss_hot), 0.84 ps (ff_hot), core alone fed by stages 11 and 12 | no |
 | stage_additivity, stage_additivity_cold (the project's own) | at most 0.2 ps at tt, 0.3 ps at ss_cold | 4.12 and 5.07 ps (extracted stage), 0.105 and 0.175 ps on the schematic | no |
 | model_agreement | err_ratio at most 1, 2 seeds, every corner | 0.62 and 3.15 (tt), 1.61 and 1.47 (ss_cold), 2.07 and 2.53 (ss_hot), 0.65 and 1.78 (ff_hot) | no |
 | model_uniformity (stretch) | 45 to 55 %, 2 seeds, every corner | 49.8 to 50.7 % (model on the extracted parameters) | yes |
@@ -81,7 +81,7 @@ Run the tests: the project's own tests of its Tcl measurements and controller, t
 make check
 ```
 
-`make check` takes about an hour on an 8-core machine and is over its budget of 35 minutes and 200 CPU minutes: the last whole `signoff run signoff/elkarb.toml` here took 72 minutes and 412 CPU minutes (user time), while other simulations shared the machine. Most of it is the macro bench (12 controller runs), the Hadamard bench (8, each with a second controller run at tt except at tt itself), the model bench (29 short transients a sample, 8 samples, and 8 more under the planted wide-gate fault), which run the whole macro in ngspice at every corner and seed that the rows name.
+The CI run of this tree (`bash .ci/run` on a clean clone with an empty HOME, `make check` and `make datasheet`) took 26.3 minutes on this 8-core machine and 173.6 CPU minutes (user time). Every run of a bench is one ngspice thread, so a machine with 2 cores needs about 90 minutes. The five longest benches, summed over their runs, are the macro bench (59.6 CPU minutes over 12 controller runs, 6.2 minutes the longest), the Hadamard bench (44.0 over 8 runs, each but those at tt with a second controller run at tt), the model bench (20.4 over 8 samples), the model bench again under the planted wide-gate fault (18.9) and the calmux bench (6.9 over 40 runs). The design notes (Simulation time) give where each run spends its time points. After a sign-off, `make times` prints the time of every bench and run from its run folders, and `make values BEFORE=path/to/values.csv` sets the row figures of an earlier sign-off beside the last one's.
 
 Sweep the race through one stage. `signoff sim signoff/elkarb.toml sweep --corner tt` runs four extracted stages in series without mismatch, launches rail B from 40 ps before to 40 ps after rail A at both levels of c and on both edges, and prints g_worst_ps, the largest change of the stage's output race against its input race.
 
