@@ -35,6 +35,10 @@ check walk_code_p1 [expr {[lmap slot {0 1 2} {walked $table 9 $slot}] eq {0 1 2}
 check walk_code_m5 [expr {[lmap slot {0 1 2} {walked $table 5 $slot}] eq {-6 -5 -4}}] [lmap slot {0 1 2} {walked $table 5 $slot}]
 check walk_past_end [expr {[walked $table 9 3] == 0 && [walked $table 9 7] == 0}] [walked $table 9 3]
 
+# Chain grids start at the launch and end where the race window ends
+set ::env(SIGNOFF_VDD) 1.2
+check chain_grid [expr {[macro::chain_grid 1e-6] eq [list 1e-6 [expr {3.3e-9 - 0.2e-9}] 25e-12]}] [macro::chain_grid 1e-6]
+
 # Calibration grids start at the launch and hold the arbiter's decision: 1.05 ns after the
 # launch at ss_cold, 0.53 ns at tt
 foreach vdd {1.08 1.2 1.32} length {1.15e-9 0.65e-9 0.65e-9} {

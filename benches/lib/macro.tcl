@@ -127,6 +127,12 @@ proc macro::saves {nets} {
     return ".save [join $vectors]"
 }
 
+# Fine grid of a chain race in a controller run, from the launch to where the race window ends
+proc macro::chain_grid {launch} {
+    variable chain_step
+    return [list $launch [expr {[macro::race_window] - 0.2e-9}] $chain_step]
+}
+
 # Fine grid of a calibration-mode race, from the launch until the arbiter has settled. The
 # arbiter inputs cross 0.26 ns after the launch at ff_hot, 0.34 ns at tt and 0.51 ns at ss_cold,
 # and the arbiter settles 0.11, 0.19 and 0.54 ns later. The path from lc to the arbiter is three
@@ -143,7 +149,6 @@ proc macro::cal_grid {launch} {
 # in step with calibration near the switching point. The transient ends at the last sample read.
 proc macro::controlled {dir name header netlist challenges {walk 0}} {
     variable walk_slots
-    variable chain_step
     set vddd $::env(SIGNOFF_VDDD)
     set mid [expr {$::env(SIGNOFF_VDD) / 2}]
     set logic [expr {$vddd / 2}]
@@ -166,7 +171,7 @@ proc macro::controlled {dir name header netlist challenges {walk 0}} {
     set index 0
     set last [dict get $plan settled]
     foreach evaluation [dict get $plan evaluations] {
-        lappend windows [dict get $evaluation launch] [expr {[macro::race_window] - 0.2e-9}] $chain_step
+        lappend windows {*}[macro::chain_grid [dict get $evaluation launch]]
         set sample [expr {[dict get $evaluation sample] - 1e-9}]
         lappend deck ".meas tran resp_$index find v(resp) at=$sample"
         lappend deck ".meas tran respn_$index find v(resp_n) at=$sample"
@@ -213,9 +218,9 @@ proc macro::controlled {dir name header netlist challenges {walk 0}} {
         lappend bits $resp
         lappend undecided [expr {$resp == $resp_n}]
         lappend races [race::ps $log eval$k]
-        set launch [dict get [lindex [dict get $plan evaluations] $k] launch]
+        lassign [macro::chain_grid [dict get [lindex [dict get $plan evaluations] $k] launch]] launch length
         foreach rail {xa xb} {
-            race::within $log eval${k}_$rail $launch [expr {[macro::race_window] - 0.2e-9}] 0.1e-9
+            race::within $log eval${k}_$rail $launch $length 0.1e-9
         }
     }
     set result [dict create clocks $clocks code $code bits $bits undecided $undecided races $races]
