@@ -629,6 +629,13 @@ What was cut
    only an undecided race is run again over the whole window. The noise
    bench's bias sweeps are narrower.
 
+A planted fault reruns its row at every corner. The logic fault reruns
+the logic bench, which takes about a second, and the core's two faults are
+caught by LVS of the core. The wide crossed gate moves only the model's
+figures, so it stays on the model bench, where the cuts above bring its
+eight reruns from 55 to 19 CPU minutes. It is still not caught, because
+model_agreement misses without it too.
+
 Each step size was taken as the largest that leaves the bench's figures
 within 1 % (0.05 ps for a time difference) of the figures before the cuts,
 at tt and ss_cold, on seed 1 where the bench is sampled. Steps that broke
