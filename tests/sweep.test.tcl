@@ -91,4 +91,66 @@ close $handle
 fails "statistical library fails" {sweep::nominal_header [file join $work stat.spice] [file join $work out.spice]} "*statistical*"
 fails "missing corner file fails" {sweep::nominal_header [file join $work none.spice] [file join $work out.spice]} "*missing*"
 
+# Offsets over each corner's range, zero in the middle
+set offsets [sweep::offsets tt]
+check "nine offsets at tt" [expr {[llength $offsets] == 9}] $offsets
+check "tt reaches 45 ps" [expr {abs([lindex $offsets end] - 45e-12) < 1e-18 && abs([lindex $offsets 0] + 45e-12) < 1e-18}] $offsets
+check "zero offset in the middle" [expr {[lindex $offsets 4] == 0}] $offsets
+check "ss_cold reaches 85 ps" [expr {abs([lindex [sweep::offsets ss_cold] end] - 85e-12) < 1e-18}] [sweep::offsets ss_cold]
+fails "unknown corner fails" {sweep::offsets nokit_corner} "*no race range*"
+check "name of zero offset" [expr {[sweep::name g 0 rise [lindex $offsets 4]] eq "g_c0_rise_p0_ps"}] [sweep::name g 0 rise 0.0]
+
+# Points of a stage with gains a0 and a1 at c low and high, a bend k x^2 and an offset b, over
+# received races -40 to 40 ps. A crossing stage receives -d_in.
+proc stage_points {gains bend offset} {
+    set points {}
+    foreach c {0 1} gain $gains {
+        foreach edge {rise fall} {
+            foreach x {-40.0 -20.0 0.0 20.0 40.0} {
+                set d_in [expr {$c ? -$x : $x}]
+                set d_out [expr {$gain * $x + $bend * $x * $x + $offset}]
+                lappend points [list $c $edge [expr {$d_in * 1e-12}] [sweep::gain $c $d_in $d_out] $d_in $d_out]
+            }
+        }
+    }
+    return $points
+}
+
+# A straight line leaves no residual and reads its gain and offset
+set fit [sweep::fit [stage_points {1.03 1.03} 0.0 0.25]]
+check "equal gains read 1.03" [expr {abs([dict get $fit gain 0 rise] - 1.03) < 1e-9 && abs([dict get $fit gain 1 fall] - 1.03) < 1e-9}] [dict get $fit gain]
+check "equal gains, no split" [expr {[dict get $fit split rise] < 1e-9 && [dict get $fit split fall] < 1e-9}] [dict get $fit split]
+check "straight line, no residual" [expr {[dict get $fit residual] < 1e-9}] [dict get $fit residual]
+check "g(0) is the offset" [expr {abs([dict get $fit g0 1 rise] - 0.25) < 1e-9}] [dict get $fit g0]
+
+# A known bend: k x^2 over -40..40 leaves a line through the mean of x^2 (800 k), so the worst
+# residual is 800 k at x = 0 and at the ends
+set fit [sweep::fit [stage_points {1.0 1.0} 0.0005 0.0]]
+check "bend leaves 0.4 ps" [expr {abs([dict get $fit residual] - 0.4) < 1e-9}] [dict get $fit residual]
+check "bend keeps gain 1" [expr {abs([dict get $fit common rise] - 1.0) < 1e-9}] [dict get $fit common]
+
+# Unequal gains at the two c levels, in both orders: split 0.02, and one line over both levels
+# leaves 0.01 x 40 = 0.4 ps at the ends
+foreach gains {{1.00 1.02} {1.02 1.00}} {
+    set fit [sweep::fit [stage_points $gains 0.0 0.0]]
+    check "gains $gains split by 0.02" [expr {abs([dict get $fit split fall] - 0.02) < 1e-9}] [dict get $fit split]
+    check "gains $gains read per level" [expr {abs([dict get $fit gain 0 rise] - [lindex $gains 0]) < 1e-9 && abs([dict get $fit gain 1 rise] - [lindex $gains 1]) < 1e-9}] [dict get $fit gain]
+    check "gains $gains leave 0.4 ps" [expr {abs([dict get $fit residual] - 0.4) < 1e-9}] [dict get $fit residual]
+    check "gains $gains worst at an end" [expr {abs([lindex [dict get $fit where] 2]) == 40.0}] [dict get $fit where]
+}
+
+# g(0) interpolated between the races either side of zero
+check "g(0) between -1 and 3" [expr {abs([sweep::at_zero {{3.0 0.5} {-1.0 0.1}}] - 0.2) < 1e-9}] [sweep::at_zero {{3.0 0.5} {-1.0 0.1}}]
+fails "no race below zero fails" {sweep::at_zero {{1.0 0.1} {2.0 0.2}}} "*either side*"
+
+# Missing and garbled points fail
+set full [stage_points {1.0 1.0} 0.0 0.0]
+set no_high_fall [lsearch -all -inline -not -regexp $full {^1 fall }]
+fails "missing c high falling points fail" {sweep::fit $no_high_fall} "*no points for c = 1, fall*"
+fails "two points of a group fail" {sweep::fit [lrange $full 0 1]} "*fewer than 3*"
+set garbled [lreplace $full 3 3 {0 rise 0 0.0 nan 1.0}]
+fails "garbled race fails" {sweep::fit $garbled} "*not numeric*"
+fails "short point fails in the fit" {sweep::fit {{0 rise 0 0.1}}} "*malformed*"
+fails "equal races fail" {sweep::line {{1.0 2.0} {1.0 3.0}}} "*do not differ*"
+
 check::summary

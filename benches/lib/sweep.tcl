@@ -1,9 +1,19 @@
 # Race sweep through one stage
 
 namespace eval sweep {
-    # Launch offsets of rail B after rail A at the sources, in s
-    variable offsets {-40e-12 -30e-12 -20e-12 -10e-12 0 10e-12 20e-12 30e-12 40e-12}
     variable edges {rise fall}
+
+    # Largest input race of each corner in s, 2.5 times the chain spread there (18 ps at tt,
+    # about 34 ps at the slow corners and 11 ps at ff_hot by the model's stage sigmas)
+    variable ranges {tt 45e-12 ss_cold 85e-12 ss_hot 85e-12 ff_hot 30e-12}
+}
+
+# Launch offsets of rail B after rail A at the sources, nine steps over the corner's range
+proc sweep::offsets {corner} {
+    variable ranges
+    if {![dict exists $ranges $corner]} { error "sweep: no race range for corner $corner" }
+    set range [dict get $ranges $corner]
+    return [lmap k {-4 -3 -2 -1 0 1 2 3 4} {expr {$k * $range / 4.0}}]
 }
 
 # Copy a corner file with every mismatch library swapped for its nominal section
@@ -78,6 +88,7 @@ proc sweep::worst {points} {
 # Figure name of one point: g_c1_fall_m20_ps for c high, falling edge, rail B launched 20 ps early
 proc sweep::name {figure c edge offset} {
     set ps [expr {round($offset * 1e12)}]
+    if {$ps == 0} { set ps 0 }
     set sign [expr {$ps < 0 ? "m" : "p"}]
     return "${figure}_c${c}_${edge}_$sign[expr {abs($ps)}]_ps"
 }
@@ -96,8 +107,7 @@ proc sweep::source {net times half} {
 
 # Deck of one challenge level: two driving stages, the stage under test and a load stage,
 # launched once per offset. The driving and load stages keep c low.
-proc sweep::deck {header netlist c vdd period} {
-    variable offsets
+proc sweep::deck {header netlist c vdd period offsets} {
     set half [expr {$period / 2.0}]
     set threshold [expr {$vdd / 2.0}]
     set lines [list "* race sweep, c = $c" ".include $header" ".include $netlist"]
@@ -143,8 +153,7 @@ proc sweep::deck {header netlist c vdd period} {
 }
 
 # Points {c edge offset g} and the races of one challenge level read from its log
-proc sweep::points {log c} {
-    variable offsets
+proc sweep::points {log c offsets} {
     set points {}
     for {set k 0} {$k < [llength $offsets]} {incr k} {
         foreach edge {rise fall} {
@@ -154,4 +163,93 @@ proc sweep::points {log c} {
         }
     }
     return $points
+}
+
+# Least-squares line through points {x y}: slope and intercept
+proc sweep::line {pairs} {
+    set n [llength $pairs]
+    if {$n < 2} { error "sweep: a line needs two points, not $n" }
+    set sx 0.0
+    set sy 0.0
+    foreach pair $pairs {
+        lassign $pair x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+    }
+    set mx [expr {$sx / $n}]
+    set my [expr {$sy / $n}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach pair $pairs {
+        lassign $pair x y
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+    }
+    if {$sxx <= 0.0} { error "sweep: the races of a line do not differ" }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$my - $slope * $mx}]]
+}
+
+# Gained race at zero input race, interpolated between the points either side of zero
+proc sweep::at_zero {pairs} {
+    set below {}
+    set above {}
+    foreach pair [lsort -real -index 0 $pairs] {
+        lassign $pair x
+        if {$x <= 0.0} { set below $pair }
+        if {$x >= 0.0 && ![llength $above]} { set above $pair }
+    }
+    if {![llength $below] || ![llength $above]} { error "sweep: no input race either side of zero" }
+    lassign $below x1 g1
+    lassign $above x2 g2
+    if {$x2 == $x1} { return $g1 }
+    return [expr {$g1 + ($g2 - $g1) * (0.0 - $x1) / ($x2 - $x1)}]
+}
+
+# Straight lines through the races of points {c edge offset g d_in d_out}. A crossing stage
+# receives the input race turned, so each point is read as d_out against s d_in, s = -1 at c
+# high. Returns per edge the gain of each c level, their split, one line over both levels and
+# the worst residual from it, and g(0) of each c level and edge.
+proc sweep::fit {points} {
+    variable edges
+    set groups [dict create]
+    foreach point $points {
+        if {[llength $point] < 6} { error "sweep: malformed point: $point" }
+        lassign $point c edge offset g d_in d_out
+        foreach value [list $d_in $d_out] {
+            # Tcl reads NaN and Inf as doubles
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "sweep: point is not numeric: $point"
+            }
+        }
+        if {$c ni {0 1} || $edge ni $edges} { error "sweep: malformed point: $point" }
+        set received [expr {$c ? -$d_in : $d_in}]
+        dict lappend groups [list $c $edge] [list $received $d_out $d_in [expr {$d_out - $received}]]
+    }
+
+    set result [dict create residual -1.0 where {}]
+    foreach edge $edges {
+        set both {}
+        foreach c {0 1} {
+            if {![dict exists $groups [list $c $edge]]} { error "sweep: no points for c = $c, $edge" }
+            set group [dict get $groups [list $c $edge]]
+            if {[llength $group] < 3} { error "sweep: [llength $group] points for c = $c, $edge, fewer than 3" }
+            lassign [sweep::line [lmap item $group {lrange $item 0 1}]] slope
+            dict set result gain $c $edge $slope
+            dict set result g0 $c $edge [sweep::at_zero [lmap item $group {lrange $item 2 3}]]
+            foreach item $group { lappend both [list {*}[lrange $item 0 1] $c] }
+        }
+        dict set result split $edge [expr {abs([dict get $result gain 0 $edge] - [dict get $result gain 1 $edge])}]
+        lassign [sweep::line [lmap item $both {lrange $item 0 1}]] slope intercept
+        dict set result common $edge $slope
+        foreach item $both {
+            lassign $item x y c
+            set residual [expr {abs($y - $slope * $x - $intercept)}]
+            if {$residual > [dict get $result residual]} {
+                dict set result residual $residual
+                dict set result where [list $c $edge $x]
+            }
+        }
+    }
+    return $result
 }
