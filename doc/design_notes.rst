@@ -147,11 +147,12 @@ rail B's crossed gate) use c_a and cb_a, the four that touch ib use c_b
 and cb_b, and each buffer is drawn on its own rail's side of the axis.
 
 The race-sweep bench (``signoff sim signoff/elkarb.toml sweep``) runs
-four stages in series without mismatch, launches rail B from 40 ps before
-to 40 ps after rail A at both levels of c and on both edges, and prints
+four stages in series without mismatch, launches rail B up to 40 ps
+before and after rail A at both levels of c and on both edges, and prints
 the worst change g of the stage's output race against its input race
-(a crossing stage turns the race). The rows stage_additivity (0.2 ps at
-tt) and stage_additivity_cold (0.3 ps at ss_cold) hold it.
+(a crossing stage turns the race). The first rows held that raw change at
+0.2 ps (tt) and 0.3 ps (ss_cold). The table below gives the raw g of
+those runs. The rows that replaced them are in The drawn stage.
 
 ==========================  ==========  ==========  ==========  ==========
 Stage                       tt, sch.    ss_cold,    tt, extr.   ss_cold,
@@ -168,19 +169,48 @@ only 0.03 ps of the budget at ss_cold on the schematic, and extraction
 adds 0.3 to 0.7 fF from each select line to the other rail.
 
 The split meets the budget on the schematic and misses it by about 20
-times once extracted. Hand edits of the extracted stage in a scratch run
-found the cause: capacitance from the rail inputs to the gate outputs
-(0.9 fF ia to ya and ib to yb, 0.73 fF ib to ya and ia to yb, 1.34 fF
-ia to ib, almost the same as in the first layout). With every coupling
-between two signal nets removed, g falls to 0.09 ps at tt. With only the
-couplings inside the generated transmission-gate devices kept (0.112 fF
-between source and drain of each 0.9 um gate, extracted from the device
-cell alone), g is 0.76 ps at tt and 0.89 ps at ss_cold. An off gate
-passes its input onto the y node through that capacitance, which
-compresses the race by about 2 % a stage, so no floorplan meets the
-rows with these gates. A generator option with half the source and drain
-contacts gave 0.33 and 0.36 ps in a netlist edit, still over both limits,
-and was not drawn. The rows stay open with these figures.
+times once extracted. The earlier version of these notes called the cause
+a compression. It is a race gain above 1 that depends on c (design
+review, R14). Each rail input couples to both y nodes, through its wiring
+and through the off gate's own metal over source and drain (ia to ya
+0.92 fF, ia to yb 0.72 fF, ib to ya 0.74 fF, ib to yb 0.92 fF). A rail's
+fast input edge pushes the other rail's slow y node. When that other rail
+leads, its y node is already moving and is pushed along. When it lags,
+the kick arrives before its y node moves and decays through the on gate.
+The leader gains, so the race grows, and because the couplings differ
+between the c levels, so does the gain.
+
+The review's sweep of the extracted stage at tt gave g from -2.13 to
++3.28 ps over input races of -44 to +44 ps with c low and a rising input,
+and from +4.06 to -3.97 ps with c high. One line per edge direction over
+both c levels has a gain of 1.081 on a rising input and 1.013 on a
+falling one, with 0.95 ps left over. Sixteen extracted stages in series
+without mismatch carry a 20 ps launch offset to 36.6 and 41.2 ps, where
+sixteen schematic stages end at 19.3 ps. The review's netlist edits of
+the extracted stage in the sweep deck gave:
+
+==========================================  ========  ========  ==========
+Couplings of ia and ib to ya and yb         gain,     gain,     residual
+                                            rising    falling
+==========================================  ========  ========  ==========
+As drawn (0.92, 0.72, 0.74, 0.92 fF)        1.081     1.013     0.95 ps
+All four at 0.92 fF                         1.088     1.014     0.56 ps
+All four at 0.25 fF                         1.030     0.999     0.44 ps
+All four removed                            1.008     0.993     0.40 ps
+==========================================  ========  ========  ==========
+
+A gain that is the same at both c levels is carried by the model, because
+its least-squares fit folds each edge direction's gain into the stage
+terms. The gates' own source-drain coupling (0.112 fF a gate, extracted
+from the device cell alone) gives such a gain, 0.76 ps of raw g at tt
+and 0.89 ps at ss_cold, so the earlier conclusion that no floorplan can
+meet the rows with these gates was wrong: those rows measured a gain that
+the model carries. A generator option with half the source and drain
+contacts gave 0.33 and 0.36 ps of raw g in a netlist edit and was not
+drawn. While the input couplings are as drawn they hide everything else.
+Removing the select lines' couplings to the other rail then moves g by
+less than 0.01 ps, yet those couplings set what is left once the input
+couplings are gone (see The drawn stage).
 
 A second floorplan of the stage was drawn on a branch and not merged. It
 runs ya and yb on metal1 between the gate pads under vssa plates on
@@ -193,7 +223,7 @@ ib), close to the gates' own 0.224 fF. The sweep gave 0.99 ps at tt and
 seeds fell to 14.7 ps (spread bench, that branch's extracted stage with
 the half-size launch driver), so the main figure would have fallen further.
 
-The same compression costs spread. Over 40 seeds at tt the chain spread
+The gain also moves the spread. Over 40 seeds at tt the chain spread
 is 20.4 ps on the schematic (``signoff sim signoff/elkarb.toml spread
 --samples 40 --schematic``) and 17.8 ps with the extracted stage and core,
 against 22.7 and 20.0 ps for the shared lines, whose kick had widened the
@@ -505,8 +535,8 @@ Neighbour bits and race gains (kept)        0.12 to 0.50, every corner
 
 The first bench, with every bit low and every bit high, gave 2.87 and 9.37
 on the same stage at tt. On the extracted macro the fit does less well,
-because the compression of the drawn stage (see Split select lines) bends
-with the race and is not a fixed gain: the model bench at tt gave 0.62 and
+because the race gain of the drawn stage (see Split select lines) differs
+between the c levels and bends with the race: the model bench at tt gave 0.62 and
 3.15 (``signoff sim signoff/elkarb.toml model --corner tt``, extracted
 split stage and core), and the figures of every corner are in the README
 from the sign-off run. Each sample takes about 3.5 minutes of one core at
@@ -957,9 +987,10 @@ Stage differences that depend on the race
    model --corner tt``, extracted), so the bench reads the outputs.
    The cause is now known and mended in part: a race sweep on the
    schematic put it on the shared c and cb lines, which are split per rail
-   (see Split select lines). The drawn stage keeps a smaller compression
-   from the source-drain capacitance of its off gates and the wiring
-   between rail inputs and gate outputs.
+   (see Split select lines). The drawn stage then had a race gain that
+   depends on c, from the wiring between rail inputs and gate outputs
+   and between each rail's select lines and the other rail (see The drawn
+   stage).
 
 Power read high with trapezoidal integration
    The power bench with the challenge stream read 61.2 uW at tt on the
