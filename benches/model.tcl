@@ -6,8 +6,14 @@ source [file join $root benches lib race.tcl]
 source [file join $root benches lib macro.tcl]
 source [file join $root benches lib trim.tcl]
 source [file join $root benches lib model.tcl]
+source [file join $root benches lib sweep.tcl]
 
 set corner [macro::corner]
+if {![info exists ::env(SIGNOFF_CORNER)] || $::env(SIGNOFF_CORNER) eq ""} {
+    puts stderr "model: SIGNOFF_CORNER is not set"
+    exit 1
+}
+set table [file join $root model elkarb_model_sigmas.txt]
 set dir [dict get $corner dir]
 set netlist [dict get $corner netlist]
 spice::init $dir
@@ -82,6 +88,27 @@ dict for {part list} $parts {
 }
 puts [format "model: %.0f s went to parsing the netlist and finding %d operating points" \
     [expr {$elapsed - $transients}] [llength $cases]]
+
+# Simulate the netlist without mismatch, for the terms that every chip shares: every stage at
+# both challenge levels and calibration mode at code 0, from its own operating point
+set nominal_cases {}
+foreach word {0x0000 0xFFFF} {
+    lappend nominal_cases [list nominal_$word $word chain 0 [list {*}$probes $arbiter]]
+}
+lappend nominal_cases [list nominal_cal_0 0x0000 cal 0 [list $arbiter]]
+set started [clock milliseconds]
+if {[catch {
+    set nominal_corner [dict replace $corner header [sweep::nominal_header [dict get $corner header] [file join $dir nominal.spice]]]
+    set nodesets [model::nodesets $nominal_corner $dir nominal_point]
+    set log [macro::simulate $dir nominal [model::deck $nominal_corner $nominal_cases $nodesets]]
+    set nominal_results [model::results $log $nominal_cases]
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
+puts [format "model: nominal netlist, %d cases simulated in %.0f s" [llength $nominal_cases] \
+    [expr {([clock milliseconds] - $started) / 1000.0}]]
+
 set trained {}
 foreach word $training { lappend trained $word [dict get $results train_$word races] }
 set races [lmap challenge $challenges {dict get $results chain_$challenge races o16}]
@@ -124,16 +151,76 @@ if {[catch {
     puts stderr "model: $message"
     exit 1
 }
+
+# Print d0 before the gains at both cuts, the last inverter's term and d_cal before the sigma
+# table is read, because make model-sigmas builds that table from them
+foreach name $cuts {
+    puts [format "d0_%s_unscaled_ps = %.4f" $name [expr {[dict get $fits $name d0] / [lindex [model::scales $name [dict get $gains $name]] 0]}]]
+}
+puts [format "d_tail_inputs_ps = %.4f" [dict get $fits inputs d_tail]]
+puts [format "d_cal_ps = %.4f" [dict get $params d_cal]]
+puts [format "launch_ps = %.4f" [model::mean [lmap {word measured} $trained {dict get $measured b0}]]]
+
+# Fold the nominal runs into terms with this sample's gains, then take each term's mean from
+# them and its sigma from this sample's stages or from the table
+if {[catch {
+    set nominals [dict create]
+    foreach name $cuts {
+        set tags [lmap probe [model::points $name $netlist] {lindex $probe 0}]
+        set runs {}
+        foreach word {0x0000 0xFFFF} {
+            set measured [dict get $nominal_results nominal_$word races]
+            lappend runs [list [macro::bits $word] [lmap tag $tags {dict get $measured $tag}]]
+        }
+        dict set nominals $name [model::nominal $name $runs [dict get $gains $name]]
+    }
+    set nominal [dict get $nominals $cut]
+    set nominal_races [lmap word {0x0000 0xFFFF} {dict get $nominal_results nominal_$word races}]
+    set nominal_launch [model::mean [lmap measured $nominal_races {dict get $measured b0}]]
+    set nominal_through [model::mean [lmap measured $nominal_races {
+        expr {[dict get $measured rails] - [dict get $measured o16]}
+    }]]
+    set nominal_cal [expr {$nominal_through - [dict get $nominal_results nominal_cal_0 races rails]}]
+    set stages [model::stage_sigmas $cut $params $nominal [dict get $gains $cut]]
+    set sigmas [model::sigma_table $table $::env(SIGNOFF_CORNER)]
+    set terms [model::distribution $cut $nominal $nominal_cal $stages $sigmas [dict get $gains $cut]]
+    model::write_terms [file join $dir model_terms.txt] $terms
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
+set scales [model::scales $cut [dict get $gains $cut]]
+set samples [lindex [dict get $sigmas d_cal] 1]
+set source "the table in [file tail $table] ($::env(SIGNOFF_CORNER), $samples samples)"
+puts [format "model: d0 from the nominal netlist, %.3f ps, sigma %.3f ps, %.3f ps before the gains from %s scaled by %.4f" \
+    [lindex [dict get $terms d0] 0] [lindex [dict get $terms d0] 1] [lindex [dict get $sigmas d0_$cut] 0] $source [lindex $scales 0]]
+foreach bit {0 1} {
+    foreach edge {rise fall} {
+        puts [format "model: stages with c %s and a %s input, sigma %.3f ps at their outputs from this sample less the nominal terms, mean removed" \
+            [expr {$bit ? "high" : "low"}] [expr {$edge eq "rise" ? "rising" : "falling"}] [dict get $stages [list $bit $edge]]]
+    }
+}
+for {set k 0} {$k < 16} {incr k} {
+    lassign [dict get $terms delta0_$k] mean0 sigma0
+    lassign [dict get $terms delta1_$k] mean1 sigma1
+    puts [format "model: stage %d from the nominal netlist, c low %.3f ps, c high %.3f ps, sigma %.3f and %.3f ps scaled by %.4f" \
+        [expr {$k + 1}] $mean0 $mean1 $sigma0 $sigma1 [lindex $scales $k+1]]
+}
+if {$cut eq "inputs"} {
+    puts [format "model: d_tail from the nominal netlist, %.3f ps, sigma %.3f ps from %s" {*}[dict get $terms d_tail] $source]
+} else {
+    puts "model: no d_tail at the stage outputs"
+}
+puts [format "model: d_cal from the nominal netlist, %.3f ps, sigma %.3f ps from %s" {*}[dict get $terms d_cal] $source]
 puts "model: trained on [join $training {, }]"
 puts "model: neighbour-bit error [format %.3f [model::neighbour_total [dict get $errors outputs]]] ps at the stage outputs,\
     [format %.3f [model::neighbour_total [dict get $errors inputs]]] ps at the inverter inputs (root sum of squares)"
 puts "model: the model cuts the chain at the [dict get {outputs {stage outputs} inputs {inverter inputs}} $cut]"
 
 # Run the model: its own races of the challenges, then 1,000 generated instances over 1,000
-# random challenges. An instance keeps this sample's launch, last-inverter and calmux differences
-# and draws each stage's difference for c low and high from a Gaussian of this sample's mean and
-# sigma over its 16 stages. Its arbiter is taken as calibrated: the offset left after trim is
-# drawn uniform within half a measured trim step either side.
+# random challenges. An instance draws every term from a Gaussian of the mean and sigma above.
+# Its arbiter is taken as calibrated: the offset left after trim is drawn uniform within half a
+# measured trim step either side.
 puts "model: running the model on the fitted parameters"
 set started [clock milliseconds]
 if {[catch {
@@ -142,14 +229,15 @@ if {[catch {
     close $handle
     set image [model::compile $dir]
     set fixed +challenges=[file join $dir challenges.txt]
-    set text [model::report $image [file join $dir model.params] $fixed]
+    set distribution [file join $dir model_terms.txt]
+    set text [model::report $image [file join $dir model.params] $distribution $fixed]
     set report [model::parse $text [llength $challenges]]
     lassign [model::agreement $races [dict get $report races]] err_ratio worst
 
     # Compare the other cut on the challenges alone
     set ratios [dict create]
     foreach name $cuts {
-        set brief [model::report $image [file join $dir model_$name.params] $fixed +instances=2 +queries=1]
+        set brief [model::report $image [file join $dir model_$name.params] $distribution $fixed +instances=2 +queries=1]
         dict set ratios $name [lindex [model::agreement $races [dict get [model::parse $brief [llength $challenges]] races]] 0]
     }
 } message]} {
@@ -187,13 +275,36 @@ foreach name {delta0 delta1} {
     }
 }
 puts [format "d_tail_ps = %.4f" [dict get $params d_tail]]
-puts [format "d_cal_ps = %.4f" [dict get $params d_cal]]
+puts [format "launch_nominal_ps = %.4f" $nominal_launch]
+puts [format "d0_nominal_ps = %.4f" [dict get $nominal d0]]
+foreach bit {0 1} {
+    set k 0
+    foreach value [dict get $nominal delta$bit] {
+        puts [format "delta%d_%d_nominal_ps = %.4f" $bit $k $value]
+        incr k
+    }
+}
+puts [format "d_tail_nominal_ps = %.4f" [dict get $nominal d_tail]]
+puts [format "d_tail_inputs_nominal_ps = %.4f" [dict get $nominals inputs d_tail]]
+puts [format "d_cal_nominal_ps = %.4f" $nominal_cal]
+foreach word {0x0000 0xFFFF} measured $nominal_races {
+    puts [format "nominal_race_%s_ps = %.4f" [string range $word 2 end] [dict get $measured o16]]
+}
+puts [format "d0_sigma_ps = %.4f" [lindex [dict get $terms d0] 1]]
+foreach bit {0 1} {
+    foreach edge {rise fall} {
+        puts [format "stage_sigma_c%d_%s_ps = %.4f" $bit $edge [dict get $stages [list $bit $edge]]]
+    }
+}
+puts [format "d_tail_sigma_ps = %.4f" [lindex [dict get $terms d_tail] 1]]
+puts [format "d_cal_sigma_ps = %.4f" [lindex [dict get $terms d_cal] 1]]
 puts [format "lsb_a_ps = %.4f" $lsb_a]
 puts [format "lsb_b_ps = %.4f" $lsb_b]
 set k 0
-foreach challenge $challenges race $races value [dict get $report races] {
+foreach challenge $challenges race $races value [dict get $report races] aliasing [dict get $report aliasing] {
     puts [format "race%d_ps = %.4f" $k $race]
     puts [format "model%d_ps = %.4f" $k $value]
-    puts [format "model: challenge %s, transistors %.3f ps, model %.3f ps" $challenge $race $value]
+    puts [format "aliasing%d_pct = %.4f" $k $aliasing]
+    puts [format "model: challenge %s, transistors %.3f ps, model %.3f ps, bit-aliasing %.1f%%" $challenge $race $value $aliasing]
     incr k
 }

@@ -31,7 +31,8 @@ foreach case $cases {
     set folder [file join $runs ${corner}_sample_$sample]
     set log [file join $folder command.log]
     set params [file join $folder model.params]
-    if {![file exists $log] || ![file exists $params]} {
+    set terms [file join $folder model_terms.txt]
+    if {![file exists $log] || ![file exists $params] || ![file exists $terms]} {
         puts stderr "model_records: no model bench run at $corner, sample $sample in $folder"
         exit 1
     }
@@ -49,6 +50,7 @@ foreach case $cases {
         }
     }
     file copy -force $params [file join $out $case.params]
+    file copy -force $terms [file join $out $case.terms]
     dict set measured $case $figures
 }
 
@@ -63,7 +65,7 @@ foreach {first second third fourth} $cases {
     foreach case [list $first $second $third $fourth] {
         if {$case eq ""} { continue }
         puts "model_records: sweeping noise over spread at $case"
-        set job [open "|vvp -n $image +params=[file join $out $case.params] +sweep=[file join $out ratios.txt] 2>@1"]
+        set job [open "|vvp -n $image +params=[file join $out $case.params] +terms=[file join $out $case.terms] +sweep=[file join $out ratios.txt] 2>@1"]
         dict set jobs $case $job
     }
     dict for {case job} $jobs {
@@ -111,8 +113,10 @@ lappend lines "These records come from the real-number model (model/elkarb_model
     "``make model-records NOISE_PS=$macro_noise SPREAD_PS=$macro_spread``." \
     "Every model figure is from 1,000 generated instances over 1,000 random challenges" \
     "with fixed seeds, with the arbiter taken as calibrated (the offset left after trim" \
-    "drawn within half a measured trim step either side). Each instance keeps the" \
-    "sample's launch and calmux differences." ""
+    "drawn within half a measured trim step either side). Each instance draws every" \
+    "term from a Gaussian: the mean from the netlist without mismatch, the stage sigmas" \
+    "from the sample's own stages and the launch, last-inverter and calmux sigmas from" \
+    "model/elkarb_model_sigmas.txt (make model-sigmas)." ""
 lappend lines "Parameters and figures" "----------------------" ""
 lappend lines "Source: model, parameters from the extracted macro at each corner. The agreement" \
     "row compares the model with the extracted macro's own races of the macro bench's 16" \

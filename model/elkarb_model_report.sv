@@ -19,12 +19,20 @@ module elkarb_model_report;
     real    ratio;
     real    drift;
     string  params;
+    string  terms;
     string  fixed;
     string  sweep;
 
-    // Sample figures, kept while instances are drawn
-    real d0_sample;
-    real d_cal_sample;
+    // Mean and sigma of every term that an instance draws
+    real d0_mean, d0_sigma;
+    real delta0_mean [0:15];
+    real delta0_sigma [0:15];
+    real delta1_mean [0:15];
+    real delta1_sigma [0:15];
+    real d_tail_mean, d_tail_sigma;
+    real d_cal_mean, d_cal_sigma;
+
+    // Sample figures
     real lsb;
     real mean0, sigma0, mean1, sigma1;
 
@@ -33,6 +41,8 @@ module elkarb_model_report;
     real bias;
 
     logic [15:0] query [];
+    logic [15:0] fixed_query [$];
+    integer      fixed_ones [];
     integer      pattern [];
     real         partial [0:159];
     real         margin [];
@@ -117,6 +127,95 @@ module elkarb_model_report;
         sigma = $sqrt(square / 15.0);
     endtask
 
+    // Read "name mean sigma" lines, one for each term an instance draws, each exactly once
+    task automatic load_terms(input string path);
+        integer handle;
+        integer count;
+        integer level;
+        integer index;
+        integer slot;
+        integer seen [0:34];
+        string  name;
+        string  expected;
+        real    mean;
+        real    sigma;
+        foreach (seen[k])
+            seen[k] = 0;
+        handle = $fopen(path, "r");
+        if (handle == 0) begin
+            $display("model: FAILED cannot open %s", path);
+            $fatal(1);
+        end
+        while (!$feof(handle)) begin
+            count = $fscanf(handle, "%s %f %f\n", name, mean, sigma);
+            if (count != 3) begin
+                if (count <= 0 && $feof(handle))
+                    break;
+                $display("model: FAILED unreadable line in %s", path);
+                $fatal(1);
+            end
+            if (mean != mean || sigma != sigma || !(sigma >= 0.0)) begin
+                $display("model: FAILED term %s in %s has mean %f and sigma %f", name, path, mean, sigma);
+                $fatal(1);
+            end
+            // Icarus reads 0_5 as one number with an underscore, so each level is matched alone
+            level = -1;
+            index = -1;
+            if ($sscanf(name, "delta0_%d", index) == 1)
+                level = 0;
+            else if ($sscanf(name, "delta1_%d", index) == 1)
+                level = 1;
+            if (level >= 0) begin
+                expected = $sformatf("delta%0d_%0d", level, index);
+                if (name != expected || index < 0 || index > 15) begin
+                    $display("model: FAILED unknown term %s in %s", name, path);
+                    $fatal(1);
+                end
+                slot = 3 + 16 * level + index;
+            end else if (name == "d0")
+                slot = 0;
+            else if (name == "d_tail")
+                slot = 1;
+            else if (name == "d_cal")
+                slot = 2;
+            else begin
+                $display("model: FAILED unknown term %s in %s", name, path);
+                $fatal(1);
+            end
+            if (seen[slot] == 1) begin
+                $display("model: FAILED term %s appears twice in %s", name, path);
+                $fatal(1);
+            end
+            seen[slot] = 1;
+            if (slot >= 3) begin
+                if (level == 0) begin
+                    delta0_mean[index] = mean;
+                    delta0_sigma[index] = sigma;
+                end else begin
+                    delta1_mean[index] = mean;
+                    delta1_sigma[index] = sigma;
+                end
+            end else if (slot == 0) begin
+                d0_mean = mean;
+                d0_sigma = sigma;
+            end else if (slot == 1) begin
+                d_tail_mean = mean;
+                d_tail_sigma = sigma;
+            end else begin
+                d_cal_mean = mean;
+                d_cal_sigma = sigma;
+            end
+        end
+        $fclose(handle);
+        count = 0;
+        foreach (seen[k])
+            if (seen[k] == 1)
+                count++;
+        if (count != 35) begin
+            $display("model: FAILED %s holds %0d of the 35 terms", path, count);
+            $fatal(1);
+        end
+    endtask
 
     // Bits that differ between the stored margins and the same margins with timing noise
     function automatic integer noisy_flips(input real noise);
@@ -154,6 +253,10 @@ module elkarb_model_report;
             $display("model: FAILED no +params");
             $fatal(1);
         end
+        if (!$value$plusargs("terms=%s", terms)) begin
+            $display("model: FAILED no +terms");
+            $fatal(1);
+        end
         if (!$value$plusargs("instances=%d", instances)) instances = 1000;
         if (!$value$plusargs("queries=%d", queries)) queries = 1000;
         if (!$value$plusargs("ratio=%f", ratio)) ratio = 0.1;
@@ -163,10 +266,9 @@ module elkarb_model_report;
             $fatal(1);
         end
 
-        // Load the sample
+        // Load the sample and the distributions
         model.load(params);
-        d0_sample = model.d0;
-        d_cal_sample = model.d_cal;
+        load_terms(terms);
         lsb = (model.lsb_a + model.lsb_b) / 2.0;
         if (!(model.lsb_a > 0.0 && model.lsb_b > 0.0)) begin
             $display("model: FAILED trim steps %f and %f are not both positive", model.lsb_a, model.lsb_b);
@@ -185,10 +287,14 @@ module elkarb_model_report;
             index = 0;
             while ($fscanf(handle, "%h\n", word) == 1) begin
                 $display("model%0d_ps = %.4f", index, model.race(word));
+                fixed_query.push_back(word);
                 index++;
             end
             $fclose(handle);
         end
+        fixed_ones = new[fixed_query.size()];
+        foreach (fixed_ones[k])
+            fixed_ones[k] = 0;
 
         // Draw the queries
         query = new[queries];
@@ -199,7 +305,8 @@ module elkarb_model_report;
                 pattern[3 * j + group] = pattern_of(query[j], group);
         end
 
-        // Evaluate every instance noiseless, then with its stage differences drifted
+        // Draw every term of each instance from its own distribution, evaluate the instance
+        // noiseless, then with its stage differences drifted
         margin = new[instances * queries];
         ones_of_query = new[queries];
         race_sum = new[queries];
@@ -213,12 +320,13 @@ module elkarb_model_report;
         uniformity_square = 0.0;
         drift_flips = 0;
         for (int i = 0; i < instances; i++) begin
+            model.d0 = d0_mean + d0_sigma * instance_normal();
             for (int k = 0; k < 16; k++) begin
-                model.delta0[k] = mean0 + sigma0 * instance_normal();
-                model.delta1[k] = mean1 + sigma1 * instance_normal();
+                model.delta0[k] = delta0_mean[k] + delta0_sigma[k] * instance_normal();
+                model.delta1[k] = delta1_mean[k] + delta1_sigma[k] * instance_normal();
             end
-            model.d0 = d0_sample;
-            model.d_cal = d_cal_sample;
+            model.d_tail = d_tail_mean + d_tail_sigma * instance_normal();
+            model.d_cal = d_cal_mean + d_cal_sigma * instance_normal();
             model.offset = residual();
             bias = model.d_cal + model.trim(4'h0) - model.offset;
             tabulate();
@@ -244,6 +352,9 @@ module elkarb_model_report;
                 $display("model: FAILED margin and bit_of disagree on instance %0d", i);
                 $fatal(1);
             end
+            foreach (fixed_ones[k])
+                if (model.bit_of(fixed_query[k], 4'h0))
+                    fixed_ones[k]++;
             uniformity = 100.0 * ones / queries;
             uniformity_sum += uniformity;
             uniformity_square += uniformity * uniformity;
@@ -296,6 +407,8 @@ module elkarb_model_report;
         $display("ber_pct = %.4f", 100.0 * noisy_flips(ratio * spread) / (instances * queries));
         $display("drift_ratio = %.4f", drift);
         $display("drift_flips_pct = %.4f", 100.0 * drift_flips / (instances * queries));
+        foreach (fixed_ones[k])
+            $display("aliasing%0d_pct = %.4f", k, 100.0 * fixed_ones[k] / instances);
 
         // Sweep the ratio of noise to spread
         if ($value$plusargs("sweep=%s", sweep)) begin

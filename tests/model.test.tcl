@@ -291,6 +291,17 @@ set handle [open $fixed w]
 puts $handle "0000\n0001"
 close $handle
 
+# Distribution file of the generated instances: every term at zero unless given {mean sigma}
+proc distribution {path {given {}}} {
+    set terms [dict create d0 {0 0}]
+    foreach bit {0 1} { for {set k 0} {$k < 16} {incr k} { dict set terms delta${bit}_$k {0 0} } }
+    dict set terms d_tail {0 0}
+    dict set terms d_cal {0 0}
+    model::write_terms $path [dict merge $terms $given]
+    return $path
+}
+set zero [distribution [file join $work zero.terms]]
+
 # Races of the model's own form for a list of challenges, from the compiled report
 proc modelled {image work name params words} {
     set list [file join $work $name.txt]
@@ -299,7 +310,7 @@ proc modelled {image work name params words} {
     close $handle
     set path [file join $work $name.params]
     model::write $path [dict merge [dict create d_cal 0 lsb_a 0.4 lsb_b 0.4] $params]
-    set text [model::report $image $path +challenges=$list +instances=2 +queries=1]
+    set text [model::report $image $path [file join $work zero.terms] +challenges=$list +instances=2 +queries=1]
     return [dict get [model::parse $text [llength $words]] races]
 }
 
@@ -357,19 +368,134 @@ check "the last term carries it" [expr {abs([dict get $tails 2.0] - [dict get $t
 set truth [lmap word $held {lindex [loaded $word $coefficients $gains 2.0] end}]
 check "model races are the races at xa and xb" [near [dict get $moved 2.0] $truth 2e-3] "[dict get $moved 2.0] against $truth"
 
+# Scales of the terms: each stage's gain scales every term before it
+puts "model: scales and nominal terms"
+set scales [model::scales outputs {odd 1.1 even 1.0 last 1.2}]
+check "stage 16 keeps its size, stage 15 takes its gain" [near [lrange $scales 14 16] {1.32 1.2 1.0}] $scales
+check "d0 takes every gain" [near [lindex $scales 0] [expr {1.2 * 1.1 ** 8}]] [lindex $scales 0]
+set scales [model::scales inputs {odd 1.1 even 1.0 last 1.2 tail 0.9}]
+check "at the input cut the last inverter keeps its size" [near [lrange $scales 15 17] {1.08 0.9 1.0}] $scales
+fails "a missing gain fails" {model::scales inputs {odd 1 even 1 last 1}} "*no gain for the tail*"
+fails "a garbled gain fails" {model::scales outputs {odd 1 even x last 1}} "*not a number*"
+
+# A nominal chain with gains: stage k adds g_k(c) and passes its gain times the race it
+# receives. Its terms are g_k scaled by the gains after stage k, and the model's races from them
+# give back the chain's own races at 0x0000 and 0xFFFF.
+proc nominal_chain {word gains launch own} {
+    set race $launch
+    set races [list $race]
+    set k 1
+    foreach bit [macro::bits $word] {
+        set gain [dict get $gains [model::group $k]]
+        set race [expr {$gain * [sign $bit] * $race + [lindex $own $bit $k-1]}]
+        lappend races $race
+        incr k
+    }
+    return $races
+}
+set chain_gains {odd 1.08 even 1.01 last 1.04}
+set low {}
+set high {}
+for {set k 0} {$k < 16} {incr k} {
+    lappend low [expr {0.1 * $k - 0.5}]
+    lappend high [expr {0.3 - 0.05 * $k}]
+}
+set nominal_runs [lmap word {0x0000 0xFFFF} {list [macro::bits $word] [nominal_chain $word $chain_gains 0.4 [list $low $high]]}]
+set nominal [model::nominal outputs $nominal_runs $chain_gains]
+set scales [model::scales outputs $chain_gains]
+check "stage terms with c low are g scaled" [near [dict get $nominal delta0] [lmap g $low s [lrange $scales 1 16] {expr {$g * $s}}]] [dict get $nominal delta0]
+check "stage terms with c high are g scaled" [near [dict get $nominal delta1] [lmap g $high s [lrange $scales 1 16] {expr {$g * $s}}]] [dict get $nominal delta1]
+check "d0 is the launch scaled" [near [dict get $nominal d0] [expr {0.4 * [lindex $scales 0]}]] [dict get $nominal d0]
+set nominal_races [modelled $image $work nominal [dict merge $nominal {d_tail 0}] {0x0000 0xFFFF}]
+set truth [lmap run $nominal_runs {lindex $run 1 end}]
+check "model races of the nominal terms are the chain's" [near $nominal_races $truth 2e-3] "$nominal_races against $truth"
+set swapped [model::nominal outputs [lreverse $nominal_runs] $chain_gains]
+check "the order of the runs does not matter" [near [dict get $swapped delta1] [dict get $nominal delta1]] [dict get $swapped delta1]
+set extended [lmap run $nominal_runs {list [lindex $run 0] [list {*}[lindex $run 1] [expr {0.95 * [lindex $run 1 end] + 0.7}]]}]
+set tailed [model::nominal inputs $extended [dict merge $chain_gains {tail 0.95}]]
+check "the last inverter's own term at the input cut" [near [dict get $tailed d_tail] 0.7] [dict get $tailed d_tail]
+fails "runs at one level fail" {model::nominal outputs [lrange $nominal_runs 0 0] $chain_gains} "*no nominal run has stage 1's bit at 1*"
+fails "no runs fail" {model::nominal outputs {} $chain_gains} "*no nominal runs*"
+fails "a garbled nominal race fails" {model::nominal outputs [list [list [lindex $nominal_runs 0 0] [lreplace [lindex $nominal_runs 0 1] 4 4 x]]] $chain_gains} "*not a number*"
+fails "too few races fail" {model::nominal inputs $nominal_runs [dict merge $chain_gains {tail 1}]} "*not 18*"
+
+# Stage sigmas: a sample whose stages differ from the nominal ones by scale times +-1 ps on the
+# rising-input stages and +-2 ps on the falling-input ones with c low, and by twice that with
+# c high, each group then moved by a common 3 ps that the mean removal takes out
+set sample [dict create]
+foreach bit {0 1} {
+    set values {}
+    for {set k 1} {$k <= 16} {incr k} {
+        set size [expr {([model::edge [expr {$k - 1}]] eq "rise" ? 1.0 : 2.0) * ($bit ? 2 : 1)}]
+        set step [expr {(($k - 1) / 2) % 2 ? -$size : $size}]
+        lappend values [expr {[lindex [dict get $nominal delta$bit] $k-1] + [lindex $scales $k] * ($step + 3.0)}]
+    }
+    dict set sample delta$bit $values
+}
+set stages [model::stage_sigmas outputs $sample $nominal $chain_gains]
+set unit [expr {sqrt(8.0 / 7.0)}]
+check "c low, rising input" [near [dict get $stages {0 rise}] $unit] $stages
+check "c low, falling input" [near [dict get $stages {0 fall}] [expr {2 * $unit}]] $stages
+check "c high, rising input" [near [dict get $stages {1 rise}] [expr {2 * $unit}]] $stages
+check "c high, falling input" [near [dict get $stages {1 fall}] [expr {4 * $unit}]] $stages
+fails "a garbled stage term fails" {model::stage_sigmas outputs [dict replace $sample delta0 [lreplace [dict get $sample delta0] 0 0 nan]] $nominal $chain_gains} "*not a number*"
+
+# Sigma table of one corner, and the distribution drawn from it
+puts "model: sigma table and distribution"
+proc table {name text} {
+    global work
+    set path [file join $work $name.sigmas]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+set good "# corner term sigma_ps samples\ntt d0_outputs 1.5 6\ntt d0_inputs 1.7 6\ntt d_tail 0.8 6\ntt d_cal 0.3 6"
+append good "\nss_cold d0_outputs 2.5 6\nss_cold d0_inputs 2.7 6\nss_cold d_tail 1.1 6\nss_cold d_cal 0.6 6"
+set read [model::sigma_table [table good $good] ss_cold]
+check "the corner's own rows" [expr {$read eq {d0_outputs {2.5 6} d0_inputs {2.7 6} d_tail {1.1 6} d_cal {0.6 6}}}] $read
+fails "a missing table fails" {model::sigma_table [file join $work none.sigmas] tt} "*missing*"
+fails "a corner without rows fails" {model::sigma_table [table good $good] ff_hot} "*no sigma of d0_outputs at ff_hot*"
+fails "a missing term fails" {model::sigma_table [table short [string map {"tt d_tail 0.8 6\n" ""} $good]] tt} "*no sigma of d_tail at tt*"
+fails "a garbled sigma fails" {model::sigma_table [table garbled [string map {"tt d_tail 0.8" "tt d_tail 0.8x"} $good]] tt} "*not a number*"
+fails "a negative sigma fails" {model::sigma_table [table negative [string map {"tt d_tail 0.8" "tt d_tail -0.8"} $good]] tt} "*not a number of at least 0*"
+fails "a row twice fails" {model::sigma_table [table twice "$good\ntt d_cal 0.3 6"] tt} "*twice*"
+fails "an unknown term fails" {model::sigma_table [table unknown "$good\ntt stage 0.3 6"] tt} "*unknown term*"
+fails "a short row fails" {model::sigma_table [table row "$good\ntt d_cal 0.3"] tt} "*unreadable line*"
+fails "one sample fails" {model::sigma_table [table one [string map {"tt d_cal 0.3 6" "tt d_cal 0.3 1"} $good]] tt} "*not 2 or more*"
+set table [model::sigma_table [table good $good] tt]
+set terms [model::distribution outputs $nominal 0.25 $stages $table $chain_gains]
+check "d0 from the nominal netlist, the output cut's sigma scaled by the gains" \
+    [near [dict get $terms d0] [list [dict get $nominal d0] [expr {1.5 * [lindex $scales 0]}]]] [dict get $terms d0]
+check "stage 2 with c high: nominal mean, its edge's sigma scaled" \
+    [near [dict get $terms delta1_1] [list [lindex [dict get $nominal delta1] 1] [expr {4 * $unit * [lindex $scales 2]}]]] [dict get $terms delta1_1]
+check "stage 1 with c low: the rising-input sigma" \
+    [near [dict get $terms delta0_0] [list [lindex [dict get $nominal delta0] 0] [expr {$unit * [lindex $scales 1]}]]] [dict get $terms delta0_0]
+check "no last inverter at the stage outputs" [near [dict get $terms d_tail] {0 0}] [dict get $terms d_tail]
+check "d_cal from the nominal netlist and the table" [near [dict get $terms d_cal] {0.25 0.3}] [dict get $terms d_cal]
+check "35 terms" [expr {[dict size $terms] == 35}] [dict keys $terms]
+set terms [model::distribution inputs $tailed 0.25 $stages $table [dict merge $chain_gains {tail 0.95}]]
+check "the last inverter at the input cut" [near [dict get $terms d_tail] {0.7 0.8}] [dict get $terms d_tail]
+check "and the input cut's d0 sigma" [near [lindex [dict get $terms d0] 1] [expr {1.7 * [lindex [model::scales inputs [dict merge $chain_gains {tail 0.95}]] 0]}]] [dict get $terms d0]
+
 # Known races: delta0_k = k and d0 = 100 give 220 with every bit low, 20 with c0 high
 puts "model: races of the report"
 set ramp [dict create d0 100 lsb_a 0.4 lsb_b 0.4]
 for {set k 0} {$k < 16} {incr k} { dict set ramp delta0_$k $k; dict set ramp delta1_$k 0 }
-set text [model::report $image [parameters [file join $work ramp.params] $ramp] +challenges=$fixed +instances=10 +queries=10]
+set text [model::report $image [parameters [file join $work ramp.params] $ramp] $zero +challenges=$fixed +instances=10 +queries=10]
 set report [model::parse $text 2]
 check "races of 0x0000 and 0x0001" [near [dict get $report races] {220 20} 1e-3] [dict get $report races]
 
-# Statistics: noise at a tenth of the spread flips about atan(0.1)/pi of the bits, a 5% drift
-# about atan(0.05)/pi, and a calmux difference of one spread moves uniformity to about 84%
+# Statistics: every stage difference drawn with a 5 ps sigma and no mean gives a spread of
+# 20 ps. Noise at a tenth of the spread flips about atan(0.1)/pi of the bits, a 5% drift about
+# atan(0.05)/pi, and a calmux difference of one spread moves uniformity to about 84%.
 puts "model: statistics of 200 instances over 200 challenges"
 set options {+instances=200 +queries=200}
-set report [model::parse [model::report $image [parameters [file join $work base.params] $base] {*}$options] 0]
+set spreading [dict create]
+foreach bit {0 1} { for {set k 0} {$k < 16} {incr k} { dict set spreading delta${bit}_$k {0 5} } }
+set spread_terms [distribution [file join $work spread.terms] $spreading]
+set base_params [parameters [file join $work base.params] $base]
+set report [model::parse [model::report $image $base_params $spread_terms {*}$options] 0]
 set uniformity [dict get $report uniformity_pct]
 set ber [dict get $report ber_pct]
 set drift [dict get $report drift_flips_pct]
@@ -377,23 +503,111 @@ set spread [dict get $report spread_ps]
 check "uniformity near 50%" [expr {$uniformity > 45 && $uniformity < 55}] "$uniformity %"
 check "bit error rate near 3.2%" [expr {$ber > 2.5 && $ber < 3.9}] "$ber %"
 check "drift flips near 1.6%" [expr {$drift > 1.1 && $drift < 2.1}] "$drift %"
-check "spread near 4 stage sigmas" [expr {$spread > 17 && $spread < 24}] "$spread ps"
-dict set base d_cal $spread
-set report [model::parse [model::report $image [parameters [file join $work ahead.params] $base] {*}$options] 0]
+check "spread near 4 stage sigmas" [expr {$spread > 18.5 && $spread < 21.5}] "$spread ps"
+set ahead [distribution [file join $work ahead.terms] [dict merge $spreading [dict create d_cal [list $spread 0]]]]
+set report [model::parse [model::report $image $base_params $ahead {*}$options] 0]
 set uniformity [dict get $report uniformity_pct]
 check "calmux difference of +1 spread gives about 84%" [expr {$uniformity > 78 && $uniformity < 90}] "$uniformity %"
-dict set base d_cal [expr {-$spread}]
-set report [model::parse [model::report $image [parameters [file join $work behind.params] $base] {*}$options] 0]
+set behind [distribution [file join $work behind.terms] [dict merge $spreading [dict create d_cal [list [expr {-$spread}] 0]]]]
+set report [model::parse [model::report $image $base_params $behind {*}$options] 0]
 set uniformity [dict get $report uniformity_pct]
 check "calmux difference of -1 spread gives about 16%" [expr {$uniformity > 10 && $uniformity < 22}] "$uniformity %"
 
+# Each term draws with its own sigma: 20 ps on d0 or on the last inverter alone spreads the
+# race by 20 ps, on one stage's c-high difference by 20/sqrt(2) ps (half the challenges), and
+# on d_cal not at all, though it then sets each instance's every bit. Over 1,000 instances a
+# spread carries about 2% of sampling error.
+puts "model: one term's sigma at a time, 1,000 instances over 200 challenges"
+foreach {term spread_ps} {d0 20.0 d_tail 20.0 delta1_5 14.14 d_cal 0.0} {
+    set alone [distribution [file join $work alone_$term.terms] [dict create $term {0 20}]]
+    set report [model::parse [model::report $image $base_params $alone +instances=1000 +queries=200] 0]
+    set spread [dict get $report spread_ps]
+    check "20 ps on $term alone gives a spread of $spread_ps ps" [expr {abs($spread - $spread_ps) < 0.1 * $spread_ps + 0.01}] "$spread ps"
+}
+set sigma [dict get $report uniformity_sigma_pct]
+check "d_cal drawn alone gives every instance all ones or all zeros" [expr {$sigma > 45}] "$sigma %"
+
+# The generator: with no shared offset, 1,000 instances over 1,000 challenges alias within
+# about 5 points of 50% at worst (3.3 binomial sigmas of 1.6 points), and within a tenth of
+# a point on average
+puts "model: bit-aliasing of 1,000 instances over 1,000 challenges"
+set large [list +instances=1000 +queries=1000 +challenges=$fixed]
+set report [model::parse [model::report $image $base_params $spread_terms {*}$large] 2]
+set mean [dict get $report aliasing_mean_pct]
+set worst [dict get $report aliasing_worst_pct]
+check "no shared offset: mean aliasing within 1 point of 50%" [expr {abs($mean - 50) < 1}] "$mean %"
+check "no shared offset: worst aliasing within 7 points of 50%" [expr {$worst < 7}] "$worst %"
+
+# A d0 mean of one total sigma (20 ps) is shared with the sign of s_0: the challenges with an
+# even number of ones alias at Phi(1) = 84.13%, the others at 15.87%. One challenge over 1,000
+# instances carries a binomial sigma of at most 1.6 points, and the residual trim offset (0.2 ps
+# at most) moves it by 0.2 points, so the tolerance is 5 points, which still tells Phi(1) from
+# Phi(2) or Phi(1/2) by 13 points and Phi(1/2) from Phi(1/4) by 9.
+proc phi {x} {
+    set t [expr {1.0 / (1.0 + 0.2316419 * abs($x))}]
+    set tail [expr {exp(-$x * $x / 2.0) / sqrt(2 * acos(-1)) * $t * (0.319381530 + $t * (-0.356563782
+        + $t * (1.781477937 + $t * (-1.821255978 + $t * 1.330274429))))}]
+    return [expr {$x >= 0 ? 1 - $tail : $tail}]
+}
+check "Phi(1) and Phi(-1)" [expr {abs([phi 1] - 0.841345) < 1e-5 && abs([phi -1] - 0.158655) < 1e-5}] "[phi 1] [phi -1]"
+set shared [distribution [file join $work shared.terms] [dict merge $spreading [dict create d0 {20 0}]]]
+set report [model::parse [model::report $image $base_params $shared {*}$large] 2]
+lassign [dict get $report aliasing] even odd
+check "d0 of +1 sigma at 0x0000 aliases at Phi(1)" [expr {abs($even - 100 * [phi 1]) < 5}] "$even %"
+check "and at 0x0001, with s_0 turned, at Phi(-1)" [expr {abs($odd - 100 * [phi -1]) < 5}] "$odd %"
+set mean [dict get $report aliasing_mean_pct]
+check "half the challenges each way: mean aliasing near 50%" [expr {abs($mean - 50) < 1}] "$mean %"
+set shared [distribution [file join $work shared_half.terms] [dict merge $spreading [dict create d0 {10 0}]]]
+set report [model::parse [model::report $image $base_params $shared {*}$large] 2]
+lassign [dict get $report aliasing] even odd
+check "d0 of +1/2 sigma aliases at Phi(1/2) and Phi(-1/2)" \
+    [expr {abs($even - 100 * [phi 0.5]) < 5 && abs($odd - 100 * [phi -0.5]) < 5}] "$even and $odd %"
+
+# A d_cal mean of one total sigma either way moves every challenge alike, so the worst is found
+# above 50% and below it
+foreach {shift want} {20 1 -20 -1} {
+    set moved [distribution [file join $work moved$shift.terms] [dict merge $spreading [dict create d_cal [list $shift 0]]]]
+    set report [model::parse [model::report $image $base_params $moved {*}$large] 2]
+    set mean [dict get $report aliasing_mean_pct]
+    set worst [dict get $report aliasing_worst_pct]
+    check "d_cal of $shift ps: mean aliasing at Phi($want)" [expr {abs($mean - 100 * [phi $want]) < 1}] "$mean %"
+    check "d_cal of $shift ps: worst aliasing 34 to 40 points from 50%" [expr {$worst > 34 && $worst < 40}] "$worst %"
+}
+
 # Missing or garbled report input must fail
 puts "model: broken inputs"
-fails "missing parameter file fails" {model::report $image [file join $work none.params]} "*vvp failed*"
+fails "missing parameter file fails" {model::report $image [file join $work none.params] $zero} "*vvp failed*"
 set handle [open [file join $work garbled.params] w]
 puts $handle "d0 0\nlsb_a 0.4\nlsb_b 0.4\ndelta9 1"
 close $handle
-fails "unknown parameter fails" {model::report $image [file join $work garbled.params]} "*vvp failed*"
+fails "unknown parameter fails" {model::report $image [file join $work garbled.params] $zero} "*vvp failed*"
+
+# Missing or garbled distributions must fail
+proc garbled {name edit} {
+    global work
+    set text [spice::slurp [file join $work zero.terms]]
+    set path [file join $work $name.terms]
+    set handle [open $path w]
+    puts $handle [uplevel 1 [list apply [list text $edit] $text]]
+    close $handle
+    return $path
+}
+fails "no distribution file fails" {exec vvp -n $image +params=$base_params 2>@1} "*FAILED no +terms*"
+fails "a missing distribution file fails" {model::report $image $base_params [file join $work none.terms]} "*FAILED cannot open*"
+foreach {name edit pattern} {
+    missing {regsub {delta1_7 [^\n]*\n} $text {}} "*holds 34 of the 35*"
+    twice {string cat $text "d0 0 0\n"} "*d0 appears twice*"
+    unknown {string map {delta1_7 delta2_7} $text} "*unknown term delta2_7*"
+    beyond {string map {delta1_7 delta1_16} $text} "*unknown term delta1_16*"
+    padded {string map {delta1_7 delta1_07} $text} "*unknown term delta1_07*"
+    garbled {regsub {d_cal \S+ \S+} $text {d_cal 0 x}} "*unreadable line*"
+    short {regsub {d_cal \S+ \S+} $text {d_cal 0}} "*unreadable line*"
+    negative {regsub {d0 \S+ \S+} $text {d0 0 -1}} "*term d0*sigma*"
+} {
+    fails "a distribution with a $name term fails" [list model::report $image $base_params [garbled $name $edit]] $pattern
+}
+fails "a negative sigma is not written" {model::write_terms [file join $work bad.terms] {d0 {0 -1}}} "*sigma of d0*"
+fails "a garbled mean is not written" {model::write_terms [file join $work bad.terms] {d0 {x 1}}} "*not a number*"
 fails "report without a figure fails" {model::parse "uniformity_pct = 50" 0} "*no *"
 fails "report with a garbled figure fails" {model::parse [string map {"ber_pct = " "ber_pct = x"} $text] 2} "*not a number*"
 fails "report without a fixed race fails" {model::parse $text 3} "*challenge 2*"

@@ -147,11 +147,11 @@ proc model::rest {corner title} {
 # Node voltages of the operating point, as .nodeset lines. The direct Newton solve fails on the
 # macro after its 100 iterations, so this one operating point goes straight to gmin stepping,
 # and every case of the session then starts from its node voltages and converges in a few.
-proc model::nodesets {corner dir} {
-    set path [file join [file normalize $dir] operating_point.txt]
+proc model::nodesets {corner dir {name operating_point}} {
+    set path [file join [file normalize $dir] $name.txt]
     set deck [model::rest $corner "model bench, operating point"]
     lappend deck .control "option noopiter" op "wrnodev $path" .endc
-    macro::simulate $dir operating_point [join $deck \n]
+    macro::simulate $dir $name [join $deck \n]
     return [model::nodeset_lines [spice::slurp $path]]
 }
 
@@ -400,20 +400,17 @@ proc model::fit {cut runs} {
         if {[dict get $sum square] <= 1e-12} { error "model: the training runs give no spread of races into the $group stages" }
         dict set gains $group [expr {1.0 + [dict get $sum cross] / [dict get $sum square]}]
     }
-    set scale($last) 1.0
-    for {set k $last} {$k >= 1} {incr k -1} {
-        set scale([expr {$k - 1}]) [expr {$scale($k) * [dict get $gains [model::group $k]]}]
-    }
+    set scales [model::scales $cut $gains]
 
     # Fold every coefficient into d0, delta_k and d_tail
     set mean [lrepeat 17 0.0]
     set gap [lrepeat 17 0.0]
-    lset mean 0 [expr {$scale(0) * [model::mean [lmap run $runs {lindex $run 1 0}]]}]
+    lset mean 0 [expr {[lindex $scales 0] * [model::mean [lmap run $runs {lindex $run 1 0}]]}]
     set tail 0.0
     for {set k 1} {$k <= $last} {incr k} {
         set kappa [expr {[dict get $gains [model::group $k]] - 1.0}]
         foreach value $own($k) slope $through($k) product $products($k) {
-            set weight [expr {$scale($k) * ($value - $kappa * $slope)}]
+            set weight [expr {[lindex $scales $k] * ($value - $kappa * $slope)}]
             if {$k == 17} {
                 if {$product == 16} { set tail $weight } else { lset gap 16 [expr {[lindex $gap 16] + $weight}] }
             } elseif {$product == $k - 1} {
@@ -427,6 +424,153 @@ proc model::fit {cut runs} {
         delta0 [lmap a [lrange $mean 1 16] b [lrange $gap 1 16] {expr {$a + $b}}] \
         delta1 [lmap a [lrange $mean 1 16] b [lrange $gap 1 16] {expr {$a - $b}}] d_tail $tail]
     return [list $params $gains]
+}
+
+# Factor by which the gains of the stages after it scale each term at a cut, d0 first. The last
+# term (stage 16 at the output cut, the last inverter at the input cut) keeps its own size.
+proc model::scales {cut gains} {
+    switch -- $cut {
+        outputs { set last 16 }
+        inputs { set last 17 }
+        default { error "model: no cut '$cut', only outputs or inputs" }
+    }
+    set scales [lrepeat [expr {$last + 1}] 1.0]
+    for {set k $last} {$k >= 1} {incr k -1} {
+        set group [model::group $k]
+        if {![dict exists $gains $group]} { error "model: no gain for the $group stages" }
+        set gain [dict get $gains $group]
+        model::numbers "gain of the $group stages" [list $gain] 1
+        lset scales [expr {$k - 1}] [expr {[lindex $scales $k] * $gain}]
+    }
+    return $scales
+}
+
+# Terms of the netlist without mismatch in the model's form, from runs {bits races} at a cut's
+# points and the sample's fitted gains. Each stage's own part is what it adds to the race less
+# its gain times the race it receives, which is g(0) for the small races that a nominal chain
+# carries, and the gains of the stages after it scale it as in the fit. Every stage must be
+# seen with its bit low and high.
+proc model::nominal {cut runs gains} {
+    set scales [model::scales $cut $gains]
+    set last [expr {[llength $scales] - 1}]
+    if {![llength $runs]} { error "model: no nominal runs" }
+    set launch {}
+    set tails {}
+    foreach run $runs {
+        lassign $run bits races
+        model::numbers bits $bits 16
+        model::numbers races $races [expr {$last + 1}]
+        lappend launch [expr {[lindex $scales 0] * [lindex $races 0]}]
+        for {set k 1} {$k <= $last} {incr k} {
+            set gain [dict get $gains [model::group $k]]
+            if {$k == 17} {
+                lappend tails [expr {[lindex $races 17] - $gain * [lindex $races 16]}]
+                continue
+            }
+            set bit [lindex $bits $k-1]
+            if {$bit ni {0 1}} { error "model: challenge bit '$bit' is not 0 or 1" }
+            set sign [expr {$bit ? -1.0 : 1.0}]
+            set own [expr {[lindex $races $k] - $gain * $sign * [lindex $races $k-1]}]
+            lappend seen($bit,$k) [expr {[lindex $scales $k] * $own}]
+        }
+    }
+    set result [dict create d0 [model::mean $launch] d_tail [expr {[llength $tails] ? [model::mean $tails] : 0.0}]]
+    foreach bit {0 1} {
+        set values {}
+        for {set k 1} {$k <= 16} {incr k} {
+            if {![info exists seen($bit,$k)]} { error "model: no nominal run has stage $k's bit at $bit" }
+            lappend values [model::mean $seen($bit,$k)]
+        }
+        dict set result delta$bit $values
+    }
+    return $result
+}
+
+# Sigma of the stage terms for each challenge level and input edge, from one sample's terms
+# less the nominal ones. Each difference is taken back to the stage's own output by the scale
+# of the stages after it, so that the eight stages of one edge direction are alike, and the
+# mean of the eight is removed. Returns sigmas in ps keyed {bit edge}.
+proc model::stage_sigmas {cut params nominal gains} {
+    set scales [model::scales $cut $gains]
+    set sigmas [dict create]
+    foreach bit {0 1} {
+        model::numbers delta$bit [dict get $params delta$bit] 16
+        model::numbers "nominal delta$bit" [dict get $nominal delta$bit] 16
+        array unset group
+        set k 1
+        foreach value [dict get $params delta$bit] mean [dict get $nominal delta$bit] {
+            lappend group([model::edge [expr {$k - 1}]]) [expr {($value - $mean) / [lindex $scales $k]}]
+            incr k
+        }
+        foreach edge {rise fall} {
+            set centre [model::mean $group($edge)]
+            set square 0.0
+            foreach value $group($edge) { set square [expr {$square + ($value - $centre) ** 2}] }
+            dict set sigmas [list $bit $edge] [expr {sqrt($square / ([llength $group($edge)] - 1))}]
+        }
+    }
+    return $sigmas
+}
+
+# Sigmas of d0 before the gains at each cut, of the last inverter and of d_cal at one corner,
+# from the table that make model-sigmas writes, each {sigma_ps samples}, by term
+proc model::sigma_table {path corner} {
+    set result [dict create]
+    foreach line [split [spice::slurp $path] \n] {
+        if {[regexp {^\s*(#|$)} $line]} { continue }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} { error "model: unreadable line in $path: '$line'" }
+        lassign $fields name term sigma samples
+        if {$term ni {d0_outputs d0_inputs d_tail d_cal}} { error "model: unknown term '$term' in $path" }
+        if {![string is double -strict $sigma] || [regexp -nocase {nan|inf} $sigma] || $sigma < 0} {
+            error "model: sigma of $term at $name in $path is '$sigma', not a number of at least 0"
+        }
+        if {![string is integer -strict $samples] || $samples < 2} {
+            error "model: $term at $name in $path comes from '$samples' samples, not 2 or more"
+        }
+        if {$name ne $corner} { continue }
+        if {[dict exists $result $term]} { error "model: $term at $corner appears twice in $path" }
+        dict set result $term [list $sigma $samples]
+    }
+    foreach term {d0_outputs d0_inputs d_tail d_cal} {
+        if {![dict exists $result $term]} { error "model: no sigma of $term at $corner in $path" }
+    }
+    return $result
+}
+
+# Mean and sigma of every term that a generated instance draws, each {mean sigma}, from the
+# nominal terms and d_cal, the sample's stage sigmas and the table's sigmas of the rest. The
+# table's d0 sigma is scaled by this sample's gains, and the last inverter's is used at the
+# input cut alone.
+proc model::distribution {cut nominal d_cal stages table gains} {
+    set scales [model::scales $cut $gains]
+    set terms [dict create d0 [list [dict get $nominal d0] [expr {[lindex $scales 0] * [lindex [dict get $table d0_$cut] 0]}]]]
+    foreach bit {0 1} {
+        set k 1
+        foreach mean [dict get $nominal delta$bit] {
+            set sigma [dict get $stages [list $bit [model::edge [expr {$k - 1}]]]]
+            dict set terms delta${bit}_[expr {$k - 1}] [list $mean [expr {[lindex $scales $k] * $sigma}]]
+            incr k
+        }
+    }
+    set tail [expr {$cut eq "inputs" ? [lindex [dict get $table d_tail] 0] : 0.0}]
+    dict set terms d_tail [list [dict get $nominal d_tail] $tail]
+    dict set terms d_cal [list $d_cal [lindex [dict get $table d_cal] 0]]
+    return $terms
+}
+
+# Distribution file of the model report, one "name mean sigma" line a term
+proc model::write_terms {path terms} {
+    set lines {}
+    dict for {name pair} $terms {
+        model::numbers $name $pair 2
+        lassign $pair mean sigma
+        if {$sigma < 0} { error "model: sigma of $name is $sigma" }
+        lappend lines [format "%s %.6f %.6f" $name $mean $sigma]
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
 }
 
 # Neighbour-bit error of each term at a cut: how far the term moves when the neighbour's bit
@@ -547,7 +691,7 @@ proc model::write {path params} {
 }
 
 # Figures of the model report as a dict, with the model's races of the fixed challenges under
-# races; a figure missing or not a number is an error
+# races and their bit-aliasing under aliasing; a figure missing or not a number is an error
 proc model::parse {text count} {
     variable figures
     set values [dict create]
@@ -561,13 +705,16 @@ proc model::parse {text count} {
         model::numbers $name [list [dict get $values $name]] 1
         dict set result $name [dict get $values $name]
     }
-    set races {}
-    for {set k 0} {$k < $count} {incr k} {
-        if {![dict exists $values model${k}_ps]} { error "model: report has no race for challenge $k" }
-        lappend races [dict get $values model${k}_ps]
+    foreach {key name} {races model%d_ps aliasing aliasing%d_pct} {
+        set list {}
+        for {set k 0} {$k < $count} {incr k} {
+            set figure [format $name $k]
+            if {![dict exists $values $figure]} { error "model: report has no $figure for challenge $k" }
+            lappend list [dict get $values $figure]
+        }
+        model::numbers "model $key" $list $count
+        dict set result $key $list
     }
-    model::numbers "model races" $races $count
-    dict set result races $races
     return $result
 }
 
@@ -580,9 +727,9 @@ proc model::compile {dir} {
     return $image
 }
 
-# Run the report on a parameter file; extra arguments go to vvp as plusargs
-proc model::report {image params args} {
-    set command [list vvp -n $image +params=$params {*}$args]
+# Run the report on a parameter file and a distribution file; extra arguments go to vvp as plusargs
+proc model::report {image params terms args} {
+    set command [list vvp -n $image +params=$params +terms=$terms {*}$args]
     if {[catch {exec {*}$command 2>@1} text]} { error "model: vvp failed: $text" }
     return $text
 }
