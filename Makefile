@@ -5,8 +5,9 @@ export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
+SAMPLES ?= 6
 
-.PHONY: all netlist rtl check tests signoff rules layout layout-plot datasheet demo crossings sensitivity flow model-records logic cal-records times values clean
+.PHONY: all netlist rtl check tests signoff rules layout layout-plot datasheet demo crossings sensitivity flow model-records model-sigmas logic cal-records times values clean
 
 all: netlist rtl
 
@@ -54,6 +55,11 @@ flow: rtl/elkarb_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
 # make model-records NOISE_PS=1.96 SPREAD_PS=20.0
 model-records: all layout
 	$(TCLSH) benches/model_records.tcl $(NOISE_PS) $(SPREAD_PS)
+
+# Sigmas of the model's launch, last-inverter and calmux terms, model/elkarb_model_sigmas.txt,
+# from the model bench on SAMPLES samples at every corner
+model-sigmas: all layout
+	$(TCLSH) benches/model_sigmas.tcl $(SAMPLES)
 
 logic:
 	$(TCLSH) benches/logic.tcl
