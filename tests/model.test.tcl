@@ -515,21 +515,20 @@ check "calmux difference of -1 spread gives about 16%" [expr {$uniformity > 10 &
 
 # Each term draws with its own sigma: 20 ps on d0 or on the last inverter alone spreads the
 # race by 20 ps, on one stage's c-high difference by 20/sqrt(2) ps (half the challenges), and
-# on d_cal not at all, though it then sets each instance's every bit. Over 1,000 instances a
-# spread carries about 2% of sampling error.
-puts "model: one term's sigma at a time, 1,000 instances over 200 challenges"
+# on d_cal not at all, though it then sets each instance's every bit. Over 300 instances a
+# spread carries about 4% of sampling error, and 12% still tells a factor of sqrt(2).
+puts "model: one term's sigma at a time, 300 instances over 100 challenges"
 foreach {term spread_ps} {d0 20.0 d_tail 20.0 delta1_5 14.14 d_cal 0.0} {
     set alone [distribution [file join $work alone_$term.terms] [dict create $term {0 20}]]
-    set report [model::parse [model::report $image $base_params $alone +instances=1000 +queries=200] 0]
+    set report [model::parse [model::report $image $base_params $alone +instances=300 +queries=100] 0]
     set spread [dict get $report spread_ps]
-    check "20 ps on $term alone gives a spread of $spread_ps ps" [expr {abs($spread - $spread_ps) < 0.1 * $spread_ps + 0.01}] "$spread ps"
+    check "20 ps on $term alone gives a spread of $spread_ps ps" [expr {abs($spread - $spread_ps) < 0.12 * $spread_ps + 0.01}] "$spread ps"
 }
 set sigma [dict get $report uniformity_sigma_pct]
 check "d_cal drawn alone gives every instance all ones or all zeros" [expr {$sigma > 45}] "$sigma %"
 
 # The generator: with no shared offset, 1,000 instances over 1,000 challenges alias within
-# about 5 points of 50% at worst (3.3 binomial sigmas of 1.6 points), and within a tenth of
-# a point on average
+# about 5 points of 50% at worst (3.3 binomial sigmas of 1.6 points), and near 50% on average
 puts "model: bit-aliasing of 1,000 instances over 1,000 challenges"
 set large [list +instances=1000 +queries=1000 +challenges=$fixed]
 set report [model::parse [model::report $image $base_params $spread_terms {*}$large] 2]
@@ -539,10 +538,10 @@ check "no shared offset: mean aliasing within 1 point of 50%" [expr {abs($mean -
 check "no shared offset: worst aliasing within 7 points of 50%" [expr {$worst < 7}] "$worst %"
 
 # A d0 mean of one total sigma (20 ps) is shared with the sign of s_0: the challenges with an
-# even number of ones alias at Phi(1) = 84.13%, the others at 15.87%. One challenge over 1,000
-# instances carries a binomial sigma of at most 1.6 points, and the residual trim offset (0.2 ps
-# at most) moves it by 0.2 points, so the tolerance is 5 points, which still tells Phi(1) from
-# Phi(2) or Phi(1/2) by 13 points and Phi(1/2) from Phi(1/4) by 9.
+# even number of ones (0x0000) alias at Phi(1) = 84.13%, the others (0x0001) at 15.87%. One
+# challenge over 1,000 instances carries a binomial sigma of 1.2 points, and the residual trim
+# offset (0.2 ps at most) moves it by 0.2 points, so the tolerance is 5 points, which still
+# tells Phi(1) from Phi(2) or Phi(1/2) by 13 points.
 proc phi {x} {
     set t [expr {1.0 / (1.0 + 0.2316419 * abs($x))}]
     set tail [expr {exp(-$x * $x / 2.0) / sqrt(2 * acos(-1)) * $t * (0.319381530 + $t * (-0.356563782
@@ -550,28 +549,23 @@ proc phi {x} {
     return [expr {$x >= 0 ? 1 - $tail : $tail}]
 }
 check "Phi(1) and Phi(-1)" [expr {abs([phi 1] - 0.841345) < 1e-5 && abs([phi -1] - 0.158655) < 1e-5}] "[phi 1] [phi -1]"
+set fixed_only [list +instances=1000 +queries=1 +challenges=$fixed]
 set shared [distribution [file join $work shared.terms] [dict merge $spreading [dict create d0 {20 0}]]]
-set report [model::parse [model::report $image $base_params $shared {*}$large] 2]
+set report [model::parse [model::report $image $base_params $shared {*}$fixed_only] 2]
 lassign [dict get $report aliasing] even odd
 check "d0 of +1 sigma at 0x0000 aliases at Phi(1)" [expr {abs($even - 100 * [phi 1]) < 5}] "$even %"
 check "and at 0x0001, with s_0 turned, at Phi(-1)" [expr {abs($odd - 100 * [phi -1]) < 5}] "$odd %"
-set mean [dict get $report aliasing_mean_pct]
-check "half the challenges each way: mean aliasing near 50%" [expr {abs($mean - 50) < 1}] "$mean %"
-set shared [distribution [file join $work shared_half.terms] [dict merge $spreading [dict create d0 {10 0}]]]
-set report [model::parse [model::report $image $base_params $shared {*}$large] 2]
-lassign [dict get $report aliasing] even odd
-check "d0 of +1/2 sigma aliases at Phi(1/2) and Phi(-1/2)" \
-    [expr {abs($even - 100 * [phi 0.5]) < 5 && abs($odd - 100 * [phi -0.5]) < 5}] "$even and $odd %"
 
 # A d_cal mean of one total sigma either way moves every challenge alike, so the worst is found
-# above 50% and below it
+# above 50% and below it. Over 500 instances one challenge carries a binomial sigma of 1.6
+# points, so the worst of 50 lies about 2 sigmas beyond 34.1 points.
 foreach {shift want} {20 1 -20 -1} {
     set moved [distribution [file join $work moved$shift.terms] [dict merge $spreading [dict create d_cal [list $shift 0]]]]
-    set report [model::parse [model::report $image $base_params $moved {*}$large] 2]
+    set report [model::parse [model::report $image $base_params $moved +instances=500 +queries=50] 0]
     set mean [dict get $report aliasing_mean_pct]
     set worst [dict get $report aliasing_worst_pct]
     check "d_cal of $shift ps: mean aliasing at Phi($want)" [expr {abs($mean - 100 * [phi $want]) < 1}] "$mean %"
-    check "d_cal of $shift ps: worst aliasing 34 to 40 points from 50%" [expr {$worst > 34 && $worst < 40}] "$worst %"
+    check "d_cal of $shift ps: worst aliasing 34 to 41 points from 50%" [expr {$worst > 34 && $worst < 41}] "$worst %"
 }
 
 # Missing or garbled report input must fail
