@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 TCLSH ?= tclsh
 SEED ?= 1
 
-.PHONY: all netlist rtl check tests signoff rules layout layout-plot datasheet demo crossings sensitivity flow model-records logic cal-records times values clean
+.PHONY: all netlist rtl check tests signoff rules layout layout-plot couplings datasheet demo crossings sensitivity flow model-records logic cal-records times values clean
 
 all: netlist rtl
 
@@ -28,6 +28,10 @@ rules: layout
 # Magic runs headless; its own rc file loads the kit's device generators
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/elkarb.tcl < /dev/null
+
+# Coupling table of the extracted stage, from the stage's last sign-off
+couplings:
+	$(TCLSH) benches/couplings.tcl
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/elkarb_core.gds elkarb_core doc/core_layout.png 1600

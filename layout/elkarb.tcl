@@ -253,9 +253,9 @@ proc lay::finish {cell} {
 
 # One racing stage. Rail A lies above the axis (y = 0) and rail B below it, each half
 # drawn by the same code with y mirrored. vssa runs on the axis, vdda on both outer edges.
-# Each half holds its rail's select buffer, which drives the four gates on that rail's
-# input, so the select lines of the two halves cross the axis to reach the other rail's
-# crossed gates.
+# Each half holds the four gates that its own input feeds (the straight gate to its own y
+# node and the crossed gate to the other rail's y node), its restoring inverter and its
+# select buffer. The select lines so stay in their own half, and the y nodes cross the axis.
 proc stage {} {
     # Device sizes
     set gate_w 0.9
@@ -270,38 +270,43 @@ proc stage {} {
     # Rows and tracks, distances from the axis
     set rail_half 0.6
     set n_edge 1.2
+    set gate_edge 4.9
     set p_edge 7.6
     set well_edge 7.0
     set vdd_y 11.8
     set top 12.7
-    set in_y 3.0
+    set twist_y 0.6
+    set twist_gap 0.6
+    set c_low_y 3.3
+    set bar_low_y 4.0
     set ya_y 4.8
-    set bar_y 5.5
-    set other_y 5.8
     set c_y 5.0
-    set bar_line_y 4.0
-    set true_line_y 6.6
+    set bar_y 5.5
+    set link_y 6.85
+    set c_high_y 9.3
+    set bar_high_y 9.9
+    set port_y 10.5
+    set cap_y 6.0
+    set plate_low [expr {$twist_y + $twist_gap + 0.75}]
+    set plate_high 2.9
 
     # Columns
-    set width 18.9
-    set x_strap 0.35
-    set x_c 0.9
-    set x_first 1.8
-    set x_tap 2.6
-    set x_second 3.2
-    set x_bar_far 4.05
-    set x_bar_near 4.65
-    set x_straight 5.5
-    set x_ya 6.1
-    set x_cross 6.7
-    set x_other 7.7
-    set x_true_near 8.5
-    set x_true_far 9.1
-    set x_inv 12.5
-    set x_cap 16.9
-    set cap_y 6.0
-    set x_tab 15.8
-    set crossers {ia 5.6 ib 6.6}
+    set width 20.4
+    set x_mid 2.1
+    set gate_offset 0.655
+    set pad_offset 0.35
+    set loop 1.6
+    set shield_offset 0.91
+    set x_inv 9.1
+    set x_c 12.5
+    set x_first 13.4
+    set x_tap 14.2
+    set x_second 14.8
+    set x_strap 15.9
+    set x_tab 17.0
+    set x_cap 18.1
+    set x_other [expr {$x_mid - $loop}]
+    set x_own [expr {$x_mid + $loop}]
 
     lay::begin elkarb_stage
 
@@ -319,16 +324,18 @@ proc stage {} {
     # Challenge input crosses the axis to both buffers
     lay::vwire metal2 $x_c -$top $top
 
-    foreach s {1 -1} own {ia ib} y_net {ya yb} out {oa ob} \
-        x_bar_own [list $x_bar_near $x_bar_far] x_bar_other [list $x_bar_far $x_bar_near] \
-        x_true_own [list $x_true_near $x_true_far] x_true_other [list $x_true_far $x_true_near] {
+    # Grounded metal2 between the gates and the y risers, above the twist
+    foreach x [list [expr {$x_mid - $shield_offset}] [expr {$x_mid + $shield_offset}]] {
+        foreach s {1 -1} { lay::vwire metal2 $x [expr {$s * $plate_low}] [expr {$s * $port_y}] 0.2 }
+    }
+
+    foreach s {1 -1} own {ia ib} out {oa ob} {
         set vss_edge [expr {$s * $rail_half}]
         set vdd_edge [expr {$s * ($vdd_y - 0.6)}]
 
         # Select buffer of this rail: c to the inverted line, then to the true line
         set drains {}
         foreach x [list $x_first $x_second] name {first second} {
-            set ends {}
             set bn [lay::mos bn$name$s sg13_lv_nmos $buffer_nw 1 $x $n_edge $s]
             set bp [lay::mos bp$name$s sg13_lv_pmos $buffer_pw 1 $x $p_edge $s]
             set n_gate [lay::gatepad $bn 0 $x $x]
@@ -338,74 +345,68 @@ proc stage {} {
                 lay::torail $device 0 $rail
                 lassign [lay::column $device 1] x_drain - - mid
                 lay::via 1 $x_drain $mid
-                lappend ends $mid
             }
-            lay::vwire metal2 $x_drain {*}$ends
-            lappend drains $x_drain
+            lappend drains $x_drain [lindex [lay::column $bn 1] 3]
         }
-        lassign $drains x_bar x_true
+        lassign $drains x_bar bar_end x_true true_end
+        lay::vwire metal2 $x_bar $bar_end [expr {$s * $bar_high_y}]
+        lay::vwire metal2 $x_true $true_end [expr {$s * $c_high_y}]
         lay::via 1 $x_c [expr {$s * $c_y}]
         lay::hwire metal1 [expr {$s * $c_y}] $x_c $x_first
+        lay::stack $x_tap [expr {$s * $bar_low_y}] 1 3
+        lay::hwire metal1 [expr {$s * $bar_low_y}] $x_tap $x_second
 
-        # Inverted line to the second inverter's gate and across to its column
-        lay::hwire metal3 [expr {$s * $bar_line_y}] $x_bar $x_bar_own
-        lay::via 2 $x_bar [expr {$s * $bar_line_y}]
-        lay::via 2 $x_bar_own [expr {$s * $bar_line_y}]
-        lappend lines($x_bar_own) [expr {$s * $bar_line_y}]
-        lay::stack $x_tap [expr {$s * $bar_line_y}] 1 3
-        lay::hwire metal1 [expr {$s * $bar_line_y}] $x_tap $x_second
+        # Transmission gates: crossed on the left, straight on the right, the own input between
+        # them. Gate contacts face outward, so that the select lines reach them from above and
+        # below, at their inner ends, away from the other rail's y node.
+        set n_face {topc 0 botc 1}
+        set p_face {topc 1 botc 0}
+        set x_cross [expr {$x_mid - $gate_offset}]
+        set x_straight [expr {$x_mid + $gate_offset}]
+        set nx [lay::mos nx$s sg13_lv_nmos $gate_w 1 $x_cross $gate_edge $s $n_face]
+        set ns [lay::mos ns$s sg13_lv_nmos $gate_w 1 $x_straight $gate_edge $s $n_face]
+        set px [lay::mos px$s sg13_lv_pmos $gate_w 1 $x_cross $p_edge $s $p_face]
+        set ps [lay::mos ps$s sg13_lv_pmos $gate_w 1 $x_straight $p_edge $s $p_face]
 
-        # True line to its column
-        lay::hwire metal3 [expr {$s * $true_line_y}] $x_true $x_true_own
-        lay::via 2 $x_true [expr {$s * $true_line_y}]
-        lay::via 2 $x_true_own [expr {$s * $true_line_y}]
-        lappend lines($x_true_own) [expr {$s * $true_line_y}]
-
-        # Transmission gates: straight from the own rail, crossed from the other. The straight
-        # gate takes this rail's lines and the crossed gate the other rail's.
-        set ns [lay::mos ns$s sg13_lv_nmos $gate_w 1 $x_straight $n_edge $s]
-        set nx [lay::mos nx$s sg13_lv_nmos $gate_w 1 $x_cross $n_edge $s]
-        set px [lay::mos px$s sg13_lv_pmos $gate_w 1 $x_straight $p_edge $s]
-        set ps [lay::mos ps$s sg13_lv_pmos $gate_w 1 $x_cross $p_edge $s]
-        foreach device [list $ns $px] x [list $x_bar_own $x_bar_other] {
-            set gy [lay::gatepad $device 0 [expr {$x - 0.15}] $x_straight]
-            lay::via 1 $x $gy
-            lappend lines($x) $gy
-        }
-        foreach device [list $ps $nx] x [list $x_true_own $x_true_other] {
-            set gy [lay::gatepad $device 0 $x_cross [expr {$x + 0.15}]]
-            lay::via 1 $x $gy
-            lappend lines($x) $gy
+        # Select lines: the true line to the crossed NMOS and straight PMOS, the inverted line
+        # to the others
+        foreach device [list $nx $ns $ps $px] side {-1 1 1 -1} y [list $c_low_y $bar_low_y $c_high_y $bar_high_y] \
+            x_line [list $x_true $x_tap $x_true $x_bar] x_drain [list $x_true $x_bar $x_true $x_bar] {
+            set x [expr {$x_mid + $side * $pad_offset}]
+            set gy [lay::gatepad $device 0 [expr {$x - 0.15}] [expr {$x + 0.15}]]
+            set line_y [expr {$s * $y}]
+            lay::rect metal1 [expr {$x - 0.15}] [expr {$gy + ($line_y > $gy ? -0.08 : 0.08)}] [expr {$x + 0.15}] $line_y
+            lay::stack $x $line_y 1 3 x
+            lay::hwire metal3 $line_y $x $x_line
+            lay::via 2 $x_drain $line_y
         }
 
-        # Gate outputs join on the ya riser
-        foreach pair [list [list $ns $nx] [list $px $ps]] {
-            lassign [lay::column [lindex $pair 0] 1] x_left - - mid
-            lassign [lay::column [lindex $pair 1] 0] x_right
-            lay::hwire metal1 $mid $x_left $x_right 0.3
-            lay::via 1 $x_ya $mid
-            lappend rows $mid
-        }
-        lay::vwire metal2 $x_ya {*}[lrange $rows end-1 end]
+        # Own input: one metal1 link between the middle columns, dropped from metal4
+        lassign [lay::column $nx 1] x_left n_low n_high
+        lassign [lay::column $ns 0] x_right
+        lassign [lay::column $px 1] - p_low p_high
+        set inner [expr {$s > 0 ? $n_high : $n_low}]
+        set outer [expr {$s > 0 ? $p_low : $p_high}]
+        lay::rect metal1 [expr {$x_left - 0.13}] [expr {$inner - $s * 0.1}] [expr {$x_right + 0.13}] [expr {$outer + $s * 0.1}]
+        lay::stack $x_mid [expr {$s * $link_y}] 1 4
+        lay::vwire metal4 $x_mid [expr {$s * $link_y}] [expr {$s * $port_y}]
+        lay::hwire metal4 [expr {$s * $port_y}] 0 [expr {2 * $x_mid}]
 
-        # Own input on its track, other input from the crosser's track
-        lassign [lay::column $ns 0] x_ns - - mid_n
-        lassign [lay::column $ps 1] x_ps - - mid_p
-        lassign [lay::column $px 0] x_px
-        lassign [lay::column $nx 1] x_nx
-        lay::via 1 $x_ns $mid_n
-        lay::vwire metal2 $x_ns $mid_n [expr {$s * $in_y}]
-        lay::via 1 $x_ps $mid_p
-        lay::vwire metal2 $x_ps $mid_p [expr {$s * $in_y}]
-        lay::via 1 $x_px $mid_p
-        lay::vwire metal2 $x_px $mid_p [expr {$s * $other_y}]
-        lay::hwire metal1 $mid_n $x_nx $x_other 0.3
-        lay::via 1 $x_other $mid_n
-        lay::vwire metal2 $x_other $mid_n [expr {$s * $other_y}]
-        lay::hwire metal3 [expr {$s * $in_y}] 0 $x_ps
-        foreach x [list $x_ns $x_ps] { lay::via 2 $x [expr {$s * $in_y}] }
-        lay::hwire metal3 [expr {$s * $other_y}] $x_px $x_other
-        foreach x [list $x_px $x_other] { lay::via 2 $x [expr {$s * $other_y}] }
+        # Grounded metal3 under the input's run, tied to the shields
+        lay::rect metal3 0 [expr {$s * ($port_y - 0.2)}] [expr {2 * $x_mid + 0.3}] [expr {$s * ($port_y + 0.24)}]
+        foreach x [list [expr {$x_mid - $shield_offset}] [expr {$x_mid + $shield_offset}]] {
+            lay::via 2 $x [expr {$s * $port_y}]
+        }
+
+        # Outer columns: the other rail's y to the left riser, the own y to the right one
+        foreach device [list $nx $px $ns $ps] k {0 0 1 1} x_riser [list $x_other $x_other $x_own $x_own] {
+            lassign [lay::column $device $k] x - - mid
+            lay::hwire metal1 $mid $x $x_riser
+            lay::via 1 $x_riser $mid
+            lappend risers($x_riser) $mid
+        }
+        set p_mid [lindex $risers($x_own) end]
+        lay::vwire metal2 $x_own $p_mid [expr {$s * $twist_y}]
 
         # Restoring inverter with a dummy at each end of both rows
         set in [lay::mos in$s sg13_lv_nmos $inverter_nw $inverter_nf $x_inv $n_edge $s]
@@ -419,8 +420,8 @@ proc stage {} {
         set n_gate [lay::gatestrap $in]
         set p_gate [lay::gatestrap $ip]
         lay::rect metal1 [expr {$x_inv - 0.15}] $n_gate [expr {$x_inv + 0.15}] $p_gate
-        lay::hwire metal3 [expr {$s * $ya_y}] $x_ya $x_inv
-        lay::via 2 $x_ya [expr {$s * $ya_y}]
+        lay::hwire metal3 [expr {$s * $ya_y}] $x_own $x_inv
+        lay::via 2 $x_own [expr {$s * $ya_y}]
         lay::stack $x_inv [expr {$s * $ya_y}] 1 3
 
         # Sources to the rails, drains to the output bar
@@ -443,37 +444,60 @@ proc stage {} {
         }
         set x_drop [tcl::mathfunc::max {*}$drains]
         lay::hwire metal2 [expr {$s * $bar_y}] [tcl::mathfunc::min {*}$drains] $x_drop
-        lay::vwire metal2 $x_drop [expr {$s * $bar_y}] [expr {$s * $in_y}]
-        lay::via 2 $x_drop [expr {$s * $in_y}]
-        lay::hwire metal3 [expr {$s * $in_y}] $x_drop $width
+        lay::vwire metal2 $x_drop [expr {$s * $bar_y}] [expr {$s * $port_y}]
+        lay::stack $x_drop [expr {$s * $port_y}] 2 4 x
+        lay::hwire metal4 [expr {$s * $port_y}] $x_drop $width
 
         # Load capacitor: top plate to the output, bottom plate to vssa on the axis
         set entry [lay::generate cap_cmim [list w $cap_side l $cap_side wmin 1.15 lmin 1.15]]
         lay::place cap$s $entry $x_cap [expr {$s * $cap_y}] [expr {$s < 0}]
         set plate [expr {$cap_side / 2.0 + 0.6}]
         lay::rect metal5 [expr {$x_tab - 0.3}] 0 [expr {$x_tab + 0.3}] [expr {$s * ($cap_y - $plate + 0.1)}]
-        lay::rect metal6 [expr {$x_cap - 0.82}] [expr {$s * ($in_y - 0.67)}] [expr {$x_cap + 0.82}] [expr {$s * ($cap_y + 0.82)}]
-        lay::rect metal5 [expr {$x_cap - 0.36}] [expr {$s * ($in_y - 0.36)}] [expr {$x_cap + 0.36}] [expr {$s * ($in_y + 0.36)}]
-        lay::rect via5 [expr {$x_cap - 0.31}] [expr {$s * ($in_y - 0.31)}] [expr {$x_cap + 0.31}] [expr {$s * ($in_y + 0.31)}]
-        lay::stack $x_cap [expr {$s * $in_y}] 3 5
+        lay::rect metal6 [expr {$x_cap - 0.82}] [expr {$s * ($cap_y - 0.82)}] [expr {$x_cap + 0.82}] [expr {$s * ($port_y + 0.67)}]
+        lay::rect metal5 [expr {$x_cap - 0.36}] [expr {$s * ($port_y - 0.36)}] [expr {$x_cap + 0.36}] [expr {$s * ($port_y + 0.36)}]
+        lay::rect via5 [expr {$x_cap - 0.31}] [expr {$s * ($port_y - 0.31)}] [expr {$x_cap + 0.31}] [expr {$s * ($port_y + 0.31)}]
+        lay::stack $x_cap [expr {$s * $port_y}] 4 5 x
 
         # Ports of this half
-        lappend ports($own) [list metal3 0.15 [expr {$s * $in_y}]]
-        lappend ports($out) [list metal3 [expr {$width - 0.15}] [expr {$s * $in_y}]]
+        lappend ports($own) [list metal4 0.15 [expr {$s * $port_y}]]
+        lappend ports($out) [list metal4 [expr {$width - 0.15}] [expr {$s * $port_y}]]
     }
     lay::stack $x_tab 0 1 5
 
-    # Select lines across the axis
-    foreach x [array names lines] {
-        lay::vwire metal2 $x [tcl::mathfunc::min {*}$lines($x)] [tcl::mathfunc::max {*}$lines($x)]
-    }
+    # Twisted y nodes: each rises on the right riser in its own half and on the left one in the
+    # other half. Both jog on metal3 toward the middle and on metal4 beyond it, ya above the axis
+    # and yb below it. ya keeps metal2 down the left riser through the axis, so yb passes over
+    # it on metal5.
+    set p_top [expr {abs($p_mid)}]
+    lay::stack $x_own $twist_y 2 3 x
+    lay::stack $x_own -$twist_y 2 3 x
+    lay::hwire metal3 $twist_y $x_own $x_mid
+    lay::hwire metal3 -$twist_y $x_own $x_mid
+    lay::via 3 $x_mid $twist_y
+    lay::via 3 $x_mid -$twist_y
+    lay::hwire metal4 $twist_y $x_mid $x_other
+    lay::hwire metal4 -$twist_y $x_mid $x_other
+    lay::stack $x_other $twist_y 2 4 x
+    lay::vwire metal2 $x_other $twist_y -$p_top
+    lay::stack $x_other -$twist_y 4 5 x
+    set far [expr {$twist_y + $twist_gap}]
+    lay::vwire metal5 $x_other -$twist_y $far
+    lay::stack $x_other $far 2 5 x
+    lay::vwire metal2 $x_other $far $p_top
 
-    # Rail crossers
-    foreach {net x} $crossers {
-        set s [expr {$net eq "ia" ? 1 : -1}]
-        lay::vwire metal4 $x [expr {$s * $in_y}] [expr {-$s * $other_y}]
-        lay::via 3 $x [expr {$s * $in_y}]
-        lay::via 3 $x [expr {-$s * $other_y}]
+    # Grounded metal3 and metal4 between the twist and the gates, tied down to the axis and to
+    # the metal2 shields
+    set tie [expr {($plate_low + $plate_high) / 2.0}]
+    lay::vwire metal1 $x_mid -$tie $tie
+    foreach s {1 -1} {
+        lay::stack $x_mid [expr {$s * $tie}] 1 4 x
+        foreach metal {metal3 metal4} {
+            lay::rect $metal [expr {$x_other - 0.5}] [expr {$s * $plate_low}] [expr {$x_own + 0.5}] [expr {$s * $plate_high}]
+        }
+        foreach x [list [expr {$x_mid - $shield_offset}] [expr {$x_mid + $shield_offset}]] {
+            lay::via 2 $x [expr {$s * $tie}]
+            lay::via 3 $x [expr {$s * $tie}]
+        }
     }
 
     # Ports
@@ -488,6 +512,7 @@ proc stage {} {
     lay::finish elkarb_stage
     set ::stage_width $width
     set ::stage_c_x $x_c
+    set ::stage_port_y $port_y
 }
 
 # ---------------------------------------------------------------- blocks of the core
@@ -941,6 +966,13 @@ proc core {} {
     }
     set x [expr {4 * $stage_width}]
     set x_calmux $x
+
+    # Last stage's outputs down to the calmux inputs
+    foreach s {1 -1} {
+        lay::hwire metal4 [expr {$s * $::stage_port_y}] $x [expr {$x + 0.3}]
+        lay::vwire metal4 [expr {$x + 0.3}] [expr {$s * $::stage_port_y}] [expr {$s * 3.0}]
+        lay::via 3 [expr {$x + 0.3}] [expr {$s * 3.0}]
+    }
     set x [calmux $x]
     set x_trim $x
     set x [trim $x]
@@ -948,8 +980,8 @@ proc core {} {
     set right [arbiter $x]
 
     # Ports in the schematic's order
-    lay::port xa13 metal3 0.15 3.0
-    lay::port xb13 metal3 0.15 -3.0
+    lay::port xa13 metal4 0.15 $::stage_port_y
+    lay::port xb13 metal4 0.15 -$::stage_port_y
     for {set k 0} {$k < 4} {incr k} {
         lay::port c[expr {12 + $k}] metal2 [expr {$k * $stage_width + $::stage_c_x}] [expr {$::row::top - 0.3}]
     }
@@ -966,8 +998,8 @@ proc core {} {
 
     # Nets between the stages, for probes
     foreach net {n13 n14 n15} k {1 2 3} {
-        lay::tag ${net}a metal3 [expr {$k * $stage_width}] 3.0
-        lay::tag ${net}b metal3 [expr {$k * $stage_width}] -3.0
+        lay::tag ${net}a metal4 [expr {$k * $stage_width}] $::stage_port_y
+        lay::tag ${net}b metal4 [expr {$k * $stage_width}] -$::stage_port_y
     }
     lay::finish elkarb_core
 }
