@@ -485,6 +485,10 @@ proc stage {} {
     lay::stack $x_other $far 2 5 x
     lay::vwire metal2 $x_other $far $p_top
 
+    # ya's turn carries a stack up to metal5 like yb's bridge, which balances their ground
+    # capacitance
+    lay::stack $x_own $twist_y 3 5 x
+
     # Grounded metal3 and metal4 between the twist and the gates, tied down to the axis and to
     # the metal2 shields
     set tie [expr {($plate_low + $plate_high) / 2.0}]
