@@ -468,7 +468,8 @@ proc stage {} {
     # other half. Both jog on metal3 toward the middle and on metal4 beyond it, ya above the axis
     # and yb below it. ya keeps metal2 down the left riser through the axis, so yb passes over
     # it on metal5.
-    set p_top [expr {abs($p_mid)}]
+    set other_low [tcl::mathfunc::min {*}$risers($x_other)]
+    set other_high [tcl::mathfunc::max {*}$risers($x_other)]
     lay::stack $x_own $twist_y 2 3 x
     lay::stack $x_own -$twist_y 2 3 x
     lay::hwire metal3 $twist_y $x_own $x_mid
@@ -478,12 +479,12 @@ proc stage {} {
     lay::hwire metal4 $twist_y $x_mid $x_other
     lay::hwire metal4 -$twist_y $x_mid $x_other
     lay::stack $x_other $twist_y 2 4 x
-    lay::vwire metal2 $x_other $twist_y -$p_top
+    lay::vwire metal2 $x_other $twist_y $other_low
     lay::stack $x_other -$twist_y 4 5 x
     set far [expr {$twist_y + $twist_gap}]
     lay::vwire metal5 $x_other -$twist_y $far
     lay::stack $x_other $far 2 5 x
-    lay::vwire metal2 $x_other $far $p_top
+    lay::vwire metal2 $x_other $far $other_high
 
     # ya's turn carries a stack up to metal5 like yb's bridge, which balances their ground
     # capacitance
