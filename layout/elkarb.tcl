@@ -279,7 +279,8 @@ proc stage {} {
     set twist_gap 0.6
     set c_low_y 3.3
     set bar_low_y 4.0
-    set ya_y 4.8
+    set branch_y 4.8
+    set branch_high_y 7.0
     set c_y 5.0
     set bar_y 5.5
     set link_y 6.85
@@ -291,20 +292,22 @@ proc stage {} {
     set plate_high 2.9
 
     # Columns
-    set width 20.4
+    set width 18.4
     set x_mid 2.1
     set gate_offset 0.655
     set pad_offset 0.35
+    set bridge 0.8
     set loop 1.6
     set shield_offset 0.91
-    set x_inv 9.1
-    set x_c 12.5
-    set x_first 13.4
-    set x_tap 14.2
-    set x_second 14.8
-    set x_strap 15.9
-    set x_tab 17.0
-    set x_cap 18.1
+    set x_c 4.9
+    set x_first 5.8
+    set x_tap 6.6
+    set x_second 7.2
+    set x_inv 10.9
+    set x_land 9.55
+    set x_strap 14.1
+    set x_tab 15.0
+    set x_cap 16.1
     set x_other [expr {$x_mid - $loop}]
     set x_own [expr {$x_mid + $loop}]
 
@@ -324,9 +327,14 @@ proc stage {} {
     # Challenge input crosses the axis to both buffers
     lay::vwire metal2 $x_c -$top $top
 
-    # Grounded metal2 between the gates and the y risers, above the twist
+    # Grounded metal2 between the gates and the y risers, above the twist, with metal3 over it
+    # between the select lines
     foreach x [list [expr {$x_mid - $shield_offset}] [expr {$x_mid + $shield_offset}]] {
-        foreach s {1 -1} { lay::vwire metal2 $x [expr {$s * $plate_low}] [expr {$s * $port_y}] 0.2 }
+        foreach s {1 -1} {
+            lay::vwire metal2 $x [expr {$s * $plate_low}] [expr {$s * $port_y}] 0.2
+            lay::rect metal3 [expr {$x - 0.15}] [expr {$s * ($bar_low_y + 0.4)}] [expr {$x + 0.15}] [expr {$s * ($c_high_y - 0.4)}]
+            lay::via 2 $x [expr {$s * $link_y}]
+        }
     }
 
     foreach s {1 -1} own {ia ib} out {oa ob} {
@@ -369,7 +377,8 @@ proc stage {} {
         set ps [lay::mos ps$s sg13_lv_pmos $gate_w 1 $x_straight $p_edge $s $p_face]
 
         # Select lines: the true line to the crossed NMOS and straight PMOS, the inverted line
-        # to the others
+        # to the others. The lines under the gates pass the own y riser on metal4, over a
+        # grounded metal3 patch.
         foreach device [list $nx $ns $ps $px] side {-1 1 1 -1} y [list $c_low_y $bar_low_y $c_high_y $bar_high_y] \
             x_line [list $x_true $x_tap $x_true $x_bar] x_drain [list $x_true $x_bar $x_true $x_bar] {
             set x [expr {$x_mid + $side * $pad_offset}]
@@ -377,9 +386,20 @@ proc stage {} {
             set line_y [expr {$s * $y}]
             lay::rect metal1 [expr {$x - 0.15}] [expr {$gy + ($line_y > $gy ? -0.08 : 0.08)}] [expr {$x + 0.15}] $line_y
             lay::stack $x $line_y 1 3 x
-            lay::hwire metal3 $line_y $x $x_line
             lay::via 2 $x_drain $line_y
+            if {$y > $gate_edge} {
+                lay::hwire metal3 $line_y $x $x_line
+                continue
+            }
+            set left [expr {$x_own - $bridge}]
+            set right [expr {$x_own + $bridge}]
+            lay::hwire metal3 $line_y $x $left
+            lay::stack $left $line_y 3 4 x
+            lay::hwire metal4 $line_y $left $right
+            lay::stack $right $line_y 3 4 x
+            lay::hwire metal3 $line_y $right $x_line
         }
+        lay::rect metal3 [expr {$x_own - 0.3}] [expr {$s * $plate_high}] [expr {$x_own + 0.3}] [expr {$s * ($bar_low_y + 0.35)}]
 
         # Own input: one metal1 link between the middle columns, dropped from metal4
         lassign [lay::column $nx 1] x_left n_low n_high
@@ -420,9 +440,15 @@ proc stage {} {
         set n_gate [lay::gatestrap $in]
         set p_gate [lay::gatestrap $ip]
         lay::rect metal1 [expr {$x_inv - 0.15}] $n_gate [expr {$x_inv + 0.15}] $p_gate
-        lay::hwire metal3 [expr {$s * $ya_y}] $x_own $x_inv
-        lay::via 2 $x_own [expr {$s * $ya_y}]
-        lay::stack $x_inv [expr {$s * $ya_y}] 1 3
+
+        # Own y to the inverter's PMOS gate strap, over the buffer and clear of the select lines
+        set x_up [expr {$x_own + 0.7}]
+        lay::via 2 $x_own [expr {$s * $branch_y}]
+        lay::hwire metal3 [expr {$s * $branch_y}] $x_own $x_up
+        lay::vwire metal3 $x_up [expr {$s * $branch_y}] [expr {$s * $branch_high_y}]
+        lay::hwire metal3 [expr {$s * $branch_high_y}] $x_up $x_land
+        lay::stack $x_land [expr {$s * $branch_high_y}] 1 3
+        lay::rect metal1 [expr {$x_land - 0.15}] [expr {$s * $branch_high_y}] [expr {$x_inv - 1.0}] [expr {$p_gate + $s * 0.08}]
 
         # Sources to the rails, drains to the output bar
         set drains {}
