@@ -254,8 +254,8 @@ proc lay::finish {cell} {
 # One racing stage. Rail A lies above the axis (y = 0) and rail B below it, each half
 # drawn by the same code with y mirrored. vssa runs on the axis, vdda on both outer edges.
 # Each half holds the four gates that its own input feeds (the straight gate to its own y
-# node and the crossed gate to the other rail's y node), its restoring inverter and its
-# select buffer. The select lines so stay in their own half, and the y nodes cross the axis.
+# node and the crossed gate to the other rail's y node), its select buffer and its restoring
+# inverter. The select lines then stay in their own half, and the y nodes cross the axis instead.
 proc stage {} {
     # Device sizes
     set gate_w 0.9
