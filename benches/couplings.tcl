@@ -5,7 +5,7 @@ source [file join $root benches lib couplings.tcl]
 cd $root
 set path [expr {$argc ? [lindex $argv 0] : "build/signoff/elkarb_stage/netlists/elkarb_stage.spice"}]
 
-# Read the netlist
+# Read the netlist and sort its pairs
 if {[catch {couplings::load $path} pairs]} { puts stderr $pairs; exit 1 }
 if {[catch {
     set twins [couplings::twins $pairs]
@@ -16,7 +16,7 @@ puts "couplings: $path, [dict size $pairs] net pairs"
 set misses 0
 set budgets 0
 
-# Signal pairs beside their twins
+# Print the signal pairs beside their twins
 puts "\nSignal pairs above $couplings::show_ff fF beside their twins (fF; within 2 % or 0.005 fF)"
 puts [format "%-14s %7s   %-14s %7s %8s  %s" pair value twin value difference status]
 foreach row $twins {
@@ -26,7 +26,7 @@ foreach row $twins {
     if {$status in {MISS "no twin"}} { incr misses }
 }
 
-# Rail inputs to the y nodes
+# Print the rail inputs to the y nodes
 puts "\nRail inputs to the y nodes (fF; equal within 5 %, the gates alone give about 0.25 fF)"
 puts [format "%-6s %8s %8s %8s  %s" input own other spread status]
 foreach row $inputs {
@@ -36,7 +36,7 @@ foreach row $inputs {
     if {$status eq "MISS"} { incr misses }
 }
 
-# Select lines to the other rail
+# Print the select lines to the other rail
 puts "\nSelect lines to the other rail's nets (fF; $couplings::select_ff fF or less)"
 foreach row $selects {
     lassign $row select net value status

@@ -292,22 +292,22 @@ proc stage {} {
     set plate_high 2.9
 
     # Columns
-    set width 18.4
-    set x_mid 2.1
+    set width 19.2
+    set x_mid 2.5
     set gate_offset 0.655
     set pad_offset 0.35
     set bridge 0.8
-    set loop 1.6
+    set loop 2.0
     set shield_offset 0.91
-    set x_c 4.9
-    set x_first 5.8
-    set x_tap 6.6
-    set x_second 7.2
-    set x_inv 10.9
-    set x_land 9.55
-    set x_strap 14.1
-    set x_tab 15.0
-    set x_cap 16.1
+    set x_c 6.0
+    set x_first 6.6
+    set x_tap 7.4
+    set x_second 8.0
+    set x_inv 11.7
+    set x_land 10.35
+    set x_strap 14.9
+    set x_tab 15.8
+    set x_cap 16.9
     set x_other [expr {$x_mid - $loop}]
     set x_own [expr {$x_mid + $loop}]
 
@@ -442,7 +442,7 @@ proc stage {} {
         lay::rect metal1 [expr {$x_inv - 0.15}] $n_gate [expr {$x_inv + 0.15}] $p_gate
 
         # Own y to the inverter's PMOS gate strap, over the buffer and clear of the select lines
-        set x_up [expr {$x_own + 0.7}]
+        set x_up [expr {$x_own + 0.45}]
         lay::via 2 $x_own [expr {$s * $branch_y}]
         lay::hwire metal3 [expr {$s * $branch_y}] $x_own $x_up
         lay::vwire metal3 $x_up [expr {$s * $branch_y}] [expr {$s * $branch_high_y}]

@@ -25,7 +25,7 @@ proc row {rows args} {
     return {}
 }
 
-# A made-up stage with known couplings, in several notations
+# Read a made-up stage with known couplings in several notations
 puts "couplings.test: reading a made-up netlist"
 set path [netlist known {
     "X0 ya cb_a ia vssa sg13_lv_nmos w=0.9u l=0.13u"
@@ -62,7 +62,7 @@ check continued [expr {abs([dict get $pairs {c ib}] - 0.07) < 1e-9}] [dict get $
 check twin_names [expr {[couplings::twin cb_a] eq "cb_b" && [couplings::twin ib] eq "ia" && [couplings::twin c] eq "c"}] \
     "[couplings::twin cb_a] [couplings::twin ib] [couplings::twin c]"
 
-# Twin rows: equal, unequal in both orders, self twins, a net without its twin
+# Check twin rows: equal, unequal in both orders, self twins, a net without its twin
 set twins [couplings::twins $pairs]
 set equal [row $twins oa ya]
 check twin_equal [expr {[lindex $equal 2] == 1.0 && [lindex $equal 5] == 1.0 && [lindex $equal 7] eq "PASS"}] $equal
@@ -76,14 +76,14 @@ check twin_supplies [expr {[row $twins vssa ya] eq {} && [row $twins ya vssa] eq
 check twin_small [expr {[row $twins c_a yb] eq {} && [row $twins c ia] ne {}}] "0.03 fF left out, 0.07 fF kept"
 check twin_once [expr {[row $twins c_b yb] eq {} && [row $twins ob yb] eq {}}] "each pair of pairs once"
 
-# Inputs to the y nodes: within 5 % passes, a wide spread misses, in either order
+# Check the inputs to the y nodes: within 5 % passes, a wide spread misses, in either order
 set inputs [couplings::inputs $pairs]
 set a [row $inputs ia]
 check input_a [expr {abs([lindex $a 3] - 0.01 / 0.245) < 1e-9 && [lindex $a 4] eq "PASS"}] $a
 set b [row $inputs ib]
 check input_b [expr {abs([lindex $b 3] - 0.05 / 0.225) < 1e-9 && [lindex $b 4] eq "MISS"}] $b
 
-# Select lines to the other rail: every pair listed, zero where absent
+# Check the select lines to the other rail: every pair listed, zero where absent
 set selects [couplings::selects $pairs]
 check select_count [expr {[llength $selects] == 12}] [llength $selects]
 check select_pass [expr {[lindex [row $selects c_a yb] 3] eq "PASS"}] [row $selects c_a yb]
@@ -91,7 +91,7 @@ check select_miss [expr {[lindex [row $selects cb_b ia] 3] eq "MISS"}] [row $sel
 check select_absent [expr {[lindex [row $selects c_a ob] 2] == 0.01 && [lindex [row $selects cb_a ob] 2] == 0.0}] \
     "[row $selects c_a ob] [row $selects cb_a ob]"
 
-# The table script: misses give a non-zero exit, a clean stage exits zero
+# Run the table script: misses give a non-zero exit, a clean stage exits zero
 set status [catch {exec tclsh [file join $root benches couplings.tcl] $path} output]
 check script_misses [expr {$status == 1 && [string match "*couplings: * budgets missed*" $output]}] [lindex [split $output \n] end]
 set clean [netlist clean {
@@ -102,7 +102,7 @@ set clean [netlist clean {
 set status [catch {exec tclsh [file join $root benches couplings.tcl] $clean} output]
 check script_clean [expr {$status == 0 && [string match "*couplings: 0 of * budgets missed*" $output]}] [lindex [split $output \n] end]
 
-# Missing or garbled input fails
+# Fail on missing or garbled input
 fails missing_file [list couplings::load [file join $work none.spice]] "*no extracted netlist*"
 fails no_capacitors [list couplings::load [netlist empty {"X0 ya cb_a ia vssa sg13_lv_nmos w=0.9u l=0.13u"}]] "*holds no coupling capacitor*"
 fails short_line [list couplings::load [netlist short {"C0 ia ya 0.1f" "C1 ia"}]] "*unreadable capacitor line*"
