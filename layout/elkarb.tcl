@@ -276,10 +276,10 @@ proc stage {} {
     set vdd_y 11.8
     set top 12.7
     set twist_y 0.6
-    set twist_gap 0.6
+    set twist_gap 1.2
     set c_low_y 3.3
     set bar_low_y 4.0
-    set branch_y 4.8
+    set branch_y 1.0
     set branch_high_y 7.0
     set c_y 5.0
     set bar_y 5.5
@@ -288,7 +288,7 @@ proc stage {} {
     set bar_high_y 9.9
     set port_y 10.5
     set cap_y 6.0
-    set plate_low [expr {$twist_y + $twist_gap + 0.75}]
+    set plate_low [expr {$twist_y + $twist_gap + 0.45}]
     set plate_high 2.9
 
     # Columns
@@ -305,7 +305,7 @@ proc stage {} {
     set x_second 8.0
     set x_inv 11.7
     set x_land 10.35
-    set x_strap 14.9
+    set x_strap 8.9
     set x_tab 15.8
     set x_cap 16.9
     set x_other [expr {$x_mid - $loop}]
@@ -441,12 +441,10 @@ proc stage {} {
         set p_gate [lay::gatestrap $ip]
         lay::rect metal1 [expr {$x_inv - 0.15}] $n_gate [expr {$x_inv + 0.15}] $p_gate
 
-        # Own y to the inverter's PMOS gate strap, over the buffer and clear of the select lines
-        set x_up [expr {$x_own + 0.45}]
-        lay::via 2 $x_own [expr {$s * $branch_y}]
-        lay::hwire metal3 [expr {$s * $branch_y}] $x_own $x_up
-        lay::vwire metal3 $x_up [expr {$s * $branch_y}] [expr {$s * $branch_high_y}]
-        lay::hwire metal3 [expr {$s * $branch_high_y}] $x_up $x_land
+        # Own y to the inverter's PMOS gate strap, from the twist under the buffer
+        lay::rect metal3 [expr {$x_own - 0.25}] [expr {$s * $twist_y}] [expr {$x_own + 0.25}] [expr {$s * $branch_y}]
+        lay::hwire metal3 [expr {$s * $branch_y}] $x_own $x_land
+        lay::vwire metal3 $x_land [expr {$s * $branch_y}] [expr {$s * $branch_high_y}]
         lay::stack $x_land [expr {$s * $branch_high_y}] 1 3
         lay::rect metal1 [expr {$x_land - 0.15}] [expr {$s * $branch_high_y}] [expr {$x_inv - 1.0}] [expr {$p_gate + $s * 0.08}]
 
@@ -515,6 +513,7 @@ proc stage {} {
     # ya's turn carries a stack up to metal5 like yb's bridge, which balances their ground
     # capacitance
     lay::stack $x_own $twist_y 3 5 x
+    lay::vwire metal5 $x_own $twist_y -0.2
 
     # Grounded metal3 and metal4 between the twist and the gates, tied down to the axis and to
     # the metal2 shields
