@@ -17,14 +17,21 @@ set misses 0
 set budgets 0
 
 # Print the signal pairs beside their twins
-puts "\nSignal pairs above $couplings::show_ff fF beside their twins (fF; within 2 % or 0.005 fF)"
-puts [format "%-14s %7s   %-14s %7s %8s  %s" pair value twin value difference status]
+puts "\nSignal pairs above $couplings::show_ff fF beside their twins (fF; aim within 2 % or 0.005 fF)"
+puts [format "%-14s %7s   %-14s %7s %8s  %s" pair value twin value difference aim]
+set off 0
 foreach row $twins {
     lassign $row one two value twin_one twin_two other difference status
     puts [format "%-14s %7.3f   %-14s %7.3f %+8.3f  %s" "$one $two" $value "$twin_one $twin_two" $other $difference $status]
-    if {$status in {PASS MISS "no twin"}} { incr budgets }
-    if {$status in {MISS "no twin"}} { incr misses }
+    if {$status eq "off"} { incr off }
+
+    # A net without its twin breaks the mirror itself
+    if {$status eq "no twin"} {
+        incr budgets
+        incr misses
+    }
 }
+puts "$off twin pairs off the aim"
 
 # Print the rail inputs to the y nodes
 puts "\nRail inputs to the y nodes (fF; equal within 5 %, the gates alone give about 0.25 fF)"

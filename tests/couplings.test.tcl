@@ -65,11 +65,11 @@ check twin_names [expr {[couplings::twin cb_a] eq "cb_b" && [couplings::twin ib]
 # Check twin rows: equal, unequal in both orders, self twins, a net without its twin
 set twins [couplings::twins $pairs]
 set equal [row $twins oa ya]
-check twin_equal [expr {[lindex $equal 2] == 1.0 && [lindex $equal 5] == 1.0 && [lindex $equal 7] eq "PASS"}] $equal
+check twin_equal [expr {[lindex $equal 2] == 1.0 && [lindex $equal 5] == 1.0 && [lindex $equal 7] eq "ok"}] $equal
 set larger [row $twins c_a ya]
-check twin_a_larger [expr {abs([lindex $larger 6] - 0.2) < 1e-9 && [lindex $larger 7] eq "MISS"}] $larger
+check twin_a_larger [expr {abs([lindex $larger 6] - 0.2) < 1e-9 && [lindex $larger 7] eq "off"}] $larger
 set smaller [row $twins cb_a oa]
-check twin_b_larger [expr {abs([lindex $smaller 6] + 0.12) < 1e-9 && [lindex $smaller 7] eq "MISS"}] $smaller
+check twin_b_larger [expr {abs([lindex $smaller 6] + 0.12) < 1e-9 && [lindex $smaller 7] eq "off"}] $smaller
 check twin_self [expr {[lindex [row $twins ya yb] 7] eq "self"}] [row $twins ya yb]
 check twin_missing [expr {[lindex [row $twins oa qa] 7] eq "no twin"}] [row $twins oa qa]
 check twin_supplies [expr {[row $twins vssa ya] eq {} && [row $twins ya vssa] eq {}}] "no supply rows"

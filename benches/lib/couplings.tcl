@@ -95,9 +95,9 @@ proc couplings::twins {pairs} {
         } elseif {$twin eq $key} {
             set status self
         } elseif {abs($difference) <= max($twin_ff, $twin_ratio * max($value, $other))} {
-            set status PASS
+            set status ok
         } else {
-            set status MISS
+            set status off
         }
         lappend rows [list {*}$key $value {*}$twin $other $difference $status]
     }
