@@ -305,7 +305,7 @@ proc stage {} {
     set x_second 8.0
     set x_inv 11.7
     set x_land 10.35
-    set x_strap 8.9
+    set x_strap 9.45
     set x_tab 15.8
     set x_cap 16.9
     set x_other [expr {$x_mid - $loop}]
