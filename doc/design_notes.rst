@@ -49,7 +49,7 @@ set by the geometry. The row is out of reach and stays printed as unmet
 with its best figure.
 
 Stage sized for the ratio of spread to noise
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the timing noise out of reach, the stage is sized for the ratio of
 spread to noise instead. The ratio grows about as the square root of the
@@ -232,6 +232,137 @@ extracted), so the ratio of spread to noise falls to 9.3, below the
 specification's 10. A floorplan that shields the y nodes from the rail
 wires and a gate with a smaller source-drain coupling are the levers
 left. Neither was drawn.
+
+The drawn stage
+---------------
+
+The stage was redrawn so that what drawing adds to it is a race gain that
+is the same at both c levels, which the model's fit carries. Each half now
+holds the four gates that its own input feeds: rail A's straight gate
+(ia to ya) and crossed gate (ia to yb), with rail A's select buffer beside
+them. The select lines c_a and cb_a then never leave rail A's half, and
+the y nodes cross the axis instead. ia enters from above on metal4 into
+the middle of its gates, with the crossed gate on the left and the
+straight gate on the right, and ya and yb leave at the two outer columns
+through metal1 stubs and metal2 risers, so that ia sees its two y nodes
+as mirror images. Grounded metal2 and metal3 lines shield the risers from
+the input and from the select lines, and grounded metal3 lies under the
+input's run.
+
+The y nodes are twisted on the axis. Each rises on the right riser in its
+own half and on the left riser in the other half, and both jog toward the
+middle on metal3 and beyond it on metal4, ya above the axis and yb below
+it. A twin crossing cannot be an exact mirror, because ya keeps metal2
+down the left riser through the axis and yb passes over it on metal5, so
+ya's turn carries a matching stack up to metal5. That stack brings the two
+y nodes' ground capacitance within 0.001 fF of each other. The vdda strap
+runs between the buffer and the inverter, where it also shields c_a from
+oa. The inputs and outputs are on metal4, 10.5 um from the axis, and the
+stage is 19.2 um wide.
+
+Couplings
+~~~~~~~~~
+
+``make couplings`` prints the coupling table of the extracted stage from
+the netlist that the stage's sign-off leaves (run ``signoff run
+signoff/elkarb_stage.toml`` first). These are the signal pairs above
+0.05 fF of the final drawing, each beside its twin:
+
+==============  ========  ==============  ========
+Pair            fF        Twin            fF
+==============  ========  ==============  ========
+ia, ya          0.247     ib, yb          0.247
+ia, yb          0.247     ib, ya          0.247
+cb_a, ia        0.244     cb_b, ib        0.244
+c_a, ia         0.194     c_b, ib         0.194
+c_a, ya         0.133     c_b, yb         0.132
+cb_a, ya        0.103     cb_b, yb        0.103
+oa, ya          0.866     ob, yb          0.866
+c_a, cb_a       2.133     c_b, cb_b       2.133
+c, cb_a         1.073     c, cb_b         1.073
+c, ya           0.355     c, yb           0.346
+c, c_a          0.093     c, c_b          0.093
+ya, yb          0.594     (self)
+==============  ========  ==============  ========
+
+Every coupling of a select line to the other rail's moving nets is
+0.027 fF or less (c_a to yb 0.027, cb_a to yb 0.024, to ib and ob 0.000).
+Before the redraw the input couplings were 0.920 and 0.718 fF (ia to ya
+and yb), 0.923 and 0.743 fF (ib), and c_a coupled to ib by 0.735 fF. The
+gates' own metal over source and drain gives about 0.22 fF of each input
+coupling, so the wiring adds about 0.03 fF. The only twin pair that
+differs, c to ya and c to yb, couples a static line. The ya to yb coupling
+rose from 0.009 to 0.594 fF, because the twisted y nodes run side by side
+on the axis. Each y node carries 7.85 fF in all, against 5.39 fF before,
+most of it from the shields.
+
+Sweep rows
+~~~~~~~~~~
+
+The sweep bench launches rail B up to 2.5 times the corner's chain spread
+before and after rail A (45 ps at tt, 85 ps at the slow corners, 30 ps at
+ff_hot), at both c levels and on both edges, through four extracted stages
+without mismatch. It reads each point as the output race against the
+received race (turned where the stage crosses), fits one straight line per
+edge direction over both c levels, and prints the gain at each c level,
+their split, the worst residual from the common line and g(0) for each c
+level and edge, with the raw g of every point. The rows are
+stage_gain_split (0.005, every corner), stage_nonlinearity (0.2 ps at
+tt), stage_nonlinearity_cold (0.3 ps at ss_cold) and stage_offset
+(0.05 ps at tt).
+
+The drawing went through these steps (``signoff sim
+signoff/elkarb.toml sweep --corner X`` on each commit; split, residual in
+ps, worst g(0) in ps):
+
+====================================  ======================  ======================  ======================  ======================
+Drawing                               tt                      ss_cold                 ss_hot                  ff_hot
+====================================  ======================  ======================  ======================  ======================
+Before the redraw                     0.0302, 1.235, 0.676    0.0286, 2.207, 0.966    0.0285, 2.170, 0.988    0.0273, 0.646, 0.395
+Gates grouped by input, y twisted     0.0042, 0.137, 0.173    not run                 not run                 not run
+Balance stack on ya's turn            0.0042, 0.136, 0.014    0.0059, 0.405, 0.028    0.0045, 0.326, 0.024    0.0027, 0.049, 0.009
+Buffer beside the gates               0.0024, 0.069, 0.016    0.0030, 0.209, 0.032    0.0025, 0.167, 0.028    0.0019, 0.040, 0.010
+vdda strap between c_a and oa         0.00042, 0.073, 0.0013  0.00078, 0.209, 0.0027  0.00051, 0.188, 0.0024  0.00034, 0.025, 0.0008
+====================================  ======================  ======================  ======================  ======================
+
+The final gains are 1.035 on a rising input and 0.997 on a falling one at
+tt, and 1.036 and 0.999 at ss_cold. Netlist edits of the extracted stage
+in the sweep deck at ss_cold (a scratch run of the sweep's Tcl on the
+drawing before the strap moved, split and residual in ps) show what is
+left:
+
+==========================================  ========  ========
+Couplings removed                           split     residual
+==========================================  ========  ========
+None                                        0.00302   0.214
+ya to yb                                    0.00312   0.184
+Select lines to every y and o node          0.00053   0.211
+ia and ib to the y nodes                    0.00335   0.161
+ya to yb and the select lines               0.00057   0.138
+All three groups                            0.00007   0.024
+==========================================  ========  ========
+
+The residual comes from the gates' own input-to-y coupling and the ya to
+yb coupling, which are equal for both c levels, and the split from the
+select lines. With c high, ya and oa carry rail B's race, so a select
+line's coupling to its own rail's y and o nodes also splits the gain: in
+one intermediate drawing c_a to oa at 0.088 fF alone gave a split of 0.003
+on a falling input at ss_cold, which is why the vdda strap now lies
+between them. The budget of 0.05 fF on the other rail's nets does not
+cover those couplings, and the twin equality of the table holds them
+instead.
+
+What the redraw costs
+~~~~~~~~~~~~~~~~~~~~~
+
+The larger y capacitance makes the stage slower: the rail delay of the
+stage's sign-off is 160.2, 294.5 and 102.8 ps at tt, ss_cold and ff_hot,
+against 139.4, 262.9 and 89.0 ps before, and the stage_delay row allows
+300 ps. The first grouped drawing gave 304.6 ps at ss_cold before the
+riser loop was widened. The power bench at tt gave 59.36 uW in a scratch
+copy of the final drawing, against 57.81 uW before, so 0.64 uW of the
+specification's 60 uW is left. The sign-off figures of the final tree are
+in the README.
 
 Power with a challenge stream
 -----------------------------
@@ -1056,11 +1187,13 @@ outer edges. Rail A lies above the axis and rail B below it. Each half holds
 an NMOS row next to the axis and a PMOS row in the well under vdda, and the
 tracks between the rows carry the signals along the axis.
 
-The stage is 16 um wide. From the left it holds the challenge inverter, the
-four transmission gates of each rail, the restoring inverter and the load
-capacitor. The inputs enter and the outputs leave on metal3, 3 um from the
-axis, so stages abut. The core places stages 13 to 16 from x = 0 to 64 um,
-then the calmux, the trim and the arbiter, and is 154.1 um long.
+The stage is 19.2 um wide. From the left it holds each rail's four
+transmission gates with its select buffer beside them, the restoring
+inverter and the load capacitor (see The drawn stage). The inputs enter
+and the outputs leave on metal4, 10.5 um from the axis, so stages abut.
+The core places stages 13 to 16 from the left, then the calmux, the trim
+and the arbiter, with a metal4 drop from stage 16's outputs to the calmux
+inputs 3 um from the axis.
 
 .. image:: core_layout.png
    :alt: elkarb_core, stages 13 to 16 on the left, then calmux, trim and arbiter
@@ -1096,10 +1229,12 @@ inverters) are split into two equal halves, one under each rail, which the
 extraction merges back into the schematic's device.
 
 Two pairs of wires cannot be mirror images, because each wire of the pair
-goes to the other half: the stage's input crossers (ia to rail B, ib to
-rail A) and the arbiter's q and qb crossers. The two wires of a pair have
-the same length and layer and lie 1 um (stage) or 0.8 um (arbiter) apart
-along the axis. In the stage bench the rails differ by 0.024 ps or less.
+goes to the other half: the stage's y nodes (ya to rail B's crossed gate,
+yb to rail A's) and the arbiter's q and qb crossers. The stage's pair is
+twisted on the axis, with its jogs on metal3 and metal4 and a balancing
+metal5 stack on ya's turn, so every coupling of ya equals that of yb
+(see The drawn stage). The arbiter's wires have the same length and layer
+and lie 0.8 um apart along the axis.
 
 Ties and dummies
 ~~~~~~~~~~~~~~~~
@@ -1146,9 +1281,9 @@ are printed by the arbiter bench of the core's run. Its switching point is
 the skew at the core inputs at which the decision flips, and the schematic
 core switches at -0.005 ps at tt.
 
-The layout fault tests/faults/crosser_via_sign.patch gives the far-end via
-of each stage crosser the sign of the near end. LVS of the core catches it,
-because the crossed gates of the other rail lose their input.
+The layout fault tests/faults/crosser_via_sign.patch puts the stack that
+joins ya's jog to rail B's riser on the wrong side of the axis. LVS of the
+stage and of the core catches it.
 
 The circuit fault tests/faults/arbiter_gate_swapped.patch swaps en and enb
 on rail A's gate in the arbiter schematic. It used to be caught by the

@@ -253,8 +253,11 @@ Review of the split-line stage as drawn
 ---------------------------------------
 
 The landed split-line stage was read as netlists, sweeps and a whole CI run
-on a clean clone. Its findings on the drawn stage are the work of the next
-changes. The one on CI time is answered here.
+on a clean clone, and the changed plan was then read by hand for faults
+that it causes or leaves. R14 to R22 are answered by the redrawn stage and
+the model's generated instances (design notes, The drawn stage), R19 by
+the cuts of simulation time. R16, R23 and R24 are taken up by the sizing
+of the stage for the main figure, which is not done yet.
 
 .. list-table::
    :header-rows: 1
@@ -265,6 +268,44 @@ changes. The one on CI time is answered here.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - R14
+     - The drawn stage had a race gain above 1 that depends on c: gains
+       1.081 (rising input) and 1.013 (falling), 0.95 ps left after one
+       line per edge, 16 extracted stages carrying a 20 ps launch offset to
+       36.6 and 41.2 ps. The design notes called it a compression.
+     - serious
+     - Each rail input couples equally to ya and yb, 0.247 fF each against
+       0.92 and 0.72 fF, with the gates grouped by input, the y nodes
+       twisted and the risers shielded. The notes are corrected.
+     - sweep bench (gain at each c level and edge); ``make couplings``
+   * - R15
+     - The raw-g rows measured a gain that the model's fit carries, and
+       missed what it cannot.
+     - serious
+     - The rows are now the gain split between the c levels and the
+       residual from one line per edge direction over both levels; raw g
+       stays printed and gates nothing.
+     - stage_nonlinearity, stage_nonlinearity_cold; model bench
+   * - R16
+     - The main figure is below the specification's 10.
+     - serious
+     - Taken up by the sizing of the stage, not done here. The ratio that
+       the redrawn stage gives is in the README and on signoff/pending.
+     - spread, noise and power benches; goal spread_to_noise
+   * - R17
+     - Rail B was not the mirror of rail A: g(0) of 0.69 ps (rising input,
+       c low, tt) with no mismatch.
+     - moderate
+     - Both halves drawn by the same code, the only crossing pair (the y
+       nodes) twisted with a balancing stack. g(0) is 0.0013 ps at tt.
+     - stage_offset
+   * - R18
+     - The earlier finding on the kit_wide_space row was wrong: the kit's
+       M1.e check gives no marker where both lines are wide.
+     - moderate
+     - The restated 'tool:' row stays, with the project's own measurement
+       standing in.
+     - the project's rule tests
    * - R19
      - CI took 88.9 minutes beside other simulations and 562 CPU minutes, so
        a machine of 4 cores or fewer would pass CI's 120 minutes.
@@ -275,3 +316,43 @@ changes. The one on CI time is answered here.
        now takes 26.3 minutes and 173.6 CPU minutes, with no row, sample or
        corner dropped.
      - ``make times`` and ``make values``; CI time in the closing note
+   * - R20
+     - Each generated instance kept one sample's d0, last-inverter and
+       d_cal terms and its mean stage terms, so the bit-aliasing showed
+       that sample's mismatch (worst 7.9 to 29.2 points from 50 %).
+     - serious
+     - Every term of an instance is drawn from its own distribution: the
+       mean from the netlist without mismatch (a short second session of
+       the model bench), the stage sigmas from the sample's own stages
+       with their mean removed, and the d0, last-inverter and d_cal sigmas
+       from a table over six samples (``make model-sigmas``).
+     - model test: zero means give the worst aliasing within 7 points and
+       the mean within 1 point of 50 %, a shared offset gives Phi
+   * - R21
+     - The stage rows were looser than the model row needs and skipped
+       ss_hot and ff_hot.
+     - serious
+     - stage_gain_split at every corner (0.005), input races to 2.5 times
+       each corner's chain spread, and each rail's select lines shielded
+       from the other rail's nets (0.027 fF or less).
+     - sweep bench at every corner; ``make couplings``
+   * - R22
+     - Twin nets that cross the axis had a column each, which made the
+       couplings of R17 unequal.
+     - serious
+     - The select lines no longer cross; the y nodes change columns on the
+       axis with jogs on metal3 and metal4. Every twin pair of couplings
+       is equal within 0.001 fF but c to ya and yb (0.355 and 0.346 fF, a
+       static line).
+     - ``make couplings``; stage_offset
+   * - R23
+     - Threshold weights alone do not predict the spread.
+     - serious
+     - Taken up by the sizing of the stage, not done here.
+     - a sizing bench, to come with that work
+   * - R24
+     - The budget of 11 is a one-sigma guard and costs power.
+     - serious
+     - Taken up by the sizing of the stage, not done here. The redrawn
+       stage uses 59.4 uW at tt (power bench, scratch copy).
+     - power bench; spread bench over more seeds, to come
