@@ -642,9 +642,26 @@ The bench then runs the model in Icarus. The agreement figure err_ratio
 is the worst over the 16 challenges of the model's race against the
 transistors', over the larger of 0.5 ps and 15% of the transistor race.
 The other figures come from 1,000 generated instances over 1,000 random
-challenges, with fixed seeds. Each instance draws every stage's delta_k(c)
-from a Gaussian of this sample's mean and sigma over its 16 stages for
-that c, and keeps this sample's d0 and d_cal. Its arbiter is taken as
+challenges, with fixed seeds. Each instance draws every term (d0, each
+delta_k(c), the last inverter's term and d_cal) from its own Gaussian. The
+mean is the term of the netlist without mismatch, which the bench measures
+in a short second ngspice session at its own corner (0x0000 and 0xFFFF
+probing every stage, and calibration mode at code 0), scaled by the
+sample's fitted gains. This is the offset that every chip shares. The
+stage sigmas come from the sample's own stages with the nominal terms and
+their group mean removed, per c level and input edge. A single sample
+cannot give the sigma of d0, the last inverter's term or d_cal, so those
+come from model/elkarb_model_sigmas.txt, a table over mismatch samples 1
+to 6 at each corner that ``make model-sigmas SAMPLES=6`` writes from the
+model bench (d0 before the gains, so that each run scales it by its own).
+Before, each instance kept the sample's d0 and d_cal and drew its stage
+terms around the sample's own mean, so the bit-aliasing showed that
+sample's mismatch: the worst challenge was 7.9 to 29.2 points from 50 % in
+the CI run of the split stage, where an unbiased macro gives about 5
+points over 1,000 instances. The model test checks the generator with
+zero means (worst aliasing within 7 points and mean within 1 point of
+50 %) and with a known shared offset (the aliasing that the normal
+distribution gives). Its arbiter is taken as
 calibrated, with the offset left after trim drawn uniform within half a
 measured trim step either side. The bit error rate adds Gaussian noise of
 0.1 times the model's chain spread to every evaluation, and the drift
@@ -665,21 +682,42 @@ Neighbour bits and race gains (kept)        0.12 to 0.50, every corner
 ==========================================  ==============================
 
 The first bench, with every bit low and every bit high, gave 2.87 and 9.37
-on the same stage at tt. On the extracted macro the fit does less well,
-because the race gain of the drawn stage (see Split select lines) differs
-between the c levels and bends with the race: the model bench at tt gave 0.62 and
-3.15 (``signoff sim signoff/elkarb.toml model --corner tt``, extracted
-split stage and core), and the figures of every corner are in the README
-from the sign-off run. Each sample takes about 3.5 minutes of one core at
-tt on the extracted macro (see Simulation time).
+on the same stage at tt. On the extracted split-line stage as first drawn
+the fit did less well, because that stage's race gain differed between the
+c levels and bent with the race: the model bench at tt gave 0.62 and 3.15
+(extracted split stage and core). On the redrawn stage (see The drawn
+stage) the row is met at every corner. The model bench runs of ``make
+model-sigmas SAMPLES=6`` on the redrawn stage gave, for samples 1 to 6:
+
+=========  ==================================================
+Corner     err_ratio, samples 1 to 6
+=========  ==================================================
+tt         0.31, 0.18, 0.35, 0.17, 0.22, 0.21
+ss_cold    0.23, 0.87, 1.21, 0.35, 0.32, 0.48
+ss_hot     0.41, 0.27, 0.75, 0.15, 0.19, 0.47
+ff_hot     0.34, 0.24, 0.37, 0.20, 0.11, 0.15
+=========  ==================================================
+
+The row reads samples 1 and 2. Sample 3 at ss_cold misses it (1.21), so
+the row's margin at the slow cold corner is thin. The worst aliasing of
+those runs is 4.4 to 6.5 points from 50 %. The figures of the sign-off run
+are in the README. Each sample takes about 3.5 minutes of one core at tt
+on the extracted macro (see Simulation time).
 
 The planted fault tests/faults/stage_cross_gate_wide.patch draws rail A's
 crossed gate 1.8 um wide instead of 0.9 um in the schematic and the layout
 alike, so LVS matches. On the scratch schematic it gave err_ratio 1.14 and
 2.21 at tt and 1.04 and 4.54 at ss_cold, and a uniformity of 66 %, so the
-row catches it where the clean design meets the row. On the extracted
-macro the clean design misses the row, so the fault cannot be told apart
-and stays on the pending list.
+row catches it where the clean design meets the row. On the first drawn
+split stage the clean design missed the row too, so the fault could not
+be told apart. The fault was redrawn with the stage (rail A's crossed
+gate now lies in rail B's half, the NMOS growing toward the axis). On the
+redrawn stage it gives err_ratio 1.66 and 1.93 at tt on the extracted
+macro, and 0.74 and 1.05 at tt and 1.29 and 1.96 at ss_cold on the
+schematic (``signoff sim signoff/elkarb.toml model`` on a patched copy,
+with ``--schematic`` for the latter), with a uniformity of 61 to 62 %.
+The clean design meets the row at every corner, so the fault is caught
+and has left the pending list.
 
 Controller against the model
 ----------------------------

@@ -83,10 +83,17 @@ make check
 
 The CI run of this tree (`bash .ci/run` on a clean clone with an empty HOME, `make check` and `make datasheet`) took 26.3 minutes on this 8-core machine and 173.6 CPU minutes (user time). Every run of a bench is one ngspice thread, so a machine with 2 cores needs about 90 minutes. The five longest benches, summed over their runs, are the macro bench (59.6 CPU minutes over 12 controller runs, 6.2 minutes the longest), the Hadamard bench (44.0 over 8 runs, each but those at tt with a second controller run at tt), the model bench (20.4 over 8 samples), the model bench again under the planted wide-gate fault (18.9) and the calmux bench (6.9 over 40 runs). The design notes (Simulation time) give where each run spends its time points. After a sign-off, `make times` prints the time of every bench and run from its run folders, and `make values BEFORE=path/to/values.csv` sets the row figures of an earlier sign-off beside the last one's.
 
-Sweep the race through one stage. `signoff sim signoff/elkarb.toml sweep --corner tt` runs four extracted stages in series without mismatch, launches rail B from 40 ps before to 40 ps after rail A at both levels of c and on both edges, and prints g_worst_ps, the largest change of the stage's output race against its input race.
+Sweep the race through one stage. `signoff sim signoff/elkarb.toml sweep --corner tt` runs four extracted stages in series without mismatch, launches rail B up to 2.5 times the corner's chain spread before and after rail A (45 ps at tt, 85 ps at the slow corners, 30 ps at ff_hot) at both levels of c and on both edges, and fits one straight line per edge direction over both c levels to the output race against the race the stage receives. It prints split_max (the largest difference between the gains at the two c levels), residual_ps (the worst residual from the line), g0_worst_ps (the largest race that the stage adds at zero input race), the gain of each c level and edge, and the raw change g of every point.
 
 ```
 signoff sim signoff/elkarb.toml sweep --corner tt
+```
+
+Print the coupling table of the extracted stage. `make couplings` reads the netlist that the stage's sign-off leaves, so run that first. It lists every pair of signal nets above 0.05 fF beside its twin (rails A and B swapped), each rail input's coupling to the two y nodes, and every coupling of a rail's select lines to the other rail's nets, with the budgets of the design notes (The drawn stage).
+
+```
+signoff run signoff/elkarb_stage.toml
+make couplings
 ```
 
 Draw the stage and the core in Magic. `make layout` writes build/gds/elkarb_stage.gds and build/gds/elkarb_core.gds, and `make layout-plot` draws doc/core_layout.png from the core. `signoff run signoff/elkarb_stage.toml` and `signoff run signoff/elkarb_core.toml` run DRC, LVS and one row on each drawn block alone. The macro's configuration, signoff/elkarb.toml, simulates the extracted stage and core in every bench. Add `--schematic` to `signoff sim` to run a bench on the schematics instead.
@@ -102,7 +109,9 @@ Run the controller through the stock OpenROAD flow on sg13g2_stdcell. `make flow
 make flow
 ```
 
-Four sweeps stay outside CI and record their results. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes build/crossings/results.rst (set `JOBS` to the cores it may use). `make sensitivity` weighs each device of a stage in the chain race at every corner.
+Five sweeps stay outside CI and record their results. `make crossings` runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges and writes build/crossings/results.rst (set `JOBS` to the cores it may use). `make sensitivity` weighs each device of a stage in the chain race at every corner.
+
+`make model-sigmas SAMPLES=6` runs the model bench on six mismatch samples at every corner and writes model/elkarb_model_sigmas.txt, the sigmas of the model's launch, last-inverter and calmux terms, which the model bench's generated instances draw from. Run it again whenever the stage or the core changes (about 65 CPU minutes).
 
 `make model-records NOISE_PS=1.96 SPREAD_PS=20.0` runs the model bench at every corner (two seeds), then sweeps the real-number model's bit error rate against the ratio of timing noise to chain spread, marking the macro's own point from the noise and spread that you give, and writes doc/model_records.rst and build/model_records/ber_sweep.csv.
 
