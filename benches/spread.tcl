@@ -23,7 +23,7 @@ lappend deck [race::meas chain xm.xcore.xa xm.xcore.xb [expr {$vdd / 2}] 1.5e-9]
 lappend deck ".meas tran chain_delay trig v(launch) val=[expr {$vdd / 2}] rise=1 targ v(xm.xcore.xa) val=[expr {$vdd / 2}] rise=1"
 lappend deck [macro::saves {launch xm.xcore.xa xm.xcore.xb}]
 
-# Stop once the chain outputs have crossed, which they do by 4.06 ns at tt over the 40 seeds.
+# Stop once the chain outputs have crossed, which they do by 4.13 ns at tt over the 40 seeds.
 # The slow corners keep the whole 5 ns race window.
 set window [expr {$vdd < 1.1 ? 5e-9 : 2.8e-9}]
 lappend deck ".tran 5p [expr {1.5e-9 + $window}] 0 10p"

@@ -108,12 +108,13 @@ proc macro::simulate {dir name text {may_fail {}}} {
     return [spice::run $dir $name.sp $may_fail]
 }
 
-# Length of the chain race window, from 0.2 ns before the launch. The chain outputs cross about
-# 1.8 ns after the launch at ff_hot, 2.7 ns at tt and 4.6 ns at ss_cold, and the arbiter inputs
-# 0.3 to 0.5 ns later. The window ends once the arbiter inputs have crossed.
+# Length of the chain race window, from 0.2 ns before the launch. The chain outputs cross up to
+# 1.91 ns after the launch at ff_hot, 2.79 ns at tt, 4.46 ns at ss_hot and 4.76 ns at ss_cold
+# (controller runs of the sign-off), and the arbiter inputs 0.3 to 0.5 ns later. The window ends
+# once the arbiter inputs have crossed.
 proc macro::race_window {} {
     set vdd $::env(SIGNOFF_VDD)
-    if {$vdd < 1.1} { return 5e-9 }
+    if {$vdd < 1.1} { return 5.5e-9 }
     if {$vdd > 1.25} { return 2.4e-9 }
     return 3.3e-9
 }

@@ -63,7 +63,7 @@ logic_bench and logic_reset run the controller against the real-number model, so
 
 The drawn blocks pass their own configurations: `signoff run signoff/elkarb_stage.toml` (DRC, LVS and the stage's rail delay, 281.7 ps at ss_cold against 300 ps) and `signoff run signoff/elkarb_core.toml` (DRC, LVS and the arbiter's decisions, 0 wrong at tt, ss_cold and ff_hot) both end SIGNOFF PASS.
 
-The stage now takes its select lines from one buffer per rail, which makes it additive on the schematic (race sweep 0.105 ps at tt) and lets the least-squares model meet its agreement row there at every corner. Once drawn, the stage compresses the race through the source-drain capacitance of its off gates and the wiring between the rail inputs and the gate outputs, so the sweep, the model's agreement and the ratio of spread to noise miss on the extracted macro. The timing noise and the Hadamard row are out of reach after three recorded attempts each (doc/attempts). The design notes give the attempts and the causes of every miss, and signoff/pending, which CI prints, lists every open item with its reason.
+The stage takes its select lines from one buffer per rail, which makes it additive on the schematic. It is drawn so that each half holds the four gates that its own input feeds: each rail input couples equally to the two y nodes (0.247 fF each), no select line leaves its own rail's half (0.027 fF or less to the other rail's nets), and the y nodes are twisted on the axis as mirror images. Drawing then adds a race gain that is the same at both levels of c (1.035 on a rising input and 0.997 on a falling one at tt), which the model's least-squares fit carries, so the model's agreement row is met on the extracted macro at every corner. The added y-node capacitance slowed the stage and left the ratio of spread to noise at 9.67, below the specification's 10; sizing the stage for it is the next piece of work. The timing noise and the Hadamard row are out of reach after three recorded attempts each (doc/attempts). The design notes give the attempts and the causes of every miss, and signoff/pending, which CI prints, lists every open item with its reason.
 
 ## Quick start
 
