@@ -12,10 +12,10 @@ set line [macro::saves {xm.xcore.xa xm.xcore.xb resp}]
 check saves [expr {$line eq ".save v(xm.xcore.xa) v(xm.xcore.xb) v(resp)"}] $line
 fails saves_nothing {macro::saves {}} "*no net to save*"
 
-# Chain windows hold the chain outputs' crossing at each supply, 4.6 ns after the launch at
-# ss_cold, 2.7 ns at tt and 1.8 ns at ff_hot, and the arbiter inputs' 0.3 ns later, with the
-# window starting 0.2 ns before the launch
-foreach vdd {1.08 1.2 1.32} crossing {4.6e-9 2.7e-9 1.8e-9} {
+# Chain windows hold the chain outputs' latest crossing at each supply, 4.76 ns after the launch
+# at ss_cold, 2.79 ns at tt and 1.91 ns at ff_hot, and the arbiter inputs' 0.3 ns later, with
+# the window starting 0.2 ns before the launch
+foreach vdd {1.08 1.2 1.32} crossing {4.76e-9 2.79e-9 1.91e-9} {
     set ::env(SIGNOFF_VDD) $vdd
     set window [macro::race_window]
     check race_window_$vdd [expr {$window - 0.2e-9 - 0.1e-9 > $crossing && $window - 0.2e-9 < $crossing + 0.7e-9}] "$window s at $vdd V"

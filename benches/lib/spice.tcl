@@ -27,6 +27,37 @@ proc spice::slurp {path} {
     return $text
 }
 
+# Numbers that ngspice draws for one of the kit's MOS devices under its mismatch libraries: four
+# for each of the six device lines of the kit's subcircuit, inactive .if branches included
+namespace eval spice { variable kit_draws 24 }
+
+# Copy of a netlist in which every MOS device whose drain, gate, source and bulk are one net is
+# replaced by a stand-in. The drawn dummies are such devices: they carry no current and load no
+# other net, yet cost as much to evaluate as an active device, about a sixth of the extracted
+# macro. The stand-in draws as many random numbers as the kit's device, so that every other
+# device of a sampled netlist keeps its draw.
+proc spice::active {netlist path} {
+    variable kit_draws
+    set kept {}
+    set replaced 0
+    foreach line [split [spice::slurp $netlist] \n] {
+        if {[regexp -nocase {^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_[np]mos(\s.*)?$} $line -> name d g s b rest]
+                && $d eq $g && $g eq $s && $s eq $b} {
+            lappend kept "$name $d elkarb_mos_stand_in$rest"
+            incr replaced
+            continue
+        }
+        lappend kept $line
+    }
+    set draws [join [lrepeat $kit_draws "agauss(0, 1, 1)"] " + "]
+    lappend kept ".subckt elkarb_mos_stand_in n w=0.35u l=0.34u ng=1 m=1 mm_ok=1 as=0 ad=0 pd=0 ps=0 trise=0 z1=0.34e-6 z2=0.38e-6 wmin=0.15e-6 rfmode=0 pre_layout=1" \
+        "rdraws n n r='1 + 0 * ($draws)'" ".ends"
+    set handle [open $path w]
+    puts $handle [join $kept \n]
+    close $handle
+    return [list $path $replaced]
+}
+
 # Include line for the core's schematic, or nothing when the netlist that signoff hands over
 # already defines elkarb_core, as the extracted layout does. A second definition would
 # replace the extracted core with the schematic.
