@@ -1167,6 +1167,26 @@ Power read high with trapezoidal integration
    58.7 uW and trapezoidal at 1e-4 58.8 uW on the same deck. The power
    bench now sets reltol 1e-4 for its own deck, which costs about 25 s.
 
+Chain race outside the window at ss_cold
+   The first CI run of the redrawn stage stopped the macro and Hadamard
+   benches at ss_cold seed 1 with the chain outputs crossing 4.71 and
+   4.72 ns after the launch, where the race window allowed 4.7 ns. The
+   larger y-node capacitance of the redrawn stage slows the chain by about
+   12 %. The latest crossings of that run were 4.76 ns at ss_cold, 4.46 ns
+   at ss_hot, 2.79 ns at tt and 1.91 ns at ff_hot, so the window at the
+   slow corners grew from 5 to 5.5 ns, and the test of the window now
+   holds these crossings.
+
+Singular matrix with the KLU solver
+   The macro decks were first solved with KLU, which gave the same races
+   as the default sparse solver in about 7 % less time (spread deck, tt
+   seed 1, three runs each). In the CI run, the calmux bench at ff_hot
+   seed 2 then stopped on a singular-matrix warning at xcore.xs15_ya in
+   the first operating-point iteration, before gmin stepping found the
+   point. The same deck with the default solver gives no warning. The
+   decks went back to the default solver rather than let a bench pass
+   such a warning.
+
 Bit count of an expression in Icarus
    The testbench case that counts the challenge bits a burst toggles first
    failed with too few toggles. Icarus 13 returns 17 for $countones of the

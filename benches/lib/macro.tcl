@@ -51,9 +51,8 @@ proc macro::head {title header netlist} {
     if {![file exists $cells]} { error "macro: missing $cells" }
     lappend lines ".include $cells"
     # Trapezoidal integration on a 10 ps grid puts the chain race within about 0.15 ps of a
-    # 2 ps gear run, at a third of gear's time over a whole controller run. The KLU solver gives
-    # the same races as the default one in about 7 % less time.
-    lappend lines ".option method=trap reltol=1e-3 klu"
+    # 2 ps gear run, at a third of gear's time over a whole controller run.
+    lappend lines ".option method=trap reltol=1e-3"
     lappend lines "vdda vdda 0 {vdd}" "vddd vddd 0 {vddd}"
     return [join $lines \n]
 }
