@@ -755,10 +755,11 @@ CI must finish within 35 minutes on 8 cores and 200 CPU minutes, because CI
 has 120 minutes and a later machine may have 2 cores. Every run of a bench is
 one ngspice thread, so its CPU time is the span of its run folder's file
 times. ``make times`` prints that span for every bench and run of the last
-sign-off, the planted faults and the other configurations included. Eight
-copies of one short deck started together on the eight cores took 12.6 to
-13.8 s of CPU each, against 14.6 s for one alone, so the spans do not depend
-on how many runs share the machine.
+sign-off, the planted faults and the other configurations included. On
+the machine of the records below, eight copies of one short deck started
+together on the eight cores took 12.6 to 13.8 s of CPU each, against
+14.6 s for one alone. On the present machine sharing costs more (see Time
+on the present machine).
 
 Where a controller run spends its time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -952,6 +953,79 @@ and after them:
 
 The macro runs at tt seeds 3 to 6 walk no trim code, which is why they are
 shorter than seeds 1 and 2.
+
+Time on the present machine
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The machine that CI now runs on is slower than the one on which the
+records above were made. The same macro deck (tt seed 1, extracted stage
+and core) took 304 s of analysis alone on the earlier machine, and 538 s
+here with four runs sharing the eight cores, for the tree before the
+stage's redraw and for the redrawn one alike (538 and 540 s), so the
+redraw did not slow the benches. Sharing costs more here: in the first CI
+run of the redrawn stage, with eight runs at once, the same deck took
+769 s. That run, with the race-window fault of Design failures, took
+71.8 minutes and 419 CPU minutes, partly beside other simulations.
+
+Two changes followed, and neither moves a figure:
+
+* The drawn dummies are replaced by stand-ins in every bench that takes
+  the macro's netlist through its corner procedure. A dummy has its drain,
+  gate, source and bulk on one net, so it carries no current and couples
+  nothing, yet the extracted macro holds 152 of them among 854 MOS
+  instances (8 of 42 in each stage, 56 of 328 in the core). The stand-in
+  is a resistor from the net to itself that draws 24 random numbers, as
+  the kit's device does under its mismatch libraries (four for each of
+  the six device lines of its subcircuit, inactive .if branches included),
+  so every other device keeps its mismatch draw. The spread bench at tt
+  seed 1 gives 23.7567 ps with the stand-ins and with the dummies, and
+  the macro deck at tt took 452 and 485 s against 548 and 550 s (seeds 1
+  and 2, four runs sharing the machine). tests/active.test.tcl checks the
+  replacement and the draw that follows it.
+* The macro benches' race window at the slow corners grew from 5 to
+  5.5 ns (Design failures, Chain race outside the window at ss_cold).
+
+Two further changes were tried and not kept. KLU gave the same races as
+the default solver in about 7 % less time, but stopped one calmux run on a
+singular matrix (Design failures). A sine on a spare capacitor, started
+with the window and cancelled by a second sine a whole number of periods
+later, bounds the step without a breakpoint at every grid point. Against a
+0.5 ps reference, a lone chain race at 14 GHz took 316 points for the
+whole 4.3 ns deck at tt, against 525 on the 25 ps grid, within 0.15 ps at
+tt and ss_cold (four seeds each, where the grid came within 0.13 ps). In a
+whole controller run it took more time instead: 20,360 accepted and 8,711
+rejected points against 19,297 and 2,794 on the grid, because every
+breakpoint of the controller's edges restarts the integration at first
+order under a fast sine, which truncation control then rejects.
+
+The CI run of this tree (``bash .ci/run`` on a clean clone with an empty
+HOME, 8 cores, nothing else running) took 49.1 minutes and 325.0 CPU
+minutes, against the 35 minutes and 200 CPU minutes that CI must keep.
+The cuts of this section are therefore not finished on this machine. In
+CPU seconds summed over the runs, with the longest run in parentheses:
+
+======================================  ===========
+Bench                                   This run
+======================================  ===========
+macro, 12 runs                          6629 (730)
+hadamard, 8 runs                        4627 (727)
+model, 8 runs                           2513 (402)
+model under stage_cross_gate_wide, 8    2115 (336)
+calmux, 40 runs                         762 (30)
+arbiter, 4 runs                         584 (214)
+trim, 4 runs                            568 (154)
+spread, 40 runs                         519 (17)
+noise, 4 runs                           382 (116)
+arbiter of elkarb_core, 3 runs          357 (158)
+sweep, 4 runs                           183 (54)
+power, flow, idle, logic, stage         226
+All runs                                19,466
+======================================  ===========
+
+The macro's sign-off spent 2150 s on its rows and 543 s on its planted
+faults, most of them the model bench's eight reruns under the wide
+crossed gate, which is caught now that the clean design meets
+model_agreement.
 
 Row figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1310,27 +1384,28 @@ Results
 
 These figures come from the extracted layouts, in the runs
 ``signoff run signoff/elkarb_stage.toml`` and
-``signoff run signoff/elkarb_core.toml`` of the final CI run, with the
-calmux of try 2 and the resized trim. Wiring is the total coupling and
-ground capacitance that Magic extracts (parasitics = "c").
+``signoff run signoff/elkarb_core.toml`` of the last CI run, with the
+redrawn stage (see The drawn stage), the calmux of try 2 and the resized
+trim. Wiring is the total coupling and ground capacitance that Magic
+extracts (parasitics = "c").
 
 ==============================  =============  ==============
 Figure                          elkarb_stage   elkarb_core
 ==============================  =============  ==============
 DRC (kit's KLayout deck)        0 errors       0 errors
 LVS                             matched        matched
-Area                            418.9 um2      3913.3 um2
-Wiring capacitance              41.2 fF        485.2 fF
+Area                            501.2 um2      4242.3 um2
+Wiring capacitance              57.0 fF        552.5 fF
 ==============================  =============  ==============
 
 ==================================  =======  =======  =======  ========
 Figure                              tt       ss_cold  ff_hot   Limit
 ==================================  =======  =======  =======  ========
-stage_delay, rail delay (ps)        139.4    262.9    89.0     300
-Rail B minus rail A, stage (ps)     0.024    0.005    0.020
+stage_delay, rail delay (ps)        160.2    294.5    102.8    300
+Rail B minus rail A, stage (ps)     -0.001   -0.002   -0.000
 core_decides, wrong decisions       0        0        0        0
-Arbiter switching point (ps)        +0.25    +0.64    +0.07
-Arbiter settling (ns)               0.20     0.59     0.12
+Arbiter switching point (ps)        +0.41    +0.72    +0.21
+Arbiter settling (ns)               0.19     0.55     0.12
 ==================================  =======  =======  =======  ========
 
 The stage row allows 300 ps because sixteen stages must fit the 5 ns race

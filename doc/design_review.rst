@@ -313,8 +313,11 @@ of the stage for the main figure, which is not done yet.
      - Each controller, model and short deck runs only the time its
        figures read, on the largest step that keeps every row figure
        within 1 % or 0.05 ps (design notes, Simulation time). A clean clone
-       now takes 26.3 minutes and 173.6 CPU minutes, with no row, sample or
-       corner dropped.
+       took 26.3 minutes and 173.6 CPU minutes, with no row, sample or
+       corner dropped. On the present, slower machine the CI run of the
+       redrawn stage takes 49.1 minutes and 325.0 CPU minutes after the
+       dummies' stand-ins, so the budget is missed again (design notes,
+       Time on the present machine).
      - ``make times`` and ``make values``; CI time in the closing note
    * - R20
      - Each generated instance kept one sample's d0, last-inverter and

@@ -36,24 +36,26 @@ Every figure below comes from the whole run of `signoff run signoff/elkarb.toml`
 
 | Row | Specification | Figure | Met |
 |---|---|---|---|
-| chain_spread | at least 3 ps at tt | 18.0 ps (sigma of 40 seeds) | yes |
-| timing_noise | at most 0.3 ps | 0.99 (tt), 1.63 (ss_cold), 1.94 (ss_hot), 0.65 ps (ff_hot) | no, out of reach |
-| spread over noise | at least 10 | 9.26 (18.0 ps over 1.94 ps) | no |
+| chain_spread | at least 3 ps at tt | 18.92 ps (sigma of 40 seeds) | yes |
+| timing_noise | at most 0.3 ps | 1.00 (tt), 1.64 (ss_cold), 1.96 (ss_hot), 0.65 ps (ff_hot) | no, out of reach |
+| spread over noise | at least 10 | 9.67 (18.92 ps over 1.96 ps) | no |
 | arbiter_decides | 0 wrong | 0 at every corner | yes |
-| arbiter_settle | at most 2 ns | 0.19 (tt), 0.54 (ss_cold), 0.38 (ss_hot), 0.11 ns (ff_hot) | yes |
-| trim_lsb | at most 2 ps | 0.42 (tt), 0.69 (ss_cold), 0.72 (ss_hot), 0.26 ps (ff_hot) | yes |
+| arbiter_settle | at most 2 ns | 0.19 (tt), 0.55 (ss_cold), 0.39 (ss_hot), 0.12 ns (ff_hot) | yes |
+| trim_lsb | at most 2 ps | 0.41 (tt), 0.68 (ss_cold), 0.72 (ss_hot), 0.26 ps (ff_hot) | yes |
 | cal_clocks | at most 64 | 27 in every run | yes |
-| cal_residual | at most 1.5 ps | 0.39 and 0.38 (tt), 0.46 and 0.63 (ss_cold), 0.51 and 0.66 (ss_hot), 0.25 and 0.25 ps (ff_hot) | yes |
-| cal_offset_before | reported | -0.33 to +0.26 ps over all runs | |
+| cal_residual | at most 1.5 ps | 0.32 and 0.36 (tt), 0.54 and 0.56 (ss_cold), 0.57 and 0.60 (ss_hot), 0.25 and 0.25 ps (ff_hot) | yes |
+| cal_offset_before | reported | -0.95 to +0.34 ps over 7 runs, as the macro bench prints them; signoff marks the stretch row not measured, because the walk of ff_hot seed 2 did not reach code 0 | |
 | function | 0 failures | 0 at every corner, 2 seeds each | yes |
 | function_typical | 0 failures at tt | 0 over 6 seeds | yes |
-| hadamard_bits | 0 flips | 1 at ss_cold seed 1, 1 at ss_hot seed 1, 1 at ff_hot seeds 1 and 2 | no, out of reach |
-| power | at most 60 uW at tt | 57.8 uW, 8 changed challenge bits a query | yes |
+| hadamard_bits | 0 flips | 2 of 60 counted bits: 1 at ss_cold seed 1, 1 at ff_hot seed 2 | no, out of reach |
+| power | at most 60 uW at tt | 59.36 uW, 8 changed challenge bits a query | yes |
 | idle_current (stretch) | at most 100 nA at ff_hot | 2.16 uA | no |
-| calmux_path (the project's own) | at most 1 ps, 10 seeds, every corner | 1.86 (tt), 4.86 (ss_cold), 3.55 (ss_hot), 0.84 ps (ff_hot), core alone fed by stages 11 and 12 | no |
-| stage_additivity, stage_additivity_cold (the project's own) | at most 0.2 ps at tt, 0.3 ps at ss_cold | 4.12 and 5.07 ps (extracted stage), 0.105 and 0.175 ps on the schematic | no |
-| model_agreement | err_ratio at most 1, 2 seeds, every corner | 0.62 and 3.15 (tt), 1.61 and 1.47 (ss_cold), 2.07 and 2.53 (ss_hot), 0.65 and 1.78 (ff_hot) | no |
-| model_uniformity (stretch) | 45 to 55 %, 2 seeds, every corner | 49.8 to 50.7 % (model on the extracted parameters) | yes |
+| calmux_path (the project's own) | at most 1 ps, 10 seeds, every corner | 1.71 (tt), 4.33 (ss_cold), 3.35 (ss_hot), 0.78 ps (ff_hot), core alone fed by stages 11 and 12 | no |
+| stage_gain_split (the project's own) | at most 0.005, every corner | 0.00042 (tt), 0.00078 (ss_cold), 0.00051 (ss_hot), 0.00034 (ff_hot) | yes |
+| stage_nonlinearity, stage_nonlinearity_cold (the project's own) | at most 0.2 ps at tt, 0.3 ps at ss_cold | 0.073 ps (tt), 0.209 ps (ss_cold) | yes |
+| stage_offset (the project's own) | at most 0.05 ps at tt | 0.0013 ps | yes |
+| model_agreement | err_ratio at most 1, 2 seeds, every corner | 0.31 and 0.18 (tt), 0.23 and 0.87 (ss_cold), 0.41 and 0.27 (ss_hot), 0.34 and 0.24 (ff_hot) | yes |
+| model_uniformity (stretch) | 45 to 55 %, 2 seeds, every corner | 49.6 to 49.8 % (model on the extracted parameters) | yes |
 | flow_routed | 0 violations after detailed route | 0 | yes |
 | flow_setup, flow_hold | no negative slack at the slow and fast corners, 5% derate | 1.19 ns setup, 0.13 ns hold | yes |
 | logic_bench | 0 failures | 0 failed of 8351 checks (model) | yes |
@@ -61,7 +63,7 @@ Every figure below comes from the whole run of `signoff run signoff/elkarb.toml`
 
 logic_bench and logic_reset run the controller against the real-number model, so they say nothing of the transistors.
 
-The drawn blocks pass their own configurations: `signoff run signoff/elkarb_stage.toml` (DRC, LVS and the stage's rail delay, 281.7 ps at ss_cold against 300 ps) and `signoff run signoff/elkarb_core.toml` (DRC, LVS and the arbiter's decisions, 0 wrong at tt, ss_cold and ff_hot) both end SIGNOFF PASS.
+The drawn blocks pass their own configurations: `signoff run signoff/elkarb_stage.toml` (DRC, LVS and the stage's rail delay, 294.5 ps at ss_cold against 300 ps) and `signoff run signoff/elkarb_core.toml` (DRC, LVS and the arbiter's decisions, 0 wrong at tt, ss_cold and ff_hot) both end SIGNOFF PASS.
 
 The stage takes its select lines from one buffer per rail, which makes it additive on the schematic. It is drawn so that each half holds the four gates that its own input feeds: each rail input couples equally to the two y nodes (0.247 fF each), no select line leaves its own rail's half (0.027 fF or less to the other rail's nets), and the y nodes are twisted on the axis as mirror images. Drawing then adds a race gain that is the same at both levels of c (1.035 on a rising input and 0.997 on a falling one at tt), which the model's least-squares fit carries, so the model's agreement row is met on the extracted macro at every corner. The added y-node capacitance slowed the stage and left the ratio of spread to noise at 9.67, below the specification's 10; sizing the stage for it is the next piece of work. The timing noise and the Hadamard row are out of reach after three recorded attempts each (doc/attempts). The design notes give the attempts and the causes of every miss, and signoff/pending, which CI prints, lists every open item with its reason.
 
@@ -81,7 +83,7 @@ Run the tests: the project's own tests of its Tcl measurements and controller, t
 make check
 ```
 
-The CI run of this tree (`bash .ci/run` on a clean clone with an empty HOME, `make check` and `make datasheet`) took 26.3 minutes on this 8-core machine and 173.6 CPU minutes (user time). Every run of a bench is one ngspice thread, so a machine with 2 cores needs about 90 minutes. The five longest benches, summed over their runs, are the macro bench (59.6 CPU minutes over 12 controller runs, 6.2 minutes the longest), the Hadamard bench (44.0 over 8 runs, each but those at tt with a second controller run at tt), the model bench (20.4 over 8 samples), the model bench again under the planted wide-gate fault (18.9) and the calmux bench (6.9 over 40 runs). The design notes (Simulation time) give where each run spends its time points. After a sign-off, `make times` prints the time of every bench and run from its run folders, and `make values BEFORE=path/to/values.csv` sets the row figures of an earlier sign-off beside the last one's.
+The CI run of this tree (`bash .ci/run` on a clean clone with an empty HOME, `make check` and `make datasheet`) took 49.1 minutes on this 8-core machine and 325.0 CPU minutes (user time), which misses CI's 35 minutes and 200 CPU minutes. The same tree's benches took about half as long on the earlier machine on which the simulation time was cut, and sharing the cores costs more here (design notes, Time on the present machine). The five longest benches, summed over their runs, are the macro bench (110.5 CPU minutes over 12 controller runs, 12.2 minutes the longest), the Hadamard bench (77.1 over 8 runs, each but those at tt with a second controller run at tt), the model bench (41.9 over 8 samples), the model bench again under the planted wide-gate fault (35.3) and the calmux bench (12.7 over 40 runs). The design notes (Simulation time) give where each run spends its time points. After a sign-off, `make times` prints the time of every bench and run from its run folders, and `make values BEFORE=path/to/values.csv` sets the row figures of an earlier sign-off beside the last one's.
 
 Sweep the race through one stage. `signoff sim signoff/elkarb.toml sweep --corner tt` runs four extracted stages in series without mismatch, launches rail B up to 2.5 times the corner's chain spread before and after rail A (45 ps at tt, 85 ps at the slow corners, 30 ps at ff_hot) at both levels of c and on both edges, and fits one straight line per edge direction over both c levels to the output race against the race the stage receives. It prints split_max (the largest difference between the gains at the two c levels), residual_ps (the worst residual from the line), g0_worst_ps (the largest race that the stage adds at zero input race), the gain of each c level and edge, and the raw change g of every point.
 
