@@ -700,7 +700,11 @@ ff_hot     0.34, 0.24, 0.37, 0.20, 0.11, 0.15
 
 The row reads samples 1 and 2. Sample 3 at ss_cold misses it (1.21), so
 the row's margin at the slow cold corner is thin. The worst aliasing of
-those runs is 4.4 to 6.5 points from 50 %. The figures of the sign-off run
+those runs is 4.4 to 6.5 points from 50 %, and 4.4 to 5.2 points in the
+model records of samples 1 and 2 (``make model-records NOISE_PS=1.96
+SPREAD_PS=18.92`` on the CI tree), close to the 5 points that an unbiased
+macro gives over 1,000 instances, so the redrawn stage's nominal offset
+adds no visible aliasing. The figures of the sign-off run
 are in the README. Each sample takes about 3.5 minutes of one core at tt
 on the extracted macro (see Simulation time).
 
