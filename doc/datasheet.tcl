@@ -285,6 +285,10 @@ foreach row $rows {
     set status [dict get $statuses $key]
     regsub {on the schematic} $status {} status
     set status [string trim [regsub -all {\s+} $status " "]]
+
+    # Qualify cal_residual, which the bench takes on the calibration path and not the chain's
+    if {$name eq "cal_residual" && $status eq "met"} { set status "met on the calibration path only" }
+
     set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
     set figure [expr {[dict exists $values $name] ? [corner_text [dict get $values $name] $unit] : "not measured"}]
     lappend table [list $name [limit_text $row] $figure [source_of $name] $status]

@@ -506,9 +506,11 @@ node, which changes the plan's calibration scheme.
 Trim step at the slow corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two trim steps must stay under the residual row's 1.5 ps, so the step may
-be at most 0.75 ps at ss_cold and ss_hot, while the range (seven steps each
-way) must still cover 1.3 times the offset before trim at ff_hot. The unit
+The step was sized to at most 0.75 ps at ss_cold and ss_hot, half the
+specification's 1.5 ps of residual, while the range (seven steps each way)
+must still cover 1.3 times the offset before trim at ff_hot. These are skews at the
+50 % crossings of ra and rb. One step moves the arbiter's decision further
+than its skew, so these figures do not bound the residual. The unit
 cap is already at the kit's minimum, so the switches set the step. Each
 unit now has its own switch finger, and the finger narrows from bit 0 to
 bit 2 (0.55, 0.4 and 0.34 um).
@@ -548,7 +550,7 @@ ran once at ss_cold over six seeds, more than the two that the function
 row takes there (``signoff sim signoff/elkarb.toml macro --corner ss_cold
 --samples 6``, extracted stage and core). Every calibration finished in 27
 clocks, no evaluation was undecided and no bit went against a chain race
-wider than 3 ps. The residual was 0.48 to 0.66 ps and the offset before
+wider than 3 ps. The residual on the calibration path was 0.48 to 0.66 ps and the offset before
 trim -0.93 to +2.70 ps. The two seeds that decided against races of 3.6
 and 5.5 ps with the first cut now pass.
 
@@ -1106,7 +1108,8 @@ Residual of two steps at ss_cold
    different time grids, decided it differently. The residual spanned two
    steps of 0.95 ps, 1.88 ps against 1.5 ps. The walk now runs in the
    controller's own deck after the queries, on the same grid, and the step
-   is at most 0.72 ps at the slow corners, so two steps stay under 1.5 ps.
+   is at most 0.72 ps at the slow corners, so two steps of skew at ra and rb
+   stay under 1.5 ps.
    Seed 2 at ss_cold now gives 0.66 ps.
 
 Chain race changing sign across corners

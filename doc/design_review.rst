@@ -359,3 +359,10 @@ of the stage for the main figure, which is not done yet.
      - Taken up by the sizing of the stage, not done here. The redrawn
        stage uses 59.4 uW at tt (power bench, scratch copy).
      - power bench; spread bench over more seeds, to come
+   * - R25
+     - The residual that the chain sees after calibration adds calmux_path
+       and fails 1.5 ps at ss_cold and ss_hot.
+     - serious
+     - Not mended. The documents call cal_residual met on the calibration
+       path only.
+     - calmux bench (calmux_path)

@@ -1,6 +1,6 @@
 # elkarb
 
-elkarb is a delay-PUF response macro for a secure microcontroller, on IHP SG13G2 at 1.2 V. A rising edge is launched into two rails that race through 16 crossed transmission-gate stages, whose challenge bits decide where the rails swap. A gated NAND-latch arbiter decides which rail arrived first and returns one response bit per evaluation. At start-up the controller selects a calibration path that feeds both arbiter inputs from one node and searches a 4-bit signed capacitive trim, so that the bit follows device mismatch and not the arbiter's own offset.
+elkarb is a delay-PUF response macro for a secure microcontroller, on IHP SG13G2 at 1.2 V. A rising edge is launched into two rails that race through 16 crossed transmission-gate stages, whose challenge bits decide where the rails swap. A gated NAND-latch arbiter decides which rail arrived first and returns one response bit per evaluation. At start-up the controller selects a calibration path that feeds both arbiter inputs from one node and searches a 4-bit signed capacitive trim, which nulls the offset of that calibration path, the arbiter's own offset included. The chain's own path through the calibration mux keeps an offset that calibration does not see, and it passes into the bit (calmux_path in the results).
 
 Each stage takes its challenge bit through two local buffers, one on each rail's side, so that no select line is shared by both rails' edges and a passing edge cannot move the other rail's gates. The launch driver's calibration branch is gated by cal, so lc rests low in chain mode and costs no power at a query.
 
@@ -43,9 +43,9 @@ Every figure below comes from the whole run of `signoff run signoff/elkarb.toml`
 | arbiter_settle | at most 2 ns | 0.19 (tt), 0.55 (ss_cold), 0.39 (ss_hot), 0.12 ns (ff_hot) | yes |
 | trim_lsb | at most 2 ps | 0.41 (tt), 0.68 (ss_cold), 0.72 (ss_hot), 0.26 ps (ff_hot) | yes |
 | cal_clocks | at most 64 | 27 in every run | yes |
-| cal_residual | at most 1.5 ps | 0.32 and 0.36 (tt), 0.54 and 0.56 (ss_cold), 0.57 and 0.60 (ss_hot), 0.25 and 0.25 ps (ff_hot) | yes |
+| cal_residual | at most 1.5 ps | 0.32 and 0.36 (tt), 0.54 and 0.56 (ss_cold), 0.57 and 0.60 (ss_hot), 0.25 and 0.25 ps (ff_hot), the residual on the calibration path as a skew at ra and rb. The residual that the chain sees adds calmux_path and fails 1.5 ps at ss_cold and ss_hot | on the calibration path only |
 | cal_offset_before | reported | -0.95 to +0.34 ps over 7 runs, as the macro bench prints them; signoff marks the stretch row not measured, because the walk of ff_hot seed 2 did not reach code 0 | |
-| function | 0 failures | 0 at every corner, 2 seeds each | yes |
+| function | 0 failures | 0 at every corner, and the row's 2 seeds at each corner pass. At ss_cold a chip with a large calmux path decides a chain race just over 3 ps against its sign | yes |
 | function_typical | 0 failures at tt | 0 over 6 seeds | yes |
 | hadamard_bits | 0 flips | 2 of 60 counted bits: 1 at ss_cold seed 1, 1 at ff_hot seed 2 | no, out of reach |
 | power | at most 60 uW at tt | 59.36 uW, 8 changed challenge bits a query | yes |
