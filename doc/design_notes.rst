@@ -1004,9 +1004,10 @@ rejected points against 19,297 and 2,794 on the grid, because every
 breakpoint of the controller's edges restarts the integration at first
 order under a fast sine, which truncation control then rejects.
 
-The CI run of this tree (``bash .ci/run`` on a clean clone with an empty
-HOME, 8 cores, nothing else running) took 49.1 minutes and 325.0 CPU
-minutes, against the 35 minutes and 200 CPU minutes that CI must keep.
+The first CI run after these changes (``bash .ci/run`` on a clean clone
+with an empty HOME, 8 cores, nothing else running) took 49.1 minutes and
+325.0 CPU minutes, against the 35 minutes and 200 CPU minutes that CI must
+keep.
 The cuts of this section are therefore not finished on this machine. In
 CPU seconds summed over the runs, with the longest run in parentheses:
 
@@ -1032,6 +1033,13 @@ The macro's sign-off spent 2150 s on its rows and 543 s on its planted
 faults, most of them the model bench's eight reruns under the wide
 crossed gate, which is caught now that the clean design meets
 model_agreement.
+
+A later CI run of the same circuits and benches, on a tree that changed
+only documents, took 35.8 minutes and 230.2 CPU minutes under the same
+conditions: 4586 s (497) for the macro bench, 3290 s (518) for the
+Hadamard bench and 13,788 s for all runs. Every row figure and plot of the
+datasheet came out the same, so the difference is the machine's, and
+both runs miss CI's budget.
 
 Row figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
