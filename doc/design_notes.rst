@@ -508,12 +508,12 @@ Trim step at the slow corners
 
 The step was sized to at most 0.75 ps at ss_cold and ss_hot, half the
 specification's 1.5 ps of residual, while the range (seven steps each way)
-must still cover 1.3 times the offset before trim at ff_hot. These are skews at the
-50 % crossings of ra and rb. One step moves the arbiter's decision further
-than its skew, so these figures do not bound the residual. The unit
-cap is already at the kit's minimum, so the switches set the step. Each
-unit now has its own switch finger, and the finger narrows from bit 0 to
-bit 2 (0.55, 0.4 and 0.34 um).
+must still cover 1.3 times the offset before trim at ff_hot. These are
+skews at the 50 % crossings of ra and rb. One step moves the arbiter's
+decision further than its skew, so these figures do not bound the
+residual. The unit cap is already at the kit's minimum, so the switches
+set the step. Each unit now has its own switch finger, and the finger
+narrows from bit 0 to bit 2 (0.55, 0.4 and 0.34 um).
 
 On the schematic, narrow switches lowered the ratio of the step between
 ss_hot and ff_hot from 2.5 to about 2.1, because a weak switch couples its
@@ -550,8 +550,8 @@ ran once at ss_cold over six seeds, more than the two that the function
 row takes there (``signoff sim signoff/elkarb.toml macro --corner ss_cold
 --samples 6``, extracted stage and core). Every calibration finished in 27
 clocks, no evaluation was undecided and no bit went against a chain race
-wider than 3 ps. The residual on the calibration path was 0.48 to 0.66 ps and the offset before
-trim -0.93 to +2.70 ps. The two seeds that decided against races of 3.6
+wider than 3 ps. The residual on the calibration path was 0.48 to
+0.66 ps and the offset before trim -0.93 to +2.70 ps. The two seeds that decided against races of 3.6
 and 5.5 ps with the first cut now pass.
 
 Crossings
@@ -1007,9 +1007,9 @@ order under a fast sine, which truncation control then rejects.
 The first CI run after these changes (``bash .ci/run`` on a clean clone
 with an empty HOME, 8 cores, nothing else running) took 49.1 minutes and
 325.0 CPU minutes, against the 35 minutes and 200 CPU minutes that CI must
-keep.
-The cuts of this section are therefore not finished on this machine. In
-CPU seconds summed over the runs, with the longest run in parentheses:
+keep. The cuts of this section are therefore not finished on this
+machine. In CPU seconds summed over the runs, with the longest run in
+parentheses:
 
 ======================================  ===========
 Bench                                   This run
