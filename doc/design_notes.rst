@@ -1034,12 +1034,13 @@ faults, most of them the model bench's eight reruns under the wide
 crossed gate, which is caught now that the clean design meets
 model_agreement.
 
-A later CI run of the same circuits and benches, on a tree that changed
-only documents, took 35.8 minutes and 230.2 CPU minutes under the same
-conditions: 4586 s (497) for the macro bench, 3290 s (518) for the
-Hadamard bench and 13,788 s for all runs. Every row figure and plot of the
-datasheet came out the same, so the difference is the machine's, and
-both runs miss CI's budget.
+Two later CI runs of the same circuits and benches, on trees that changed
+only documents, took 35.8 and 38.0 minutes and 230.2 and 248.2 CPU minutes
+under the same conditions: 4586 s (497) and 5502 s (595) for the macro
+bench, 3290 s (518) and 3391 s (562) for the Hadamard bench, and 13,788 s
+and 14,879 s for all runs. Every row figure and plot of the datasheet came
+out the same, so the difference is the machine's, and every run misses
+CI's budget.
 
 Row figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

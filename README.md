@@ -83,7 +83,7 @@ Run the tests: the project's own tests of its Tcl measurements and controller, t
 make check
 ```
 
-The CI run of this tree (`bash .ci/run` on a clean clone with an empty HOME, `make check` and `make datasheet`) took 35.8 minutes on this 8-core machine and 230.2 CPU minutes (user time), which misses CI's 35 minutes and 200 CPU minutes. An earlier CI run of the same circuits and benches took 49.1 minutes and 325.0 CPU minutes on this machine (design notes, Time on the present machine). The five longest benches, summed over their runs, are the macro bench (76.4 CPU minutes over 12 controller runs, 8.3 minutes the longest), the Hadamard bench (54.8 over 8 runs, each but those at tt with a second controller run at tt), the model bench (29.1 over 8 samples), the model bench again under the planted wide-gate fault (27.3) and the calmux bench (8.3 over 40 runs). The design notes (Simulation time) give where each run spends its time points. After a sign-off, `make times` prints the time of every bench and run from its run folders, and `make values BEFORE=path/to/values.csv` sets the row figures of an earlier sign-off beside the last one's.
+The CI run of this tree (`bash .ci/run` on a clean clone with an empty HOME, `make check` and `make datasheet`) took 38.0 minutes on this 8-core machine and 248.2 CPU minutes (user time), which misses CI's 35 minutes and 200 CPU minutes. Earlier CI runs of the same circuits and benches took 35.8 and 49.1 minutes on this machine (design notes, Time on the present machine). The five longest benches of this run, summed over their runs, are the macro bench (91.7 CPU minutes over 12 controller runs, 9.9 minutes the longest), the Hadamard bench (56.5 over 8 runs, each but those at tt with a second controller run at tt), the model bench (28.1 over 8 samples), the model bench again under the planted wide-gate fault (27.0) and the calmux bench (8.4 over 40 runs). The design notes (Simulation time) give where each run spends its time points. After a sign-off, `make times` prints the time of every bench and run from its run folders, and `make values BEFORE=path/to/values.csv` sets the row figures of an earlier sign-off beside the last one's.
 
 Sweep the race through one stage. `signoff sim signoff/elkarb.toml sweep --corner tt` runs four extracted stages in series without mismatch, launches rail B up to 2.5 times the corner's chain spread before and after rail A (45 ps at tt, 85 ps at the slow corners, 30 ps at ff_hot) at both levels of c and on both edges, and fits one straight line per edge direction over both c levels to the output race against the race the stage receives. It prints split_max (the largest difference between the gains at the two c levels), residual_ps (the worst residual from the line), g0_worst_ps (the largest race that the stage adds at zero input race), the gain of each c level and edge, and the raw change g of every point.
 
